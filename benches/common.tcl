@@ -1,0 +1,286 @@
+# ----------------------------------------------------------------------
+#  common.tcl  shared fixture and search steps of the Tcl benches
+# ----------------------------------------------------------------------
+
+set bench_root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $bench_root scripts lib measure.tcl]
+source [file join $bench_root scripts lib ngspipe.tcl]
+
+namespace eval bench {
+    variable root $::bench_root
+    variable period 5e-9
+    variable first_edge 1e-9
+    variable session {}
+    variable cycle 0
+    variable probes 0
+    variable metastable 0
+}
+
+# ======================================================================
+#  Environment
+# ======================================================================
+
+proc bench::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc bench::vdd {} {
+    return [measure::number [setting SIGNOFF_VDD] SIGNOFF_VDD]
+}
+
+proc bench::report {name value} {
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
+# ======================================================================
+#  Decks
+# ======================================================================
+
+# The header brings models, corner, seed and vdd; the netlist brings the
+# leaf cells. Parents are included from spice/ by absolute path.
+proc bench::write_deck {name parents body} {
+    variable root
+    set path [file join [setting SIGNOFF_DIR] $name.sp]
+    set out [open $path w]
+    puts $out "* ravtrimflash $name bench"
+    puts $out ".include [setting SIGNOFF_HEADER]"
+    puts $out ".include [setting SIGNOFF_NETLIST]"
+    foreach parent $parents {
+        puts $out ".include [file join $root spice $parent.spice]"
+    }
+    puts $out $body
+    puts $out ".end"
+    close $out
+    return $path
+}
+
+# One slice on tap k of its own ladder, clock through a kit buffer with
+# real edges, vin through 1 kOhm, trim bits and cal from bench sources.
+proc bench::slice_fixture {tap {supply "Vdd vdd 0 {vdd}"} {logic 0}} {
+    variable period
+    variable first_edge
+    set half [expr {$period / 2}]
+    if {$logic} {
+        set select {Xcal1 cal  0 0 vdd vdd caln sky130_fd_sc_hd__inv_2
+Xcal2 caln 0 0 vdd vdd calb sky130_fd_sc_hd__inv_2
+Vresetn resetn 0 0}
+        set trims {}
+        set reset resetn
+    } else {
+        set select "Vcal  calb 0 0\nVcaln caln 0 {vdd}"
+        set trims {}
+        foreach node [concat [names tx 5] [names ty 5]] {
+            append trims "V$node $node 0 0\n"
+        }
+        set reset vdd
+    }
+    set fixture [string map [list @TAP@ $tap @SUPPLY@ $supply @SELECT@ $select \
+        @TRIMS@ $trims @RESET@ $reset \
+        @EDGE@ $first_edge @HIGH@ [expr {$half - 50e-12}] @PERIOD@ $period] {
+* supply
+@SUPPLY@
+
+* references
+Vrefh vrefh 0 0.88
+Vrefl vrefl 0 0.72
+Xlad vrefh vrefl tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
+Xbias vbias vdd 0 tail_bias
+
+* clock
+Vclk clkin 0 pulse(0 {vdd} @EDGE@ 50p 50p @HIGH@ @PERIOD@)
+Xclk clkin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+
+* input source
+Vin vins 0 0.8
+Rin vins vin 1k
+
+* calibration select
+@SELECT@
+
+* trim bits
+@TRIMS@
+* device under test and its decision register
+Xdut vin tap@TAP@ clk calb caln vbias tx0 tx1 tx2 tx3 tx4 ty0 ty1 ty2 ty3 ty4 q qb vdd 0 slice
+Xreg clk q @RESET@ 0 0 vdd vdd dec sky130_fd_sc_hd__dfrtp_1
+}]
+    if {$logic} {
+        append fixture [logic_block {dec 0 0 0 0 0 0}]
+    }
+    return $fixture
+}
+
+# ======================================================================
+#  Continuous transient
+# ======================================================================
+
+proc bench::start {deck stop saves} {
+    variable session
+    variable cycle 0
+    set session [ngspipe::open $deck [list 10p $stop]]
+    foreach vector $saves {
+        ngspipe::command $session "save $vector"
+    }
+}
+
+proc bench::finish {} {
+    variable session
+    ngspipe::close $session
+    set session {}
+}
+
+# Stops 0.1 ns after the falling edge that ends cycle n, while the
+# comparator is in reset and the latch holds the decision of cycle n.
+# Inputs altered here settle for 2.4 ns before the next evaluation.
+proc bench::advance {count} {
+    variable session
+    variable cycle
+    variable period
+    variable first_edge
+    incr cycle $count
+    ngspipe::run_to $session [now]
+}
+
+proc bench::now {} {
+    variable cycle
+    variable period
+    variable first_edge
+    return [expr {$first_edge + ($cycle - 0.5) * $period + 0.1e-9}]
+}
+
+# Trim code: positive loads x, negative loads y, magnitude 0..31.
+proc bench::set_code {code} {
+    variable session
+    set magnitude [expr {abs($code)}]
+    if {$magnitude > 31 || $code != int($code)} {
+        error "trim code $code out of range"
+    }
+    set high [vdd]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set on [expr {($magnitude >> $bit) & 1}]
+        ngspipe::alter $session vtx$bit [expr {($on && $code > 0) ? $high : 0}]
+        ngspipe::alter $session vty$bit [expr {($on && $code < 0) ? $high : 0}]
+    }
+}
+
+# Reads the latch output against vdd/2. A probe that lands within a few
+# microvolts of the threshold can leave the latch near mid level, and that
+# probe may go either way, so it is counted but not refused.
+proc bench::level {vector} {
+    variable session
+    variable metastable
+    set value [ngspipe::last $session $vector]
+    set high [vdd]
+    if {$value > 0.2 * $high && $value < 0.8 * $high} {
+        incr metastable
+    }
+    return [expr {$value > 0.5 * $high}]
+}
+
+# One decision at input v: two evaluations at v in the running transient,
+# of which the second is read, so the decision carries the kick and latch
+# history of normal operation.
+proc bench::decide {source node v} {
+    variable session
+    variable probes
+    incr probes
+    ngspipe::alter $session $source $v
+    advance 2
+    return [level $node]
+}
+
+# Same, after two evaluations at a preset input that forces the previous
+# decision.
+proc bench::decide_after {source node preset v} {
+    variable session
+    ngspipe::alter $session $source $preset
+    advance 2
+    return [decide $source $node $v]
+}
+
+# ======================================================================
+#  Co-simulated calibration logic
+# ======================================================================
+
+proc bench::names {prefix count} {
+    set names {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend names $prefix$i
+    }
+    return $names
+}
+
+# The product's logic through d_cosim, with analog nodes clk, resetn and
+# the seven decisions in, and cal, code_enable, cal_done, tx0-34 and
+# ty0-34 out. Bridges get 50 ps edges to match the kit cells.
+proc bench::logic_block {decisions} {
+    variable root
+    set vvp [file join $root build rtl calibration_cosim.vvp]
+    if {![file isfile $vvp]} {
+        error "no $vvp; build the logic first (make rtl)"
+    }
+    if {[llength $decisions] != 7} {
+        error "the logic takes seven decisions"
+    }
+    set inputs {}
+    foreach node [lreverse $decisions] {
+        lappend inputs d_$node
+    }
+    lappend inputs d_resetn d_clk
+    set outputs {}
+    foreach node [concat [lreverse [names ty 35]] [lreverse [names tx 35]] \
+            {cal_done code_enable cal}] {
+        lappend outputs d_$node
+    }
+    set analog_in [concat [lreverse $decisions] resetn clk]
+    set analog_out {}
+    foreach node $outputs {
+        lappend analog_out [string range $node 2 end]
+    }
+    return [string map [list @VVP@ $vvp @AIN@ $analog_in @DIN@ $inputs \
+        @DOUT@ $outputs @AOUT@ $analog_out] {
+* calibration logic
+.model logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+.model logic d_cosim simulation="/usr/local/lib/ngspice/ivlng.so" sim_args=["@VVP@"] delay=100p
+Alogic_in [ @AIN@ ] [ @DIN@ ] logic_in
+Alogic [ @DIN@ ] [ @DOUT@ ] logic
+Alogic_out [ @DOUT@ ] [ @AOUT@ ] logic_out
+}]
+}
+
+# The whole macro with its logic: supply, references, clock through 50
+# Ohm with 50 ps edges, vin through 1 kOhm.
+proc bench::macro_fixture {supply resetn vin} {
+    variable period
+    variable first_edge
+    set half [expr {$period / 2}]
+    set tx [names tx 35]
+    set ty [names ty 35]
+    return [string map [list @SUPPLY@ $supply @RESETN@ $resetn @VIN@ $vin \
+        @EDGE@ $first_edge @HIGH@ [expr {$half - 50e-12}] @PERIOD@ $period \
+        @TX@ $tx @TY@ $ty] {
+* supply
+@SUPPLY@
+
+* references, clock and reset
+Vrefh vrefh 0 0.88
+Vrefl vrefl 0 0.72
+Vclk clks 0 pulse(0 {vdd} @EDGE@ 50p 50p @HIGH@ @PERIOD@)
+Rclk clks clk 50
+@RESETN@
+
+* input source
+@VIN@
+Rin vins vin 1k
+
+Xdut vin vrefh vrefl clk resetn cal code_enable
++ @TX@
++ @TY@
++ dec0 dec1 dec2 dec3 dec4 dec5 dec6 code0 code1 code2 code3 code4 code5 code6 vdd 0
++ ravtrimflash_analog
+}][logic_block [names dec 7]]
+}

@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------
+#  threshold.tcl  tap thresholds after the product's own calibration
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+set taps {0.74 0.76 0.78 0.80 0.82 0.84 0.86}
+
+set body [bench::macro_fixture \
+    "Vdd vdd 0 {vdd}" \
+    "Vresetn resetn 0 pwl(0 0 34n 0 34.05n {vdd})" \
+    "Vin vins 0 0.80"]
+set deck [bench::write_deck threshold {slice core ravtrimflash_analog} $body]
+
+set saves {v(cal_done)}
+for {set k 0} {$k < 7} {incr k} {
+    lappend saves v(xdut.q$k)
+}
+bench::start $deck 3u $saves
+
+# calibration, with margin past the 64-cycle limit
+bench::advance 72
+if {[bench::level v(cal_done)] != 1} {
+    error "CAL_DONE is not high after 72 cycles"
+}
+
+# one bisection per tap on the shared vin node
+set errors {}
+for {set k 0} {$k < 7} {incr k} {
+    set tap [lindex $taps $k]
+    set threshold [measure::threshold [list bench::decide vin v(xdut.q$k)] \
+        [expr {$tap - 4e-3}] [expr {$tap + 4e-3}] 0.05e-3 30]
+    set error [expr {($threshold - $tap) * 1e3}]
+    puts [format "tap %d at %.2f V: threshold %.4f V, error %+.3f mV" \
+        [expr {$k + 1}] $tap $threshold $error]
+    lappend errors $error
+}
+bench::finish
+
+bench::report error_mv [expr {abs([measure::worst_magnitude $errors])}]
+bench::report probes $bench::probes

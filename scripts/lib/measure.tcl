@@ -1,0 +1,285 @@
+# ----------------------------------------------------------------------------
+#  measure.tcl    Threshold search, waveform and delay measurement
+# ----------------------------------------------------------------------------
+
+namespace eval measure {
+    namespace export number decision bracket threshold both_sides farthest \
+        worst_magnitude largest read_wrdata crossing clock_to_output \
+        parse_values
+}
+
+# ============================================================================
+#  Checked values
+# ============================================================================
+
+# Tcl's own "string is double" accepts nan, inf, hex and padding, so a plain
+# decimal pattern is used instead.
+proc measure::number {text {what value}} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        error "$what is not a number: \"$text\""
+    }
+    return [expr {double($text)}]
+}
+
+proc measure::decision {decide args} {
+    set answer [{*}$decide {*}$args]
+    if {$answer ne "0" && $answer ne "1"} {
+        error "decision for [join $args] is not 0 or 1: \"$answer\""
+    }
+    return $answer
+}
+
+proc measure::positive_count {count what} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "$what must be a positive integer: \"$count\""
+    }
+}
+
+# ============================================================================
+#  Threshold bisection
+# ============================================================================
+
+# Returns {lo hi} with decide(lo) = 0, decide(hi) = 1 and hi - lo below the
+# resolution. Every call of decide counts against the step limit.
+proc measure::bracket {decide lo hi resolution steps} {
+    set lo [number $lo "window low end"]
+    set hi [number $hi "window high end"]
+    set resolution [number $resolution resolution]
+    positive_count $steps "step limit"
+    if {$hi <= $lo} {
+        error "empty window $lo..$hi"
+    }
+    if {$resolution <= 0} {
+        error "resolution must be positive: $resolution"
+    }
+
+    # bracket the threshold
+    set used 2
+    set low_answer [decision $decide $lo]
+    set high_answer [decision $decide $hi]
+    while {$low_answer != 0 || $high_answer != 1} {
+        if {$low_answer == 1 && $high_answer == 0} {
+            error "decision falls with input between $lo and $hi"
+        }
+        if {$used >= $steps} {
+            error "window $lo..$hi does not bracket the threshold\
+                after $used steps"
+        }
+        set width [expr {$hi - $lo}]
+        incr used
+        if {$low_answer == 1} {
+            set lo [expr {$lo - $width}]
+            set low_answer [decision $decide $lo]
+        } else {
+            set hi [expr {$hi + $width}]
+            set high_answer [decision $decide $hi]
+        }
+    }
+
+    # bisect
+    while {$hi - $lo >= $resolution} {
+        if {$used >= $steps} {
+            error "bracket $lo..$hi still wider than $resolution\
+                after $used steps"
+        }
+        incr used
+        set middle [expr {($lo + $hi) / 2.0}]
+        if {[decision $decide $middle]} {
+            set hi $middle
+        } else {
+            set lo $middle
+        }
+    }
+    return [list $lo $hi]
+}
+
+proc measure::threshold {decide lo hi resolution steps} {
+    lassign [bracket $decide $lo $hi $resolution $steps] low high
+    return [expr {($low + $high) / 2.0}]
+}
+
+# ============================================================================
+#  Comparator with memory
+# ============================================================================
+
+# Each probe is called as {*}$decide $preset $v. The preset input must lie on
+# its own side of every probe, or it would not force the previous decision.
+proc measure::preset_probe {decide preset side value} {
+    if {($side eq "below" && $preset >= $value)
+            || ($side eq "above" && $preset <= $value)} {
+        error "preset $preset is not $side probe $value"
+    }
+    return [decision $decide $preset $value]
+}
+
+# Returns {after_low after_high}, the thresholds found with the previous
+# decision forced to 0 and to 1.
+proc measure::both_sides {decide lo hi resolution steps below above} {
+    set below [number $below "low preset"]
+    set above [number $above "high preset"]
+    set after_low [threshold [list [namespace current]::preset_probe \
+        $decide $below below] $lo $hi $resolution $steps]
+    set after_high [threshold [list [namespace current]::preset_probe \
+        $decide $above above] $lo $hi $resolution $steps]
+    return [list $after_low $after_high]
+}
+
+proc measure::farthest {thresholds target} {
+    set target [number $target target]
+    if {[llength $thresholds] == 0} {
+        error "no thresholds given"
+    }
+    set pick {}
+    foreach value $thresholds {
+        set value [number $value threshold]
+        set distance [expr {abs($value - $target)}]
+        if {$pick eq {} || $distance > $best} {
+            set pick $value
+            set best $distance
+        }
+    }
+    return $pick
+}
+
+# ============================================================================
+#  Worst case picks
+# ============================================================================
+
+proc measure::worst_magnitude {values} {
+    return [farthest $values 0]
+}
+
+proc measure::largest {values} {
+    if {[llength $values] == 0} {
+        error "no values given"
+    }
+    set pick {}
+    foreach value $values {
+        set value [number $value]
+        if {$pick eq {} || $value > $pick} {
+            set pick $value
+        }
+    }
+    return $pick
+}
+
+# ============================================================================
+#  Waveforms
+# ============================================================================
+
+# Returns {time values ...}, one list per vector written. Every pair of
+# columns in a wrdata file repeats the time, which must agree row by row.
+proc measure::read_wrdata {path} {
+    if {![file isfile $path]} {
+        error "no waveform file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set columns {}
+    set row 0
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {$columns eq {}} {
+            set columns [llength $fields]
+            if {$columns % 2 != 0} {
+                error "$path row $row: odd column count $columns"
+            }
+            set vectors [lrepeat [expr {$columns / 2 + 1}] {}]
+        } elseif {[llength $fields] != $columns} {
+            error "$path row $row: [llength $fields] columns, expected $columns"
+        }
+        set numbers {}
+        foreach field $fields {
+            lappend numbers [number $field "$path row $row field"]
+        }
+        set time [lindex $numbers 0]
+        for {set column 0} {$column < $columns} {incr column 2} {
+            if {[lindex $numbers $column] != $time} {
+                error "$path row $row: time columns differ"
+            }
+            lset vectors [expr {$column / 2 + 1}] end+1 \
+                [lindex $numbers $column+1]
+        }
+        lset vectors 0 end+1 $time
+    }
+    if {$row == 0} {
+        error "waveform file $path is empty"
+    }
+    return $vectors
+}
+
+# First time at or after t0 where the signal crosses level in the given
+# direction, interpolated between samples.
+proc measure::crossing {time values level direction t0} {
+    set level [number $level level]
+    set t0 [number $t0 "start time"]
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall: \"$direction\""
+    }
+    if {[llength $time] != [llength $values]} {
+        error "time and values differ in length"
+    }
+    for {set i 1} {$i < [llength $time]} {incr i} {
+        set t1 [lindex $time $i-1]
+        set t2 [lindex $time $i]
+        set v1 [lindex $values $i-1]
+        set v2 [lindex $values $i]
+        if {$t2 < $t0} {
+            continue
+        }
+        if {$direction eq "rise"} {
+            set crosses [expr {$v1 < $level && $v2 >= $level}]
+        } else {
+            set crosses [expr {$v1 > $level && $v2 <= $level}]
+        }
+        if {!$crosses} {
+            continue
+        }
+        set when [expr {$t1 + ($level - $v1) / ($v2 - $v1) * ($t2 - $t1)}]
+        if {$when >= $t0} {
+            return $when
+        }
+    }
+    error "signal does not $direction through $level after $t0"
+}
+
+# Time from the clock rising through vdd/2 at or after t0 to the output
+# crossing vdd/2 in the given direction.
+proc measure::clock_to_output {time clock output vdd direction t0} {
+    set half [expr {[number $vdd vdd] / 2.0}]
+    set edge [crossing $time $clock $half rise $t0]
+    foreach sense {rise fall} {
+        if {![catch {crossing $time $output $half $sense $t0} early]
+                && $early < $edge} {
+            error "output moved at $early, before the clock edge at $edge"
+        }
+    }
+    set change [crossing $time $output $half $direction $edge]
+    return [expr {$change - $edge}]
+}
+
+# ============================================================================
+#  Simulator text output
+# ============================================================================
+
+# Reads "name = number" lines into a dict. Lines whose left side holds a
+# space (such as ngspice's "Doing analysis at TEMP = 27") are not names.
+proc measure::parse_values {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([^\s=]+)\s*=\s*(\S*)} $line -> name value]} {
+            continue
+        }
+        if {[dict exists $values $name]} {
+            error "\"$name\" appears twice"
+        }
+        dict set values $name [number $value "value of $name"]
+    }
+    return $values
+}
