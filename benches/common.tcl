@@ -117,10 +117,12 @@ Xreg clk q @RESET@ 0 0 vdd vdd dec sky130_fd_sc_hd__dfrtp_1
 #  Continuous transient
 # ======================================================================
 
-proc bench::start {deck stop saves} {
+# The transient's step also caps the internal step, so it is kept at
+# 25 ps, where a finer step moved a slice's offset by under 0.03 mV.
+proc bench::start {deck stop saves {step 25p}} {
     variable session
     variable cycle 0
-    set session [ngspipe::open $deck [list 10p $stop]]
+    set session [ngspipe::open $deck [list $step $stop]]
     foreach vector $saves {
         ngspipe::command $session "save $vector"
     }
@@ -184,11 +186,19 @@ proc bench::level {vector} {
 # of which the second is read, so the decision carries the kick and latch
 # history of normal operation.
 proc bench::decide {source node v} {
+    return [decide_count 2 $source $node $v]
+}
+
+# The same with more evaluations, for inputs that settle slowly
+proc bench::decide_count {count source node v} {
     variable session
     variable probes
+    if {$count < 2} {
+        error "a decision needs at least two evaluations, not $count"
+    }
     incr probes
     ngspipe::alter $session $source $v
-    advance 2
+    advance $count
     return [level $node]
 }
 
@@ -222,6 +232,7 @@ proc bench::logic_block {decisions} {
     if {![file isfile $vvp]} {
         error "no $vvp; build the logic first (make rtl)"
     }
+    set bridge [ivlng]
     if {[llength $decisions] != 7} {
         error "the logic takes seven decisions"
     }
@@ -240,16 +251,30 @@ proc bench::logic_block {decisions} {
     foreach node $outputs {
         lappend analog_out [string range $node 2 end]
     }
-    return [string map [list @VVP@ $vvp @AIN@ $analog_in @DIN@ $inputs \
+    return [string map [list @VVP@ $vvp @BRIDGE@ $bridge @AIN@ $analog_in @DIN@ $inputs \
         @DOUT@ $outputs @AOUT@ $analog_out] {
 * calibration logic
 .model logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
-.model logic d_cosim simulation="/usr/local/lib/ngspice/ivlng.so" sim_args=["@VVP@"] delay=100p
+.model logic d_cosim simulation="@BRIDGE@" sim_args=["@VVP@"] delay=100p
 Alogic_in [ @AIN@ ] [ @DIN@ ] logic_in
 Alogic [ @DIN@ ] [ @DOUT@ ] logic
 Alogic_out [ @DOUT@ ] [ @AOUT@ ] logic_out
 }]
+}
+
+# ngspice's Icarus bridge lies in the lib/ngspice folder beside its bin
+proc bench::ivlng {} {
+    set program [auto_execok ngspice]
+    if {$program eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set prefix [file dirname [file dirname [file normalize [lindex $program 0]]]]
+    set bridge [file join $prefix lib ngspice ivlng.so]
+    if {![file isfile $bridge]} {
+        error "no Icarus bridge at $bridge"
+    }
+    return $bridge
 }
 
 # The whole macro with its logic: supply, references, clock through 50

@@ -11,7 +11,7 @@ set worst {}
 foreach code {31 -31} {
     set deck [bench::write_deck delay_[expr {$code > 0 ? "x" : "y"}] {slice} \
         [bench::slice_fixture 1]]
-    bench::start $deck 3u {v(q) v(clkin)}
+    bench::start $deck 3u {v(q) v(clkin)} 20p
     bench::advance 20
     bench::set_code $code
     set center [expr {0.74 + $code * 1.3e-3}]

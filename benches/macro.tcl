@@ -11,16 +11,19 @@ set taps   {0.74 0.76 0.78 0.80 0.82 0.84 0.86}
 
 # Schedule
 # The supply ramps in 20 ns and RESETN rises two cycles later. Code checks
-# sit 2.5 ns before the end of each hold, in the low phase.
+# sit 2.5 ns before the end of each hold, in the low phase. VIN reaches the
+# seven input filters through 1 kOhm, a slow mode of about 7 ns, so each
+# hold is long enough to settle its move to 0.5 mV before the checked
+# evaluation.
 set reset_rise  34e-9
 set first_point [expr {$reset_rise + 66 * $period}]
 set points {}
-lappend points [list [expr {[lindex $taps 0] - 3e-3}] 8]
-lappend points [list [expr {[lindex $taps 0] + 3e-3}] 4]
+lappend points [list [expr {[lindex $taps 0] - 3e-3}] 12]
+lappend points [list [expr {[lindex $taps 0] + 3e-3}] 6]
 foreach tap [lrange $taps 1 end] {
-    lappend points [list [expr {$tap - 3e-3}] 4] [list [expr {$tap + 3e-3}] 4]
+    lappend points [list [expr {$tap - 3e-3}] 8] [list [expr {$tap + 3e-3}] 6]
 }
-lappend points {0.70 4} {0.90 4}
+lappend points {0.70 12} {0.90 12}
 
 set vin_pwl [list 0 0.90 $first_point 0.90]
 set time $first_point

@@ -16,20 +16,27 @@ set saves {v(cal_done)}
 for {set k 0} {$k < 7} {incr k} {
     lappend saves v(xdut.q$k)
 }
-bench::start $deck 3u $saves
+bench::start $deck 3u $saves 0.1n
 
-# calibration, with margin past the 64-cycle limit
-bench::advance 72
-if {[bench::level v(cal_done)] != 1} {
-    error "CAL_DONE is not high after 72 cycles"
+# calibration, RESETN rising at 34 ns, checked up to the 64-cycle limit
+bench::advance 66
+while {[bench::level v(cal_done)] != 1} {
+    if {$bench::cycle >= 72} {
+        error "CAL_DONE is not high after 72 cycles"
+    }
+    bench::advance 1
 }
 
-# one bisection per tap on the shared vin node
+# One bisection per tap on the shared vin node. VIN reaches the input
+# filters with a slow mode of about 7 ns, so VIN first rests on the tap
+# for six cycles and each probe reads the third evaluation.
 set errors {}
 for {set k 0} {$k < 7} {incr k} {
     set tap [lindex $taps $k]
-    set threshold [measure::threshold [list bench::decide vin v(xdut.q$k)] \
-        [expr {$tap - 4e-3}] [expr {$tap + 4e-3}] 0.05e-3 30]
+    ngspipe::alter $bench::session vin $tap
+    bench::advance 6
+    set threshold [measure::threshold [list bench::decide_count 3 vin v(xdut.q$k)] \
+        [expr {$tap - 3e-3}] [expr {$tap + 3e-3}] 0.1e-3 30]
     set error [expr {($threshold - $tap) * 1e3}]
     puts [format "tap %d at %.2f V: threshold %.4f V, error %+.3f mV" \
         [expr {$k + 1}] $tap $threshold $error]

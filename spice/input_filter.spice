@@ -5,11 +5,11 @@
 
 .subckt input_filter in out vss
 
-* Seven of these load the shared 1 kOhm VIN source, so the capacitor is held to
-* about 53 fF to keep the settling time constant near 1.5 ns at ss and high
-* capacitance. A 3 fC kick then moves the local node by roughly 30 mV rather
-* than a few mV, and this is the same in calibration and in conversion.
-xr in  out vss sky130_fd_pr__res_high_po w=1.41 l=3     ; about 1 kOhm, keeps the kick local over its first 0.1 ns
-xc out vss     sky130_fd_pr__cap_mim_m3_1 w=5   l=5     ; about 53 fF, sets the settling of the shared VIN node
+* The pair kicks 2 to 4 fC onto its gate at every evaluation. The local
+* capacitor takes that charge and the resistor keeps it off the shared VIN
+* node, so the kick is the same in calibration and conversion. A 1 kOhm and
+* 53 fF first cut left 8.4 mV of offset from the 1 kOhm VIN source.
+xr in  out vss sky130_fd_pr__res_high_po w=0.35 l=10   ; about 9 kOhm, isolates the kick from VIN for a whole cycle
+xc out vss     sky130_fd_pr__cap_mim_m3_1 w=14  l=14   ; about 0.4 pF, 3 fC moves it under 8 mV, time constant 3.7 ns
 
 .ends input_filter

@@ -7,7 +7,7 @@
 .subckt strongarm inp inn clk tail x y vdd vss
 
 * tail
-* 4/0.5 mirrors the 0.5/0.5 replica of tail_bias at 8:1, about 40 uA at typical
+* 3/0.15 mirrors the 0.5/0.15 replica of tail_bias at 6:1, 40 to 65 uA by tap
 XMtail s   tail vss vss sky130_fd_pr__nfet_01v8     w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * input pair

@@ -15,7 +15,7 @@ XMpa    a    pg   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 p
 XMpd    pg   pg   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * replica
-* 0.5/0.5 is one eighth of a 4/0.5 tail at the same length
+* 0.5/0.15 is one sixth of the 3/0.15 tail at the same length
 XMpo1   vbias pg  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMpo2   vbias pg  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMpo3   vbias pg  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

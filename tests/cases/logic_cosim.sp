@@ -1,6 +1,6 @@
-* cosim_smoke.sp: calibration logic in d_cosim against offset comparator models
+* logic_cosim.sp: calibration logic in d_cosim against offset comparator stand-ins
 * -----------------------------------------------------------------------------
-* cosim_smoke.sp
+* logic_cosim.sp
 * d_cosim smoke run of the calibration logic
 * -----------------------------------------------------------------------------
 
@@ -139,7 +139,7 @@ while channel < 7
   end
   meas tran word_min min word from=$&t_cal to=400n
   meas tran word_max max word from=$&t_cal to=400n
-  let moves = moves + (word_max - word_min > 0.5)
+  let moves = moves + ((word_max - word_min) gt 0.5)
   let final = word[length(word)-1]
   echo trim_word_$&channel = $&final
   let channel = channel + 1

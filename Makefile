@@ -1,0 +1,32 @@
+# ----------------------------------------------------------------------
+#  Makefile  build, test and sign-off targets of ravtrimflash
+# ----------------------------------------------------------------------
+
+CONFIG := signoff/ravtrimflash.toml
+BENCH  ?= offset
+CORNER ?= tt
+
+.PHONY: all rtl test main sim signoff pending clean
+
+all: rtl
+
+rtl:
+	tclsh scripts/build_rtl.tcl
+
+test: rtl
+	tclsh tests/all.tcl
+
+main: rtl
+	tclsh scripts/main.tcl
+
+sim: rtl
+	tclsh scripts/sim.tcl $(CONFIG) $(BENCH) $(CORNER)
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+pending:
+	tclsh scripts/pending.tcl
+
+clean:
+	tclsh scripts/clean.tcl

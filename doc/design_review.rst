@@ -1,0 +1,157 @@
+=====================================
+ravtrimflash design review findings
+=====================================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before any circuit existed, by working concrete
+cases through it. Each finding below names the failing case, its
+severity, the fix taken and the test or run that covers it. The state
+column says what the current schematic shows. A run named ``tt`` is a
+``signoff sim`` run at the typical corner while designing. A run named CI
+is the whole ``signoff run`` of the continuous integration job. Every
+figure here comes from the schematic.
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 14 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - DR1
+     - Trim step spreads 2.5 to 3 times between ss_cold at the 0.74 V tap
+       and ff_hot at the 0.86 V tap against a window of 1.71, with the tail
+       gate at VDD.
+     - high
+     - Tail gate driven from a threshold-referenced bias, hand table of
+       Id/gm and node capacitances before sizing (design notes, section 2).
+     - step bench, both end taps, three corners
+     - open: the step still spreads about 2.5 times, listed in
+       signoff/pending
+   * - DR2
+     - Raw offset sigma about 8.5 mV with a 1 um2 input pair.
+     - high
+     - Input pair 8/0.5 (4 um2), M3/M4 2/0.5 (1 um2), hand offset budget
+       in the design notes.
+     - offset bench, 30 samples at tt
+     - covered by the offset bench
+   * - DR3
+     - Kickback differs between conversion (shared VIN through 1 kOhm) and
+       calibration (both inputs on the tap).
+     - high
+     - Identical input_filter on INP and INN of every slice, 9.5 kOhm and
+       0.39 pF, sized from the kick charge.
+     - threshold bench with all seven comparators on the shared VIN
+     - partly covered: the threshold error is measured, the print of the
+       operating threshold minus the calibrated residual is not built and
+       is listed
+   * - DR4
+     - First CODE word after CAL_DONE came from the calibration
+       configuration.
+     - high
+     - CAL is released first, CODE is enabled two cycles later and
+       CAL_DONE one cycle after that.
+     - macro bench (first word at VIN 0.90 V and at 0.70 V), logic test
+       of the CAL, CODE enable and CAL_DONE order
+     - covered
+   * - DR5
+     - Threshold row measured after a Tcl trim search, not the product's
+       logic.
+     - high
+     - Threshold and macro benches calibrate with rtl/calibration.sv
+       co-simulated through d_cosim, and the macro bench places VIN at
+       every tap plus and minus 3 mV.
+     - threshold and macro benches; planted pipeline slip
+     - covered by the benches; the planted fault is not built and is
+       listed
+   * - DR6
+     - Benches read the first evaluation after an operating point.
+     - medium
+     - Every decision follows at least two evaluations at its input in one
+       continuous transient (``bench::decide`` refuses fewer).
+     - tcltest of the bisection with a stand-in and with hysteresis
+     - covered by tests/measure.test
+   * - DR7
+     - CI budget about half of what the benches need.
+     - medium
+     - Narrow search windows, continuous transients, one ngspice process
+       per search.
+     - CPU per bench from the CI run, in the README
+     - see the README
+   * - DR8
+     - Alternate cycles see opposite ripple phases.
+     - medium
+     - The ripple bench reads the threshold on both alternate cycles and
+       reports the larger shift.
+     - ripple bench, four phases, three corners
+     - covered
+   * - DR9
+     - A filtered trim rail could still be settling when the MSB is judged.
+     - medium
+     - Trim bit drivers are kit inverters on VDD itself.
+     - macro bench from a 20 ns supply ramp, RESETN two cycles later
+     - covered
+
+2. Findings of the second review
+================================
+
+A second reading of the plan and the specification raised four more
+cases. They are listed in the following table under the project's own
+numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 14 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - DR10
+     - Each SAR bit rested on one noisy decision. With a 1.9 mV step and
+       0.8 mV rms noise, one flipped bit leaves 2.7 mV of residual, and the
+       threshold budget had no noise line.
+     - high
+     - The logic takes a majority of seven decisions for the sign and for
+       every SAR bit (61 cycles to CAL_DONE). The input noise is estimated
+       by .noise in the noise bench.
+     - logic test (61 cycles), macro bench (cal_cycles), noise bench
+     - majority fixed; the half-unit centring and a noise line in the
+       threshold budget are not built and are listed
+   * - DR11
+     - A resistor-fed tail bias follows VDD, so the step grows about 1.9
+       times from ss_cold to ff_hot.
+     - high
+     - Threshold-referenced bias (Vgs/R) with a start-up circuit, and the
+       project's own start-up row.
+     - startup bench; step bench at three corners
+     - bias fixed and start-up met; the step still misses at the corners
+       and is listed
+   * - DR12
+     - Trim step and range are never checked on the extracted slice, and
+       10 % more node capacitance moves both out of their window.
+     - medium
+     - Thresholds at codes 0, 1, 30 and 31 of both signs on the extracted
+       slice at every corner.
+     - configuration of kind analog for the drawn slice
+     - not built: the slice is not drawn yet, listed
+   * - DR13
+     - X and Y on the upper NMOS of the NAND latch load the regeneration
+       nodes by the last decision, so the threshold repeats the last
+       decision by about one step.
+     - high
+     - X and Y drive the lower NMOS of each NAND stack, and the X and Y
+       pull-ups are split into narrow fingers. The forced bench searches
+       each threshold after both previous decisions and reports the
+       larger error.
+     - forced bench
+     - fixed
