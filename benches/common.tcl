@@ -36,6 +36,20 @@ proc bench::report {name value} {
     flush stdout
 }
 
+# CPU seconds of this bench and of every ngspice it has waited for, read
+# from /proc for the CI budget. Fields 14 to 17 follow the command name.
+proc bench::report_cpu {} {
+    set channel [open /proc/self/stat]
+    set text [read $channel]
+    close $channel
+    set fields [split [string trim [string range $text [expr {[string last ")" $text] + 2}] end]] " "]
+    set ticks 0
+    foreach index {11 12 13 14} {
+        incr ticks [lindex $fields $index]
+    }
+    report cpu_s [expr {$ticks / 100.0}]
+}
+
 # ======================================================================
 #  Decks
 # ======================================================================

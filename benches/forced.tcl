@@ -7,23 +7,40 @@ source [file join [file dirname [info script]] common.tcl]
 set tap    0.80
 set device @m.xdut.xsa.xm1.msky130_fd_pr__nfet_01v8_lvt\[delvto\]
 
-set deck [bench::write_deck forced {slice} [bench::slice_fixture 4 "Vdd vdd 0 {vdd}" 1]]
-bench::start $deck 4u {v(q) v(cal_done)}
-bench::advance 1
-set session $bench::session
-set nominal [ngspipe::reply $session "print $device" $device]
+set saves {v(q) v(cal_done)}
+foreach node [concat [bench::names tx 5] [bench::names ty 5]] {
+    lappend saves v($node)
+}
+
+# Two evaluations at the preset force the previous decision, and the
+# probe reads the fourth evaluation at v, because the slice's input
+# network settles with a time constant of about 4.5 ns.
+proc probe_after {preset v} {
+    ngspipe::alter $bench::session vin $preset
+    bench::advance 2
+    return [bench::decide_count 4 vin q $v]
+}
 
 # A higher threshold on the inp device needs a higher vin, so +30 mV on
-# its threshold is a +30 mV offset.
+# its threshold is a +30 mV offset. ngspice applies a threshold change
+# only when a transient starts, so each sign gets its own transient.
 set residuals {}
 foreach forced {0.030 -0.030} {
+    set deck [bench::write_deck forced {slice} [bench::slice_fixture 4 "Vdd vdd 0 {vdd}" 1]]
+    bench::start $deck 4u $saves
+    set session $bench::session
+    set nominal [ngspipe::reply $session "print $device" $device]
     ngspipe::command $session "alter $device = [expr {$nominal + $forced}]"
-    ngspipe::alter $session vresetn 0
+
+    # reset for two cycles, then the product's calibration
     bench::advance 2
     ngspipe::alter $session vresetn [bench::vdd]
-    bench::advance 70
-    if {[bench::level v(cal_done)] != 1} {
-        error "CAL_DONE is not high after 70 cycles"
+    bench::advance 66
+    while {[bench::level v(cal_done)] != 1} {
+        if {$bench::cycle >= 72} {
+            error "CAL_DONE is not high after 70 cycles"
+        }
+        bench::advance 1
     }
     set word {}
     foreach side {x y} {
@@ -35,7 +52,7 @@ foreach forced {0.030 -0.030} {
     }
 
     # threshold entered from both previous decisions
-    set found [measure::both_sides [list bench::decide_after vin q] \
+    set found [measure::both_sides probe_after \
         [expr {$tap - 4e-3}] [expr {$tap + 4e-3}] 0.05e-3 30 \
         [expr {$tap - 10e-3}] [expr {$tap + 10e-3}]]
     foreach threshold $found side {low high} {
@@ -44,7 +61,8 @@ foreach forced {0.030 -0.030} {
             [expr {$forced * 1e3}] {*}$word $side $residual]
         lappend residuals $residual
     }
+    bench::finish
 }
-bench::finish
 
 bench::report residual_mv [expr {abs([measure::worst_magnitude $residuals])}]
+bench::report_cpu

@@ -182,3 +182,4 @@ foreach {rise until volts} [list $reset_rise $reset_fall 0.90 $second_rise $stop
 
 bench::report function_errors $errors
 bench::report cal_cycles [measure::largest $cycles]
+bench::report_cpu

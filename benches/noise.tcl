@@ -71,3 +71,4 @@ if {$gain <= 0} {
 }
 puts [format "transresistance gain %.4g V/V at 1 kHz" $gain]
 bench::report input_rms_mv [expr {[dict get $values onoise_total] / $gain * 1e3}]
+bench::report_cpu

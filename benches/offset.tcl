@@ -9,8 +9,10 @@ bench::start $deck 5u {v(q)}
 bench::advance 20
 bench::set_code 0
 
-# tap 4 sits at 0.80 V
-set threshold [measure::threshold {bench::decide vin q} 0.77 0.83 0.05e-3 40]
+# Tap 4 sits at 0.80 V. Each probe reads the fourth evaluation, so the
+# input filter has settled the previous probe to about 1 %.
+set threshold [measure::threshold {bench::decide_count 4 vin q} 0.77 0.83 0.05e-3 40]
 bench::finish
 
 bench::report raw_mv [expr {($threshold - 0.80) * 1e3}]
+bench::report_cpu

@@ -48,3 +48,4 @@ set supply [expr {[dict get $values supply_w] * 1e3}]
 set ladder [expr {[dict get $values ladder_w] * 1e3}]
 puts [format "supply %.4f mW, ladder %.4f mW" $supply $ladder]
 bench::report total_mw [expr {$supply + $ladder}]
+bench::report_cpu

@@ -61,3 +61,4 @@ bench::finish
 
 bench::report shift_mv [expr {abs([measure::worst_magnitude $shifts])}]
 bench::report probes $bench::probes
+bench::report_cpu

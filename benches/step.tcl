@@ -4,15 +4,18 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-set resolution 0.1e-3
-set window     0.6e-3
+set resolution 0.15e-3
+set window     0.55e-3
 set nominal    1.6e-3
 set tap_volts  {1 0.74 7 0.86}
 
-# Threshold at the running code, searched around a prediction
+# Threshold at the running code, searched around a prediction. Each probe
+# reads the third evaluation, because the input filter settles with a
+# time constant of about 4.5 ns and the first probe of a code lies one
+# step from the last one.
 proc search {center} {
     global resolution window
-    return [measure::threshold {bench::decide vin q} \
+    return [measure::threshold {bench::decide_count 3 vin q} \
         [expr {$center - $window}] [expr {$center + $window}] $resolution 24]
 }
 
@@ -61,3 +64,4 @@ bench::report max_mv [tcl::mathfunc::max {*}$steps]
 bench::report range_mv [tcl::mathfunc::min {*}$ranges]
 bench::report monotonic_errors $monotonic_errors
 bench::report probes $bench::probes
+bench::report_cpu

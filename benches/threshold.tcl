@@ -29,12 +29,12 @@ while {[bench::level v(cal_done)] != 1} {
 
 # One bisection per tap on the shared vin node. VIN reaches the input
 # filters with a slow mode of about 7 ns, so VIN first rests on the tap
-# for six cycles and each probe reads the third evaluation.
+# for four cycles and each probe reads the third evaluation.
 set errors {}
 for {set k 0} {$k < 7} {incr k} {
     set tap [lindex $taps $k]
     ngspipe::alter $bench::session vin $tap
-    bench::advance 6
+    bench::advance 4
     set threshold [measure::threshold [list bench::decide_count 3 vin v(xdut.q$k)] \
         [expr {$tap - 3e-3}] [expr {$tap + 3e-3}] 0.1e-3 30]
     set error [expr {($threshold - $tap) * 1e3}]
@@ -46,3 +46,4 @@ bench::finish
 
 bench::report error_mv [expr {abs([measure::worst_magnitude $errors])}]
 bench::report probes $bench::probes
+bench::report_cpu
