@@ -45,12 +45,18 @@ foreach {tap volts} $tap_volts {
     }
     bench::finish
 
+    set tap_steps {}
     for {set code -31} {$code < 31} {incr code} {
         set step [expr {$found([expr {$code + 1}]) - $found($code)}]
         if {$step <= 0} {
             incr monotonic_errors
         }
-        lappend steps [expr {$step * 1e3}]
+        lappend tap_steps [expr {$step * 1e3}]
+    }
+    lappend steps {*}$tap_steps
+    foreach code {-31 -30 -16 -1 0 1 15 30} {
+        puts [format "tap %d: step from code %+d to %+d: %.3f mV" $tap $code \
+            [expr {$code + 1}] [lindex $tap_steps [expr {$code + 31}]]]
     }
     set up   [expr {($found(31) - $found(0)) * 1e3}]
     set down [expr {($found(0) - $found(-31)) * 1e3}]
