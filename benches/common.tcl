@@ -127,6 +127,22 @@ Xreg clk q @RESET@ 0 0 vdd vdd dec sky130_fd_sc_hd__dfrtp_1
     return $fixture
 }
 
+# Runs a deck in batch and returns the named values that it printed
+proc bench::run_batch {deck names} {
+    if {[catch {exec ngspice -b $deck 2>@1} log]} {
+        puts $log
+        error "ngspice failed on [file tail $deck]"
+    }
+    set values [measure::parse_values $log]
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            puts $log
+            error "[file tail $deck] printed no $name"
+        }
+    }
+    return $values
+}
+
 # ======================================================================
 #  Continuous transient
 # ======================================================================
@@ -223,6 +239,19 @@ proc bench::decide_after {source node preset v} {
     ngspipe::alter $session $source $preset
     advance 2
     return [decide $source $node $v]
+}
+
+# Runs on from cycle first until CAL_DONE is high, which the product's
+# logic must reach by cycle last
+proc bench::await_cal_done {first last} {
+    variable cycle
+    advance [expr {$first - $cycle}]
+    while {[level v(cal_done)] != 1} {
+        if {$cycle >= $last} {
+            error "CAL_DONE is not high after $last cycles"
+        }
+        advance 1
+    }
 }
 
 # ======================================================================

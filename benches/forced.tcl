@@ -25,6 +25,7 @@ proc probe_after {preset v} {
 # its threshold is a +30 mV offset. ngspice applies a threshold change
 # only when a transient starts, so each sign gets its own transient.
 set residuals {}
+set memories {}
 foreach forced {0.030 -0.030} {
     set deck [bench::write_deck forced {slice} [bench::slice_fixture 4 "Vdd vdd 0 {vdd}" 1]]
     bench::start $deck 4u $saves
@@ -35,13 +36,7 @@ foreach forced {0.030 -0.030} {
     # reset for two cycles, then the product's calibration
     bench::advance 2
     ngspipe::alter $session vresetn [bench::vdd]
-    bench::advance 66
-    while {[bench::level v(cal_done)] != 1} {
-        if {$bench::cycle >= 72} {
-            error "CAL_DONE is not high after 70 cycles"
-        }
-        bench::advance 1
-    }
+    bench::await_cal_done 68 72
     set word {}
     foreach side {x y} {
         set magnitude 0
@@ -61,8 +56,10 @@ foreach forced {0.030 -0.030} {
             [expr {$forced * 1e3}] {*}$word $side $residual]
         lappend residuals $residual
     }
+    lappend memories [expr {abs([lindex $found 1] - [lindex $found 0]) * 1e3}]
     bench::finish
 }
 
 bench::report residual_mv [expr {abs([measure::worst_magnitude $residuals])}]
+bench::report memory_mv [measure::largest $memories]
 bench::report_cpu

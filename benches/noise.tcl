@@ -48,17 +48,7 @@ print onoise_total
 } $tap $tap [expr {$tap + 2e-3}] $probe_clock $probe_x]
 
 set deck [bench::write_deck noise {slice} $body]
-if {[catch {exec ngspice -b $deck 2>@1} log]} {
-    puts $log
-    error "ngspice failed on the noise deck"
-}
-set values [measure::parse_values $log]
-foreach name {tint gain onoise_total} {
-    if {![dict exists $values $name]} {
-        puts $log
-        error "noise deck printed no $name"
-    }
-}
+set values [bench::run_batch $deck {tint gain onoise_total}]
 set tint [dict get $values tint]
 if {$tint <= 0} {
     error "integration time $tint is not positive"

@@ -20,26 +20,18 @@ append body [format {
 .control
 set num_threads=1
 option interp
-save v(cal_done) i(vdd) i(vrefh) i(vrefl)
+save v(cal_done) v(vdd) v(vrefh) v(vrefl) i(vdd) i(vrefh) i(vrefl)
 tran 0.1n %g
+let supply = -v(vdd) * i(vdd)
+let ladder = -v(vrefh) * i(vrefh) - v(vrefl) * i(vrefl)
 meas tran done find v(cal_done) at=%g
-meas tran supply_w avg par('-{vdd}*i(vdd)') from=%g to=%g
-meas tran ladder_w avg par('-0.88*i(vrefh)-0.72*i(vrefl)') from=%g to=%g
+meas tran supply_w avg supply from=%g to=%g
+meas tran ladder_w avg ladder from=%g to=%g
 .endc
 } $stop $start $start $stop $start $stop]
 
 set deck [bench::write_deck power {slice core ravtrimflash_analog} $body]
-if {[catch {exec ngspice -b $deck 2>@1} log]} {
-    puts $log
-    error "ngspice failed on the power deck"
-}
-set values [measure::parse_values $log]
-foreach name {done supply_w ladder_w} {
-    if {![dict exists $values $name]} {
-        puts $log
-        error "power deck printed no $name"
-    }
-}
+set values [bench::run_batch $deck {done supply_w ladder_w}]
 if {[dict get $values done] < 0.8 * [bench::vdd]} {
     error "CAL_DONE is not high when the average starts"
 }

@@ -19,13 +19,7 @@ for {set k 0} {$k < 7} {incr k} {
 bench::start $deck 3u $saves 0.1n
 
 # calibration, RESETN rising at 34 ns, checked up to the 64-cycle limit
-bench::advance 66
-while {[bench::level v(cal_done)] != 1} {
-    if {$bench::cycle >= 72} {
-        error "CAL_DONE is not high after 72 cycles"
-    }
-    bench::advance 1
-}
+bench::await_cal_done 66 72
 
 # One bisection per tap on the shared vin node. VIN reaches the input
 # filters with a slow mode of about 7 ns, so VIN first rests on the tap

@@ -146,7 +146,32 @@ ten minutes on its first tap. Slices now run at 25 ps and the macro-level
 benches at 0.1 ns. The untrimmed offset of one slice moved by 0.12 mV
 between 10 ps and 0.1 ns.
 
-4.7 Logic test deck
+4.7 Step compression
+--------------------
+
+The step bench at tt (``signoff sim ... step --corner tt``) found steps
+from 0.64 mV to 1.94 mV on the schematic, against 1.17 mV to 2.0 mV. Every
+code adds on-units to the node that already carries them, so Cxy nearly
+doubles from code 0 to code 31 and the incremental step falls roughly
+with the square of the node capacitance. Larger fixed capacitance on X and
+Y cuts the compression only slowly, because the ratio of the last to the
+first step is about (A / (A + 31 dC))^2, with A = 2 Cpq + Cxy at code 0.
+Holding the step within 10 % would need A near 0.5 pF, which would cut the
+step tenfold. A trim that keeps the sum of the X and Y loads constant, or
+a weighting that grows with code, is the likely way out. This is open and
+the step rows are listed.
+
+4.8 Regeneration delay
+----------------------
+
+The delay bench at tt gave 2.18 ns (falling output, code +31) and 2.34 ns
+(rising output, code -31) on the schematic at 1 mV overdrive, against
+2.3 ns. The full bank doubles the load on X or Y, and the tail runs at
+only 40 to 65 uA. Cross-coupled pairs of 3.4/0.3 um in place of 2/0.5 um
+gained only 0.07 ns. The row is listed until the slice is resized and
+drawn.
+
+4.9 Logic test deck
 -------------------
 
 In the co-simulated logic test, a ``>`` inside an ngspice ``let`` was taken
