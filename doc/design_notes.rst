@@ -149,9 +149,9 @@ between 10 ps and 0.1 ns.
 4.7 Step compression
 --------------------
 
-The step bench at tt (``signoff sim ... step --corner tt``) found steps
-from 0.64 mV to 1.94 mV on the schematic, against 1.17 mV to 2.0 mV. Every
-code adds on-units to the node that already carries them, so Cxy nearly
+After the carry fix of section 4.8, the step bench at tt (``signoff sim
+... step --corner tt``) found steps from 0.84 mV to 1.94 mV on the
+schematic, against 1.17 mV to 2.0 mV. Every code adds on-units to the node that already carries them, so Cxy nearly
 doubles from code 0 to code 31 and the incremental step falls roughly
 with the square of the node capacitance. Larger fixed capacitance on X and
 Y cuts the compression only slowly, because the ratio of the last to the
@@ -161,7 +161,19 @@ step tenfold. A trim that keeps the sum of the X and Y loads constant, or
 a weighting that grows with code, is the likely way out. This is open and
 the step rows are listed.
 
-4.8 Regeneration delay
+4.8 Carry step
+--------------
+
+The first step bench at tt found its smallest step, 0.64 mV, at the code
+15 to 16 carry, while the steps at code 30 to 31 were 1.1 to 1.4 mV. All
+units are equal, so the carry should not stand out. X couples into the bit
+lines through the units' channels while it falls, and an inv_1 holds the
+16-unit line no better than the 1-unit line. The bit drivers now grow with
+their groups (inv_1, inv_1, inv_2, inv_4, inv_8). In the same bench the
+carry step rose to 1.33 mV at tap 1 and 1.46 mV at tap 7, and the smallest
+step moved to the end of the range (0.84 mV, code -31 to -30 at tap 1).
+
+4.9 Regeneration delay
 ----------------------
 
 The delay bench at tt gave 2.18 ns (falling output, code +31) and 2.34 ns
@@ -171,7 +183,24 @@ only 40 to 65 uA. Cross-coupled pairs of 3.4/0.3 um in place of 2/0.5 um
 gained only 0.07 ns. The row is listed until the slice is resized and
 drawn.
 
-4.9 Logic test deck
+4.10 No regeneration at ss_cold
+------------------------------
+
+At ss_cold every comparator of the macro decided 0 whatever its input, so
+the calibration drove every word to y 31 and CODE stayed at 0 (macro bench
+in the CI run). A scratch ngspice run of one slice at ss_cold, outside
+CI, with VIN 20 mV above tap 4, showed why. The tail gate reached only
+0.95 V by the end of the 2.5 ns evaluation, X fell only to 0.84 V and Y to
+1.36 V, and the latch kept its old state. The tail driver is too weak. Its
+1 um PMOS sees only about 1 V of gate drive from vbias, and its NMOS half
+stops a threshold below the clock. In the same scratch run with a 4 um
+PMOS and a 2 um NMOS in the tail driver, the tail gate reached 1.01 V,
+X fell to 0.12 V and the decision was right. The larger driver is not yet
+in the slice, because every corner figure must then be run again. Until it
+is, the ss_cold runs of most benches abort or read nonsense, and their rows
+are listed.
+
+4.11 Logic test deck
 -------------------
 
 In the co-simulated logic test, a ``>`` inside an ngspice ``let`` was taken

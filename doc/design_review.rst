@@ -133,7 +133,8 @@ numbers.
      - high
      - Threshold-referenced bias (Vgs/R) with a start-up circuit, and the
        project's own start-up row.
-     - startup bench; step bench at three corners
+     - startup bench and the project's own row bias_startup (within 1 %
+       by 100 ns after the supply ramp); step bench at three corners
      - bias fixed and start-up met; the step still misses at the corners
        and is listed
    * - DR12
@@ -153,5 +154,6 @@ numbers.
        pull-ups are split into narrow fingers. The forced bench searches
        each threshold after both previous decisions and reports the
        larger error.
-     - forced bench
+     - forced bench, and the project's own row latch_memory (at most
+       1 mV between the two previous decisions)
      - fixed

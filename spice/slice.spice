@@ -21,19 +21,23 @@ Xfn    inns  inn   vss input_filter
 Xsa    inp   inn   clk  tail x y vdd vss strongarm
 
 * trim banks and bit drivers
-* kit inverters on vdd itself, so no trim rail has to settle after power-up
+* Kit inverters on vdd itself, so no trim rail has to settle after
+* power-up. X couples into each bit line through its units while it
+* falls, so the driver grows with its group. With inv_1 on every group,
+* the 16-unit line bounced and the step at the code 15 to 16 carry fell
+* to 0.64 mV.
 Xbx    x   bx0 bx1 bx2 bx3 bx4 vss trim_bank
 Xby    y   by0 by1 by2 by3 by4 vss trim_bank
 Xdx0   tx0 vss vss vdd vdd bx0 sky130_fd_sc_hd__inv_1
 Xdx1   tx1 vss vss vdd vdd bx1 sky130_fd_sc_hd__inv_1
-Xdx2   tx2 vss vss vdd vdd bx2 sky130_fd_sc_hd__inv_1
-Xdx3   tx3 vss vss vdd vdd bx3 sky130_fd_sc_hd__inv_1
-Xdx4   tx4 vss vss vdd vdd bx4 sky130_fd_sc_hd__inv_1
+Xdx2   tx2 vss vss vdd vdd bx2 sky130_fd_sc_hd__inv_2
+Xdx3   tx3 vss vss vdd vdd bx3 sky130_fd_sc_hd__inv_4
+Xdx4   tx4 vss vss vdd vdd bx4 sky130_fd_sc_hd__inv_8
 Xdy0   ty0 vss vss vdd vdd by0 sky130_fd_sc_hd__inv_1
 Xdy1   ty1 vss vss vdd vdd by1 sky130_fd_sc_hd__inv_1
-Xdy2   ty2 vss vss vdd vdd by2 sky130_fd_sc_hd__inv_1
-Xdy3   ty3 vss vss vdd vdd by3 sky130_fd_sc_hd__inv_1
-Xdy4   ty4 vss vss vdd vdd by4 sky130_fd_sc_hd__inv_1
+Xdy2   ty2 vss vss vdd vdd by2 sky130_fd_sc_hd__inv_2
+Xdy3   ty3 vss vss vdd vdd by3 sky130_fd_sc_hd__inv_4
+Xdy4   ty4 vss vss vdd vdd by4 sky130_fd_sc_hd__inv_8
 
 * output latch
 Xsr    x   y   q   qb vdd vss sr_latch
