@@ -58,7 +58,81 @@ The macro's ports are listed in the following table.
 
 ## 3 Results
 
-RESULTS_TABLE
+All figures below come from the schematic (hand-written SPICE with
+estimated wire loads, kit devices, logic co-simulated where a row needs
+it). None comes from a layout or from the model, which do not exist yet.
+They were made by one whole `signoff run signoff/ravtrimflash.toml` on
+2026-12-25, the command that CI runs, and each bench's own log lies in
+`build/signoff/ravtrimflash/spec/BENCH/CORNER/command.log`. "none" means
+that the run gave no value, because at ss_cold the comparators do not
+regenerate (design notes, section 4.10).
+
+The results against the specification's rows are listed in the
+following table.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| function_typical (wrong codes) | 0 | 0 | | | met |
+| function_corners (wrong codes) | 0 | 0 | 15 | 0 | open |
+| cal_done_cycles | at most 64 | 61 | 61 | 61 | met |
+| threshold_error (mV, 3 samples) | at most 3 | 2.30 | none | 2.48 | open |
+| forced_offset (mV) | at most 3 | 2.08 | none | 1.73 | open |
+| clock_to_output (ns, schematic) | at most 2.3 | 2.34 | none | 2.07 | open |
+| ripple_shift (mV, four phases) | at most 3 | 0.73 | none | 1.05 | open |
+| power (mW) | at most 1.2 | 0.555 | | | met |
+| trim_step_min (mV) | at least 1.17 | 0.84 | none | 1.12 | open |
+| trim_step_max (mV) | at most 2.0 | 1.94 | none | 2.22 | open |
+| trim_range (mV) | at least 36 | 38.2 | none | 46.2 | open |
+| trim_monotonic (errors) | 0 | 0 | none | 0 | open |
+| raw_offset_sigma (mV, 30 samples) | at most 6 | 3.87 | | | met |
+| input_noise (mV rms, estimate from .noise, stretch) | at most 0.8 | 0.29 | 0.12 | 0.37 | met |
+| bias_startup (ns, own row) | at most 100 | 41.7 | 55.3 | 35.5 | met |
+| latch_memory (mV, own row) | at most 1 | 0.34 | none | 0.03 | open |
+| model_agreement, logic_bench, logic_reset, flow rows | | | | | not built |
+
+The trim step at the three corners, from the same run, is given in the
+following table. The smallest step lies at the ends of the range, where
+the on-bank loads the node most, and the largest at codes -1 to +1.
+
+| Corner | Smallest step (mV) | Largest step (mV) | Range, smaller sign (mV) |
+|---|---|---|---|
+| tt | 0.84 | 1.94 | 38.2 |
+| ss_cold | none | none | none |
+| ff_hot | 1.12 | 2.22 | 46.2 |
+
+Every open row, and every part not built yet, is listed with its reason
+in `signoff/pending`.
+
+### 3.1 CPU time
+
+The CPU time of each bench in the same run is given in the following
+table, against the budget of the plan (under 180 core-minutes in all, no
+run over 10 minutes). Each Tcl bench prints the CPU seconds of itself and
+of its ngspice processes. The start-up bench is a plain deck and prints
+none. signoff ran eight benches side by side on eight cores, which made
+each run slower than alone (the threshold bench took 9.2 minutes alone
+at tt and 12 to 14 minutes here).
+
+| Bench | Runs | Largest run (min) | Total (min) | Runs without a figure |
+|---|---|---|---|---|
+| delay | 3 | 1.1 | 2.1 | 1 |
+| forced | 3 | 2.6 | 5.2 | 1 |
+| macro | 3 | 12.2 | 34.5 | 0 |
+| noise | 3 | 0.1 | 0.3 | 0 |
+| offset | 30 | 0.5 | 12.2 | 0 |
+| power | 1 | 5.6 | 5.6 | 0 |
+| ripple | 12 | 1.1 | 8.6 | 4 |
+| startup | 3 | 0.0 | 0.0 | 3 |
+| step | 3 | 11.5 | 22.2 | 1 |
+| threshold | 9 | 14.0 | 75.4 | 3 |
+| all | | | 166.0 | |
+
+The total is within 180 core-minutes, but the macro, step and threshold
+benches exceed 10 minutes a run, which is listed. The run took 39 minutes
+of wall time. Four ss_cold ripple runs hung in a timestep crawl and were
+stopped by hand after about 24 minutes, and the ripple bench's time-out
+now stops such a run after 9. The table is printed by `tclsh
+scripts/cpu_table.tcl`.
 
 ## 4 Use
 
