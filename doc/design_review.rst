@@ -8,10 +8,9 @@ ravtrimflash design review findings
 The plan was reviewed before any circuit existed, by working concrete
 cases through it. Each finding below names the failing case, its
 severity, the fix taken and the test or run that covers it. The state
-column says what the current schematic shows. A run named ``tt`` is a
-``signoff sim`` run at the typical corner while designing. A run named CI
-is the whole ``signoff run`` of the continuous integration job. Every
-figure here comes from the schematic.
+column says what the current schematic shows. Every figure here comes
+from the schematic, in the whole ``signoff run`` of 2026-12-25 that the
+README's results table also reports.
 
 The findings of the first review are listed in the following table.
 
@@ -33,15 +32,15 @@ The findings of the first review are listed in the following table.
      - Tail gate driven from a threshold-referenced bias, hand table of
        Id/gm and node capacitances before sizing (design notes, section 2).
      - step bench, both end taps, three corners
-     - open: the step still spreads about 2.5 times, listed in
-       signoff/pending
+     - open: 0.84 to 1.94 mV at tt and 1.12 to 2.22 mV at ff_hot, no
+       value at ss_cold, listed in signoff/pending
    * - DR2
      - Raw offset sigma about 8.5 mV with a 1 um2 input pair.
      - high
      - Input pair 8/0.5 (4 um2), M3/M4 2/0.5 (1 um2), hand offset budget
        in the design notes.
      - offset bench, 30 samples at tt
-     - covered by the offset bench
+     - met: 3.87 mV sigma
    * - DR3
      - Kickback differs between conversion (shared VIN through 1 kOhm) and
        calibration (both inputs on the tap).
@@ -49,9 +48,9 @@ The findings of the first review are listed in the following table.
      - Identical input_filter on INP and INN of every slice, 9.5 kOhm and
        0.39 pF, sized from the kick charge.
      - threshold bench with all seven comparators on the shared VIN
-     - partly covered: the threshold error is measured, the print of the
-       operating threshold minus the calibrated residual is not built and
-       is listed
+     - partly covered: 2.30 mV at tt and 2.48 mV at ff_hot, no value at
+       ss_cold; the print of the operating threshold minus the calibrated
+       residual is not built and is listed
    * - DR4
      - First CODE word after CAL_DONE came from the calibration
        configuration.
@@ -83,15 +82,16 @@ The findings of the first review are listed in the following table.
      - medium
      - Narrow search windows, continuous transients, one ngspice process
        per search.
-     - CPU per bench from the CI run, in the README
-     - see the README
+     - CPU per bench from the sign-off run, in the README
+     - open: 166 core-minutes in all, but three benches take over 10
+       minutes a run when run side by side, listed
    * - DR8
      - Alternate cycles see opposite ripple phases.
      - medium
      - The ripple bench reads the threshold on both alternate cycles and
        reports the larger shift.
      - ripple bench, four phases, three corners
-     - covered
+     - covered: 0.73 mV at tt and 1.05 mV at ff_hot, no value at ss_cold
    * - DR9
      - A filtered trim rail could still be settling when the MSB is judged.
      - medium
