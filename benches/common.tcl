@@ -13,7 +13,6 @@ namespace eval bench {
     variable session {}
     variable cycle 0
     variable probes 0
-    variable metastable 0
 }
 
 # ======================================================================
@@ -170,8 +169,6 @@ proc bench::finish {} {
 proc bench::advance {count} {
     variable session
     variable cycle
-    variable period
-    variable first_edge
     incr cycle $count
     ngspipe::run_to $session [now]
 }
@@ -200,16 +197,11 @@ proc bench::set_code {code} {
 
 # Reads the latch output against vdd/2. A probe that lands within a few
 # microvolts of the threshold can leave the latch near mid level, and that
-# probe may go either way, so it is counted but not refused.
+# probe may go either way.
 proc bench::level {vector} {
     variable session
-    variable metastable
     set value [ngspipe::last $session $vector]
-    set high [vdd]
-    if {$value > 0.2 * $high && $value < 0.8 * $high} {
-        incr metastable
-    }
-    return [expr {$value > 0.5 * $high}]
+    return [expr {$value > 0.5 * [vdd]}]
 }
 
 # One decision at input v: two evaluations at v in the running transient,
@@ -233,12 +225,12 @@ proc bench::decide_count {count source node v} {
 }
 
 # Same, after two evaluations at a preset input that forces the previous
-# decision.
-proc bench::decide_after {source node preset v} {
+# decision
+proc bench::decide_after {count source node preset v} {
     variable session
     ngspipe::alter $session $source $preset
     advance 2
-    return [decide $source $node $v]
+    return [decide_count $count $source $node $v]
 }
 
 # Runs on from cycle first until CAL_DONE is high, which the product's

@@ -12,15 +12,6 @@ foreach node [concat [bench::names tx 5] [bench::names ty 5]] {
     lappend saves v($node)
 }
 
-# Two evaluations at the preset force the previous decision, and the
-# probe reads the fourth evaluation at v, because the slice's input
-# network settles with a time constant of about 4.5 ns.
-proc probe_after {preset v} {
-    ngspipe::alter $bench::session vin $preset
-    bench::advance 2
-    return [bench::decide_count 4 vin q $v]
-}
-
 # A higher threshold on the inp device needs a higher vin, so +30 mV on
 # its threshold is a +30 mV offset. ngspice applies a threshold change
 # only when a transient starts, so each sign gets its own transient.
@@ -46,8 +37,10 @@ foreach forced {0.030 -0.030} {
         lappend word $magnitude
     }
 
-    # threshold entered from both previous decisions
-    set found [measure::both_sides probe_after \
+    # Threshold entered from both previous decisions. Each probe reads the
+    # fourth evaluation, because the slice's input network settles with a
+    # time constant of about 4.5 ns.
+    set found [measure::both_sides [list bench::decide_after 4 vin q] \
         [expr {$tap - 4e-3}] [expr {$tap + 4e-3}] 0.05e-3 30 \
         [expr {$tap - 10e-3}] [expr {$tap + 10e-3}]]
     foreach threshold $found side {low high} {

@@ -20,12 +20,31 @@ set corners {
 set lvt   m.xsa.xm1.msky130_fd_pr__nfet_01v8_lvt
 set omega [expr {2 * acos(-1) * 1e9}]
 
-proc run_point {name process vdd temp tap} {
-    global root kit out_dir lvt omega
-    set deck [file join $out_dir $name.sp]
+# One ac probe: the capacitance at node, read as Im(Y)/w, after the
+# commands in before
+proc probe {name source node {before {}}} {
+    global omega
+    set lines $before
+    lappend lines "alter $source acmag=1" "ac lin 1 1e9 1e9" \
+        "let cval = imag(1 / v($node)) / $omega" "echo $name = \$&cval"
+    return [join $lines \n]
+}
+
+proc run_point {point process vdd temp tap} {
+    global root kit out_dir lvt
+    set deck [file join $out_dir $point.sp]
     set channel [open $deck w]
+    # X at codes 0, 1 and 31 with the X probe left on
+    set probes [join [list \
+        [probe cap_ion ion gon] "alter ion acmag=0" \
+        [probe cap_ioff ioff goff] "alter ioff acmag=0" \
+        [probe cap_ix0 ix x] \
+        [probe cap_ix1 ix x {"alter vbx0 dc=0"}] \
+        [probe cap_ix31 ix x {"alter vbx1 dc=0" "alter vbx2 dc=0" "alter vbx3 dc=0" "alter vbx4 dc=0"}]] \n]
+    set probe_ip "[probe cap_ip ip xsa.p]\nalter ip acmag=0"
     puts $channel [string map [list @KIT@ $kit @PROCESS@ $process @VDD@ $vdd \
-        @TEMP@ $temp @TAP@ $tap @ROOT@ $root @LVT@ $lvt @OMEGA@ $omega] {* hand table point
+        @TEMP@ $temp @TAP@ $tap @ROOT@ $root @LVT@ $lvt \
+        @PROBE_IP@ $probe_ip @PROBES@ $probes] {* hand table point
 .lib @KIT@ @PROCESS@
 .include @ROOT@/spice/strongarm.spice
 .include @ROOT@/spice/tail_bias.spice
@@ -82,38 +101,10 @@ op
 print @@LVT@[id] @@LVT@[gm]
 alter cx 1e-6
 alter cy 1e-6
-alter ip acmag=1
-ac lin 1 1e9 1e9
-let cval = imag(1 / v(xsa.p)) / @OMEGA@
-echo cap_ip = $&cval
-alter ip acmag=0
+@PROBE_IP@
 alter cx 1e-18
 alter cy 1e-18
-alter ion acmag=1
-ac lin 1 1e9 1e9
-let cval = imag(1 / v(gon)) / @OMEGA@
-echo cap_ion = $&cval
-alter ion acmag=0
-alter ioff acmag=1
-ac lin 1 1e9 1e9
-let cval = imag(1 / v(goff)) / @OMEGA@
-echo cap_ioff = $&cval
-alter ioff acmag=0
-alter ix acmag=1
-ac lin 1 1e9 1e9
-let cval = imag(1 / v(x)) / @OMEGA@
-echo cap_ix0 = $&cval
-alter vbx0 dc=0
-ac lin 1 1e9 1e9
-let cval = imag(1 / v(x)) / @OMEGA@
-echo cap_ix1 = $&cval
-alter vbx1 dc=0
-alter vbx2 dc=0
-alter vbx3 dc=0
-alter vbx4 dc=0
-ac lin 1 1e9 1e9
-let cval = imag(1 / v(x)) / @OMEGA@
-echo cap_ix31 = $&cval
+@PROBES@
 .endc
 .end}]
     close $channel
@@ -130,7 +121,7 @@ echo cap_ix31 = $&cval
     foreach name {id gm cap_ip cap_ix0 cap_ix1 cap_ix31 cap_ion cap_ioff} {
         if {![dict exists $values $name]} {
             puts stderr $log
-            error "$name missing at $name"
+            error "$name missing at point $point"
         }
     }
     return $values
