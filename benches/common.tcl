@@ -86,7 +86,7 @@ Vresetn resetn 0 0}
     } else {
         set select "Vcal  calb 0 0\nVcaln caln 0 {vdd}"
         set trims {}
-        foreach node [concat [names tx 5] [names ty 5]] {
+        foreach node [concat [names tx 5] [names ty 5] cx0 cy0] {
             append trims "V$node $node 0 0\n"
         }
         set reset vdd
@@ -101,7 +101,7 @@ Vresetn resetn 0 0}
 Vrefh vrefh 0 0.88
 Vrefl vrefl 0 0.72
 Xlad vrefh vrefl tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
-Xbias vbias vdd 0 tail_bias
+Xbias pbias vdd 0 tail_bias
 
 * clock
 Vclk clkin 0 pulse(0 {vdd} @EDGE@ 50p 50p @HIGH@ @PERIOD@)
@@ -117,7 +117,7 @@ Rin vins vin 1k
 * trim bits
 @TRIMS@
 * device under test and its decision register
-Xdut vin tap@TAP@ clk calb caln vbias tx0 tx1 tx2 tx3 tx4 ty0 ty1 ty2 ty3 ty4 q qb vdd 0 slice
+Xdut vin tap@TAP@ clk calb caln pbias tx0 tx1 tx2 tx3 tx4 ty0 ty1 ty2 ty3 ty4 cx0 cy0 q qb vdd 0 slice
 Xreg clk q @RESET@ 0 0 vdd vdd dec sky130_fd_sc_hd__dfrtp_1
 }]
     if {$logic} {
@@ -193,6 +193,14 @@ proc bench::set_code {code} {
         ngspipe::alter $session vtx$bit [expr {($on && $code > 0) ? $high : 0}]
         ngspipe::alter $session vty$bit [expr {($on && $code < 0) ? $high : 0}]
     }
+}
+
+# Centring units: 1 turns the unit on node x or y on
+proc bench::set_centre {x y} {
+    variable session
+    set high [vdd]
+    ngspipe::alter $session vcx0 [expr {$x ? $high : 0}]
+    ngspipe::alter $session vcy0 [expr {$y ? $high : 0}]
 }
 
 # Reads the latch output against vdd/2. A probe that lands within a few
@@ -322,7 +330,7 @@ proc bench::macro_fixture {supply resetn vin} {
     set ty [names ty 35]
     return [string map [list @SUPPLY@ $supply @RESETN@ $resetn @VIN@ $vin \
         @EDGE@ $first_edge @HIGH@ [expr {$half - 50e-12}] @PERIOD@ $period \
-        @TX@ $tx @TY@ $ty] {
+        @TX@ $tx @TY@ $ty @CX@ [names cx 7] @CY@ [names cy 7]] {
 * supply
 @SUPPLY@
 
@@ -340,6 +348,7 @@ Rin vins vin 1k
 Xdut vin vrefh vrefl clk resetn cal code_enable
 + @TX@
 + @TY@
++ @CX@ @CY@
 + dec0 dec1 dec2 dec3 dec4 dec5 dec6 code0 code1 code2 code3 code4 code5 code6 vdd 0
 + ravtrimflash_analog
 }][logic_block [names dec 7]]

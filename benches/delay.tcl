@@ -1,45 +1,47 @@
 # ----------------------------------------------------------------------
-#  delay.tcl  clock to latch output at 1 mV overdrive, full trim
+#  delay.tcl  clock to latch output at 1 mV overdrive, codes 0 and 31
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [info script]] common.tcl]
 
-set vdd [bench::vdd]
-set worst {}
+set vdd    [bench::vdd]
+set tap    1
+set volts  0.74
+set worst  {}
 
-# The input filter settles in about 4.5 ns, too slowly to swing the input
-# across the threshold between two evaluations. The input therefore rests
-# 1 mV past the threshold, and the evaluation before the timed one runs
-# at code 0, whose threshold lies about 40 mV away, so the latch must
-# toggle. The full code returns during the low phase before the timed
-# evaluation. At code +31 this times a falling output, at code -31 a
-# rising one, at the low tap where headroom is least.
-foreach {code direction overdrive} {31 fall -1e-3 -31 rise 1e-3} {
-    set deck [bench::write_deck delay_[expr {$code > 0 ? "x" : "y"}] {slice} \
-        [bench::slice_fixture 1]]
+# The input network settles with a slow mode of several ns, so the input
+# cannot cross the threshold between two evaluations. The input therefore
+# rests 1 mV past the threshold, and the evaluation before the timed one
+# runs two codes away, where the threshold lies on the other side of the
+# input, so the latch must toggle. At code +31 only a falling output can
+# be timed this way and at code -31 only a rising one. Tap 1 has the least
+# headroom.
+foreach {code toggle direction} {0 -2 fall 0 2 rise 31 29 fall -31 -29 rise} {
+    set overdrive [expr {$direction eq "rise" ? 1e-3 : -1e-3}]
+    set deck [bench::write_deck delay {slice} [bench::slice_fixture $tap]]
     bench::start $deck 3u {v(q) v(clkin)} 20p
     bench::set_code $code
-    bench::advance 20
-    set center [expr {0.74 + $code * 1.3e-3}]
-    set threshold [measure::threshold {bench::decide_count 4 vin q} \
-        [expr {$center - 0.02}] [expr {$center + 0.02}] 0.05e-3 40]
+    bench::advance 12
+    set center [expr {$volts + $code * 1.3e-3}]
+    set threshold [measure::threshold {bench::decide_count 6 vin q} \
+        [expr {$center - 0.012}] [expr {$center + 0.012}] 0.05e-3 40]
 
     # settle at 1 mV overdrive
     ngspipe::alter $bench::session vin [expr {$threshold + $overdrive}]
-    bench::advance 8
+    bench::advance 10
     set target [expr {$direction eq "rise"}]
     if {[bench::level v(q)] != $target} {
         error "code $code: no $direction decision at 1 mV overdrive"
     }
 
-    # one evaluation at code 0 for the opposite decision
-    bench::set_code 0
+    # one evaluation at the toggle code for the opposite decision
+    bench::set_code $toggle
     bench::advance 1
     if {[bench::level v(q)] == $target} {
-        error "code 0 did not reverse the decision before the $direction edge"
+        error "code $toggle did not reverse the decision before the $direction edge"
     }
 
-    # timed evaluation with the full code
+    # timed evaluation at the code under test
     bench::set_code $code
     set start [bench::now]
     bench::advance 1
@@ -47,8 +49,8 @@ foreach {code direction overdrive} {31 fall -1e-3 -31 rise 1e-3} {
     ngspipe::command $bench::session "wrdata $file v(clkin) v(q)"
     lassign [measure::read_wrdata $file] time clock output
     set delay [measure::clock_to_output $time $clock $output $vdd $direction $start]
-    puts [format "code %+d, output %s, threshold %.4f V: %.3f ns" \
-        $code $direction $threshold [expr {$delay * 1e9}]]
+    puts [format "code %+d after code %+d, output %s, threshold %.4f V: %.3f ns" \
+        $code $toggle $direction $threshold [expr {$delay * 1e9}]]
     lappend worst [expr {$delay * 1e9}]
     bench::finish
 }

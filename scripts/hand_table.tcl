@@ -2,13 +2,19 @@
 # ----------------------------------------------------------------------
 #  hand_table.tcl  pair and node values for trim step sizing
 # ----------------------------------------------------------------------
-# Prints the sizing table of the design notes from operating points of
-# the strongarm at the start of regeneration. Node capacitances are read
-# as Im(Y)/w at 1 GHz with each node held by an inductor, so they include
-# every device and wire load on the node.
+# Operating points of the strongarm at the start of regeneration, with
+# its replica, the constant-sum banks and the latch as in the slice. Node
+# capacitances are read as Im(Y)/w at 1 GHz with each node held by an
+# inductor, so they include every device and wire load on the node.
+# Optional argument: a folder holding other strongarm, trim_bank,
+# tail_replica and sr_latch netlists.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+set cells [file join $root spice]
+if {[llength $argv] > 0} {
+    set cells [file normalize [lindex $argv 0]]
+}
 set out_dir [file join $root build hand_table]
 file mkdir $out_dir
 
@@ -17,7 +23,7 @@ set corners {
     tt      tt 1.80  27
     ff_hot  ff 1.98 105
 }
-set lvt   m.xsa.xm1.msky130_fd_pr__nfet_01v8_lvt
+set lvt   m.xsa.xm1_0.msky130_fd_pr__nfet_01v8_lvt
 set omega [expr {2 * acos(-1) * 1e9}]
 
 # One ac probe: the capacitance at node, read as Im(Y)/w, after the
@@ -26,52 +32,55 @@ proc probe {name source node {before {}}} {
     global omega
     set lines $before
     lappend lines "alter $source acmag=1" "ac lin 1 1e9 1e9" \
-        "let cval = imag(1 / v($node)) / $omega" "echo $name = \$&cval"
+        "let cval = imag(1 / v($node)) / $omega" "echo $name = \$&cval" \
+        "alter $source acmag=0"
     return [join $lines \n]
 }
 
 proc run_point {point process vdd temp tap} {
-    global root kit out_dir lvt
+    global kit out_dir lvt cells
     set deck [file join $out_dir $point.sp]
     set channel [open $deck w]
-    # X at codes 0, 1 and 31 with the X probe left on
+
+    # Code 0: own lines at vdd (off), other-word lines at vss (on).
+    # Code 31 on x: x's own lines at vss as well, y's other-word lines at vdd.
+    set to31 {}
+    foreach bit {0 1 2 3 4} {
+        lappend to31 "alter vbx$bit dc=0" "alter vky$bit dc=$vdd"
+    }
     set probes [join [list \
-        [probe cap_ion ion gon] "alter ion acmag=0" \
-        [probe cap_ioff ioff goff] "alter ioff acmag=0" \
-        [probe cap_ix0 ix x] \
-        [probe cap_ix1 ix x {"alter vbx0 dc=0"}] \
-        [probe cap_ix31 ix x {"alter vbx1 dc=0" "alter vbx2 dc=0" "alter vbx3 dc=0" "alter vbx4 dc=0"}]] \n]
-    set probe_ip "[probe cap_ip ip xsa.p]\nalter ip acmag=0"
+        [probe cap_ion ion gon] [probe cap_ioff ioff goff] \
+        [probe cap_ip ip xsa.p] "alter cx 1e-18" "alter cy 1e-18" [probe cap_ix0 ix x] \
+        [probe cap_ix31 ix x $to31] [probe cap_iy31 iy y]] \n]
+    set lines {}
+    foreach side {x y} other {y x} {
+        foreach bit {0 1 2 3 4} {
+            append lines "Vb$side$bit b$side$bit 0 {vdd}\nVk$side$bit k$side$bit 0 0\n"
+        }
+        append lines "Vu$side u$side 0 {vdd}\n"
+    }
     puts $channel [string map [list @KIT@ $kit @PROCESS@ $process @VDD@ $vdd \
-        @TEMP@ $temp @TAP@ $tap @ROOT@ $root @LVT@ $lvt \
-        @PROBE_IP@ $probe_ip @PROBES@ $probes] {* hand table point
+        @TEMP@ $temp @TAP@ $tap @CELLS@ $cells @ROOT@ $::root @LVT@ $lvt @LINES@ $lines \
+        @PROBES@ $probes] {* hand table point
 .lib @KIT@ @PROCESS@
-.include @ROOT@/spice/strongarm.spice
+.include @CELLS@/strongarm.spice
+.include @CELLS@/trim_bank.spice
+.include @CELLS@/sr_latch.spice
+.include @CELLS@/tail_replica.spice
 .include @ROOT@/spice/tail_bias.spice
-.include @ROOT@/spice/trim_bank.spice
-.include @ROOT@/spice/sr_latch.spice
 .temp @TEMP@
 .param vdd=@VDD@
 
 Vdd  vdd 0 {vdd}
-Vinp inp 0 @TAP@
-Vinn inn 0 @TAP@
-Xbias vbias vdd 0 tail_bias
-Xsa inp inn vdd vbias x y vdd 0 strongarm
+Vtap tap 0 @TAP@
+Xbias pbias vdd 0 tail_bias
+Xrep tap pbias level vdd 0 tail_replica
+Xsa tap tap vdd level x y vdd 0 strongarm
 
 * banks at code 0 and the output latch, as in the slice
-Xbx x bx0 bx1 bx2 bx3 bx4 0 trim_bank
-Xby y by0 by1 by2 by3 by4 0 trim_bank
-Vbx0 bx0 0 {vdd}
-Vbx1 bx1 0 {vdd}
-Vbx2 bx2 0 {vdd}
-Vbx3 bx3 0 {vdd}
-Vbx4 bx4 0 {vdd}
-Vby0 by0 0 {vdd}
-Vby1 by1 0 {vdd}
-Vby2 by2 0 {vdd}
-Vby3 by3 0 {vdd}
-Vby4 by4 0 {vdd}
+Xbx x bx0 bx1 bx2 bx3 bx4 kx0 kx1 kx2 kx3 kx4 ux 0 trim_bank
+Xby y by0 by1 by2 by3 by4 ky0 ky1 ky2 ky3 ky4 uy 0 trim_bank
+@LINES@
 Xsr x y q qb vdd 0 sr_latch
 
 * regeneration starts about 0.3 V below the rail
@@ -83,42 +92,50 @@ Vx xs 0 {vdd - 0.3}
 Vy ys 0 {vdd - 0.3}
 
 * single trim units, on (drain and source at vss) and off (at vdd)
-XMon  0   gon  0   0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMoff vdd goff vdd 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.include @CELLS@/trim_bank.spice
+XMon  0   gon  0   0 sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l}
+XMoff vdd goff vdd 0 sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l}
 Lon  gon  gs 1
 Loff goff gs 1
 Vg   gs 0 {vdd - 0.3}
 
 * ac probes
-Ip  0 xsa.p ac 0
-Ix  0 x ac 0
-Ion 0 gon ac 0
+Ip   0 xsa.p ac 0
+Ix   0 x ac 0
+Iy   0 y ac 0
+Ion  0 gon ac 0
 Ioff 0 goff ac 0
 
 .control
 set num_threads=1
 op
-print @@LVT@[id] @@LVT@[gm]
+print @@LVT@[id] @@LVT@[gm] v(level) v(xsa.s)
 alter cx 1e-6
 alter cy 1e-6
-@PROBE_IP@
-alter cx 1e-18
-alter cy 1e-18
 @PROBES@
 .endc
 .end}]
     close $channel
+
+    # unit size from the bank netlist
+    set unit [exec grep -m1 XMb0 [file join $cells trim_bank.spice]]
+    regexp {w=(\S+)\s+l=(\S+)} $unit -> uw ul
+    exec sed -i "s/{unit_w}/$uw/g; s/{unit_l}/$ul/g" $deck
+    exec sed -i "0,/^.include .*trim_bank.spice\$/b; /^.include .*trim_bank.spice\$/d" $deck
+
     set log [exec ngspice -b $deck 2>@1]
     set values {}
     foreach line [split $log \n] {
-        if {[regexp {^\s*(@\S+\[(id|gm)\]|cap_\w+)\s*=\s*(\S+)} $line -> name kind value]} {
+        if {[regexp {^\s*(@\S+\[(id|gm)\]|cap_\w+|v\((level|xsa\.s)\))\s*=\s*(\S+)} $line -> name kind node value]} {
             if {$kind ne ""} {
                 set name $kind
+            } elseif {$node ne ""} {
+                set name $node
             }
             dict set values $name $value
         }
     }
-    foreach name {id gm cap_ip cap_ix0 cap_ix1 cap_ix31 cap_ion cap_ioff} {
+    foreach name {id gm level xsa.s cap_ip cap_ix0 cap_ix31 cap_iy31 cap_ion cap_ioff} {
         if {![dict exists $values $name]} {
             puts stderr $log
             error "$name missing at point $point"
@@ -127,26 +144,27 @@ alter cy 1e-18
     return $values
 }
 
-puts [format "%-8s %5s %7s %6s %6s %7s %7s %6s %6s %7s %7s" \
-    corner tap "Id uA" Id/gm "Cpq" "Cxy 0" "Cxy 31" Con Coff "step 1" "step 31"]
+set fingers [regexp -all -line {^XM1_\d+ } [exec cat [file join $cells strongarm.spice]]]
+puts [format "%-8s %5s %6s %6s %6s %5s %6s %6s %6s %6s %6s %6s %6s %6s" \
+    corner tap "Id uA" "It uA" Id/gm Vs "level" Cpq "Cx 0" "Cx 31" "Cy 31" Con Coff step]
 foreach {corner process vdd temp} $corners {
     foreach tap {0.74 0.86} {
         set v [run_point ${corner}_$tap $process $vdd $temp $tap]
-        set id [dict get $v id]
-        set ratio [expr {$id / [dict get $v gm]}]
+        set finger [dict get $v id]
+        set device [expr {$finger * $fingers}]
+        set ratio [expr {$finger / [dict get $v gm]}]
         set cpq [dict get $v cap_ip]
         set cx0 [dict get $v cap_ix0]
-        set cx1 [dict get $v cap_ix1]
-        set cx31 [dict get $v cap_ix31]
+        set con [dict get $v cap_ion]
+        set coff [dict get $v cap_ioff]
 
-        # thesis section 6.2 with the measured load of one unit, and of
-        # the mean unit at full code
-        set step1 [expr {2 * ($cx1 - $cx0) / (2 * $cpq + $cx0) * $ratio}]
-        set step31 [expr {2 * ($cx31 - $cx0) / 31 / (2 * $cpq + $cx31) * $ratio}]
-        puts [format "%-8s %5.2f %7.1f %6.3f %6.2f %7.2f %7.2f %6.3f %6.3f %7.3f %7.3f" \
-            $corner $tap [expr {$id * 1e6}] $ratio [expr {$cpq * 1e15}] \
-            [expr {$cx0 * 1e15}] [expr {$cx31 * 1e15}] \
-            [expr {[dict get $v cap_ion] * 1e15}] [expr {[dict get $v cap_ioff] * 1e15}] \
-            [expr {$step1 * 1e3}] [expr {$step31 * 1e3}]]
+        # thesis section 6.2: one code moves two units of imbalance
+        set step [expr {2 * 2 * ($con - $coff) / (2 * $cpq + $cx0) * $ratio}]
+        puts [format "%-8s %5.2f %6.1f %6.1f %6.3f %5.3f %6.3f %6.2f %6.2f %6.2f %6.2f %6.3f %6.3f %6.3f" \
+            $corner $tap [expr {$device * 1e6}] [expr {2 * $device * 1e6}] $ratio \
+            [dict get $v xsa.s] [dict get $v level] [expr {$cpq * 1e15}] \
+            [expr {$cx0 * 1e15}] [expr {[dict get $v cap_ix31] * 1e15}] \
+            [expr {[dict get $v cap_iy31] * 1e15}] [expr {$con * 1e15}] [expr {$coff * 1e15}] \
+            [expr {$step * 1e3}]]
     }
 }

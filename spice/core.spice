@@ -2,20 +2,23 @@
 * core.spice  ladder, seven slices, bias and clock buffers
 * ----------------------------------------------------------------------
 * Channel k (0-6) compares vin with tap k+1; its trim bits are
-* tx[5k+4:5k] and ty[5k+4:5k], its latch output q(k).
+* tx[5k+4:5k] and ty[5k+4:5k], its centring bits cx(k) and cy(k), its
+* latch output q(k).
 .subckt core vin vrefh vrefl clk cal clkc
 + tx0  tx1  tx2  tx3  tx4  tx5  tx6  tx7  tx8  tx9  tx10 tx11 tx12 tx13 tx14 tx15 tx16 tx17
 + tx18 tx19 tx20 tx21 tx22 tx23 tx24 tx25 tx26 tx27 tx28 tx29 tx30 tx31 tx32 tx33 tx34
 + ty0  ty1  ty2  ty3  ty4  ty5  ty6  ty7  ty8  ty9  ty10 ty11 ty12 ty13 ty14 ty15 ty16 ty17
 + ty18 ty19 ty20 ty21 ty22 ty23 ty24 ty25 ty26 ty27 ty28 ty29 ty30 ty31 ty32 ty33 ty34
++ cx0 cx1 cx2 cx3 cx4 cx5 cx6 cy0 cy1 cy2 cy3 cy4 cy5 cy6
 + q0 q1 q2 q3 q4 q5 q6 vdd vss
 
 * reference ladder and bias
 Xlad   vrefh vrefl tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss ladder
-Xbias  vbias vdd vss tail_bias
+Xbias  pbias vdd vss tail_bias
 
 * clock buffer
-* one clkbuf_8 drives seven slices and the fourteen register flops
+* one clkbuf_8 drives seven slices (about 35 fF each) and the fourteen
+* register flops
 Xclk   clk vss vss vdd vdd clkc sky130_fd_sc_hd__clkbuf_8
 
 * calibration select
@@ -23,13 +26,13 @@ Xcal1  cal  vss vss vdd vdd caln sky130_fd_sc_hd__inv_2
 Xcal2  caln vss vss vdd vdd calb sky130_fd_sc_hd__inv_2
 
 * comparators
-Xs0 vin tap1 clkc calb caln vbias tx0  tx1  tx2  tx3  tx4  ty0  ty1  ty2  ty3  ty4  q0 qb0 vdd vss slice
-Xs1 vin tap2 clkc calb caln vbias tx5  tx6  tx7  tx8  tx9  ty5  ty6  ty7  ty8  ty9  q1 qb1 vdd vss slice
-Xs2 vin tap3 clkc calb caln vbias tx10 tx11 tx12 tx13 tx14 ty10 ty11 ty12 ty13 ty14 q2 qb2 vdd vss slice
-Xs3 vin tap4 clkc calb caln vbias tx15 tx16 tx17 tx18 tx19 ty15 ty16 ty17 ty18 ty19 q3 qb3 vdd vss slice
-Xs4 vin tap5 clkc calb caln vbias tx20 tx21 tx22 tx23 tx24 ty20 ty21 ty22 ty23 ty24 q4 qb4 vdd vss slice
-Xs5 vin tap6 clkc calb caln vbias tx25 tx26 tx27 tx28 tx29 ty25 ty26 ty27 ty28 ty29 q5 qb5 vdd vss slice
-Xs6 vin tap7 clkc calb caln vbias tx30 tx31 tx32 tx33 tx34 ty30 ty31 ty32 ty33 ty34 q6 qb6 vdd vss slice
+Xs0 vin tap1 clkc calb caln pbias tx0  tx1  tx2  tx3  tx4  ty0  ty1  ty2  ty3  ty4  cx0 cy0 q0 qb0 vdd vss slice
+Xs1 vin tap2 clkc calb caln pbias tx5  tx6  tx7  tx8  tx9  ty5  ty6  ty7  ty8  ty9  cx1 cy1 q1 qb1 vdd vss slice
+Xs2 vin tap3 clkc calb caln pbias tx10 tx11 tx12 tx13 tx14 ty10 ty11 ty12 ty13 ty14 cx2 cy2 q2 qb2 vdd vss slice
+Xs3 vin tap4 clkc calb caln pbias tx15 tx16 tx17 tx18 tx19 ty15 ty16 ty17 ty18 ty19 cx3 cy3 q3 qb3 vdd vss slice
+Xs4 vin tap5 clkc calb caln pbias tx20 tx21 tx22 tx23 tx24 ty20 ty21 ty22 ty23 ty24 cx4 cy4 q4 qb4 vdd vss slice
+Xs5 vin tap6 clkc calb caln pbias tx25 tx26 tx27 tx28 tx29 ty25 ty26 ty27 ty28 ty29 cx5 cy5 q5 qb5 vdd vss slice
+Xs6 vin tap7 clkc calb caln pbias tx30 tx31 tx32 tx33 tx34 ty30 ty31 ty32 ty33 ty34 cx6 cy6 q6 qb6 vdd vss slice
 
 * supply decoupling
 * about 14 pF holds the rail against the seven comparators' evaluation charge

@@ -7,6 +7,7 @@
 + tx18 tx19 tx20 tx21 tx22 tx23 tx24 tx25 tx26 tx27 tx28 tx29 tx30 tx31 tx32 tx33 tx34
 + ty0  ty1  ty2  ty3  ty4  ty5  ty6  ty7  ty8  ty9  ty10 ty11 ty12 ty13 ty14 ty15 ty16 ty17
 + ty18 ty19 ty20 ty21 ty22 ty23 ty24 ty25 ty26 ty27 ty28 ty29 ty30 ty31 ty32 ty33 ty34
++ cx0 cx1 cx2 cx3 cx4 cx5 cx6 cy0 cy1 cy2 cy3 cy4 cy5 cy6
 + dec0 dec1 dec2 dec3 dec4 dec5 dec6 code0 code1 code2 code3 code4 code5 code6 vdd vss
 
 Xcore vin vrefh vrefl clk cal clkc
@@ -14,6 +15,7 @@ Xcore vin vrefh vrefl clk cal clkc
 + tx18 tx19 tx20 tx21 tx22 tx23 tx24 tx25 tx26 tx27 tx28 tx29 tx30 tx31 tx32 tx33 tx34
 + ty0  ty1  ty2  ty3  ty4  ty5  ty6  ty7  ty8  ty9  ty10 ty11 ty12 ty13 ty14 ty15 ty16 ty17
 + ty18 ty19 ty20 ty21 ty22 ty23 ty24 ty25 ty26 ty27 ty28 ty29 ty30 ty31 ty32 ty33 ty34
++ cx0 cx1 cx2 cx3 cx4 cx5 cx6 cy0 cy1 cy2 cy3 cy4 cy5 cy6
 + q0 q1 q2 q3 q4 q5 q6 vdd vss core
 
 * decision register

@@ -1,53 +1,31 @@
 * ----------------------------------------------------------------------
-* trim_bank.spice  binary MOSCap bank on one regeneration node
+* trim_bank.spice  constant-sum MOSCap bank on one regeneration node
 * ----------------------------------------------------------------------
-* node  regeneration node (x or y), on every unit's gate
-* b0-b4 bit lines on drain and source: vss turns a unit on, vdd keeps it off
-* Every unit is its own device, so each draws its own mismatch.
-.subckt trim_bank node b0 b1 b2 b3 b4 vss
+* Written by scripts/gen/trim_bank.tcl from scripts/gen/sizes.tcl.
+* A line at vss turns its units on while the node is high; at vdd they add
+* only their off-state overlap. b lines carry this node's own word, c lines
+* the other node's word in the opposite sense, so the on-units of x and y
+* always add up to 62 and the step does not fall with the code.
+.subckt trim_bank node b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 cc vss
 
-* group 1
-* 0.42/0.35 units give a 1.8 mV first step at typical; the step falls
-* about 30 % towards full code as the on-bank loads the node
-XMu0   b0 node b0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* own word
+* 0.42/0.42 units: one code moves two units of imbalance, about 1.6 mV
+XMb0   b0  node b0  vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMb1   b1  node b1  vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.42 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb2   b2  node b2  vss sky130_fd_pr__nfet_01v8 w=1.68  l=0.42 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMb3   b3  node b3  vss sky130_fd_pr__nfet_01v8 w=3.36  l=0.42 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMb4   b4  node b4  vss sky130_fd_pr__nfet_01v8 w=6.72  l=0.42 ad=1.949 as=1.949 pd=14.02 ps=14.02
 
-* group 2
-XMu1a  b1 node b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu1b  b1 node b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* other node's word, opposite sense
+XMc0   c0  node c0  vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc1   c1  node c1  vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.42 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMc2   c2  node c2  vss sky130_fd_pr__nfet_01v8 w=1.68  l=0.42 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMc3   c3  node c3  vss sky130_fd_pr__nfet_01v8 w=3.36  l=0.42 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMc4   c4  node c4  vss sky130_fd_pr__nfet_01v8 w=6.72  l=0.42 ad=1.949 as=1.949 pd=14.02 ps=14.02
 
-* group 4
-XMu2a  b2 node b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu2b  b2 node b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu2c  b2 node b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu2d  b2 node b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* group 8
-XMu3a  b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu3b  b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu3c  b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu3d  b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu3e  b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu3f  b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu3g  b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu3h  b3 node b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* group 16
-XMu4a  b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu4b  b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu4c  b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu4d  b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu4e  b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu4f  b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu4g  b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu4h  b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu4i  b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu4j  b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu4k  b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu4l  b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu4m  b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu4n  b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu4o  b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMu4p  b4 node b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* centring unit
+* one unit, half a code, on only during the SAR search
+XMcc   cc  node cc  vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit-line wiring
 Cwb0  b0 vss 0.5f
@@ -55,4 +33,10 @@ Cwb1  b1 vss 0.7f
 Cwb2  b2 vss 1f
 Cwb3  b3 vss 1.5f
 Cwb4  b4 vss 2.5f
+Cwc0  c0 vss 0.5f
+Cwc1  c1 vss 0.7f
+Cwc2  c2 vss 1f
+Cwc3  c3 vss 1.5f
+Cwc4  c4 vss 2.5f
+Cwcc  cc vss 0.5f
 .ends trim_bank

@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------
+#  sizes.tcl  device sizes shared by the netlist generators
+# ----------------------------------------------------------------------
+
+namespace eval sizes {
+    # input pair, one side
+    variable pair_fingers    10
+    variable pair_w          2
+    variable pair_l          0.35
+
+    # tail, both sides
+    variable tail_fingers    20
+    variable switch_w        0.42
+    variable current_w       0.84
+
+    # regeneration
+    variable cross_n_w       3
+    variable cross_n_l       0.35
+    variable cross_p_w       4
+    variable cross_p_l       0.35
+    variable precharge_pq_w  1
+    variable precharge_xy_w  2
+
+    # trim unit
+    variable unit_w          0.42
+    variable unit_l          0.42
+
+    # reference mirror
+    variable loop_fingers    2
+    variable mirror_fingers  4
+    variable mirror_w        4
+    variable mirror_l        1
+    variable level_cap_w     7
+}
