@@ -259,8 +259,8 @@ proc bench::names {prefix count} {
 }
 
 # The product's logic through d_cosim, with analog nodes clk, resetn and
-# the seven decisions in, and cal, code_enable, cal_done, tx0-34 and
-# ty0-34 out. Bridges get 50 ps edges to match the kit cells.
+# the seven decisions in, and cal, code_enable, cal_done, tx0-34, ty0-34,
+# cx0-6 and cy0-6 out. Bridges get 50 ps edges to match the kit cells.
 proc bench::logic_block {decisions} {
     variable root
     set vvp [file join $root build rtl calibration_cosim.vvp]
@@ -277,7 +277,8 @@ proc bench::logic_block {decisions} {
     }
     lappend inputs d_resetn d_clk
     set outputs {}
-    foreach node [concat [lreverse [names ty 35]] [lreverse [names tx 35]] \
+    foreach node [concat [lreverse [names cy 7]] [lreverse [names cx 7]] \
+            [lreverse [names ty 35]] [lreverse [names tx 35]] \
             {cal_done code_enable cal}] {
         lappend outputs d_$node
     }

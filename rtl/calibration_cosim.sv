@@ -9,9 +9,11 @@
 // bits, so the output vector is cut into ports of at most 18 bits. The
 // d_cosim instance still sees one input and one output vector, MSB first:
 // inputs  = {decision[6:0], resetn, clk}
-// outputs = {trim_y[34:0], trim_x[34:0], cal_done, code_enable, cal}
+// outputs = {centre_y[6:0], centre_x[6:0], trim_y[34:0], trim_x[34:0],
+//            cal_done, code_enable, cal}
 module calibration_cosim (
   input  logic [8:0]  inputs,
+  output logic [13:0] centre,
   output logic [16:0] trim_y_upper,
   output logic [17:0] trim_y_lower,
   output logic [16:0] trim_x_upper,
@@ -21,6 +23,8 @@ module calibration_cosim (
 
   logic [34:0] trim_x;
   logic [34:0] trim_y;
+  logic [6:0]  centre_x;
+  logic [6:0]  centre_y;
 
   calibration core (
     .clk         (inputs[0]),
@@ -30,9 +34,12 @@ module calibration_cosim (
     .code_enable (status[1]),
     .cal_done    (status[2]),
     .trim_x      (trim_x),
-    .trim_y      (trim_y)
+    .trim_y      (trim_y),
+    .centre_x    (centre_x),
+    .centre_y    (centre_y)
   );
 
+  assign centre       = {centre_y, centre_x};
   assign trim_y_upper = trim_y[34:18];
   assign trim_y_lower = trim_y[17:0];
   assign trim_x_upper = trim_x[34:18];
