@@ -148,7 +148,7 @@ proc bench::run_batch {deck names} {
 
 # The transient's step also caps the internal step, so it is kept at
 # 25 ps, where a finer step moved a slice's offset by under 0.03 mV.
-proc bench::start {deck stop saves {step 25p}} {
+proc bench::start {deck stop saves {step 50p}} {
     variable session
     variable cycle 0
     set session [ngspipe::open $deck [list $step $stop]]
@@ -295,8 +295,10 @@ proc bench::logic_block {decisions} {
     foreach node $outputs {
         lappend analog_out [string range $node 2 end]
     }
-    return [string map [list @VVP@ $vvp @BRIDGE@ $bridge @AIN@ $analog_in @DIN@ $inputs \
-        @DOUT@ $outputs @AOUT@ $analog_out] {
+    # ngspice mangles an instance line of over about a thousand characters
+    # into a stray node, so the long node lists go on continuation lines
+    return [string map [list @VVP@ $vvp @BRIDGE@ $bridge @AIN@ [wrap $analog_in] \
+        @DIN@ [wrap $inputs] @DOUT@ [wrap $outputs] @AOUT@ [wrap $analog_out]] {
 * calibration logic
 .model logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
@@ -305,6 +307,15 @@ Alogic_in [ @AIN@ ] [ @DIN@ ] logic_in
 Alogic [ @DIN@ ] [ @DOUT@ ] logic
 Alogic_out [ @DOUT@ ] [ @AOUT@ ] logic_out
 }]
+}
+
+# A node list broken into continuation lines of ten nodes
+proc bench::wrap {nodes} {
+    set lines {}
+    for {set i 0} {$i < [llength $nodes]} {incr i 10} {
+        lappend lines [join [lrange $nodes $i [expr {$i + 9}]]]
+    }
+    return [join $lines "\n+ "]
 }
 
 # ngspice's Icarus bridge lies in the lib/ngspice folder beside its bin
@@ -346,11 +357,12 @@ Rclk clks clk 50
 @VIN@
 Rin vins vin 1k
 
-Xdut vin vrefh vrefl clk resetn cal code_enable
+Xcore vin vrefh vrefl clkc cal
 + @TX@
 + @TY@
 + @CX@ @CY@
-+ dec0 dec1 dec2 dec3 dec4 dec5 dec6 code0 code1 code2 code3 code4 code5 code6 vdd 0
-+ ravtrimflash_analog
++ q0 q1 q2 q3 q4 q5 q6 vdd 0 core
+Xreg clk clkc resetn code_enable q0 q1 q2 q3 q4 q5 q6
++ dec0 dec1 dec2 dec3 dec4 dec5 dec6 code0 code1 code2 code3 code4 code5 code6 vdd 0 registers
 }][logic_block [names dec 7]]
 }

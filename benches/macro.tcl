@@ -65,7 +65,7 @@ tran 0.1n $stop
 wrdata $wave [join $saves { }]
 .endc
 "
-set deck [bench::write_deck macro {slice core ravtrimflash_analog} $body]
+set deck [bench::write_deck macro {slice core registers} $body]
 if {[catch {exec ngspice -b $deck 2>@1} log]} {
     puts $log
     error "ngspice failed on the macro deck"

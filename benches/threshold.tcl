@@ -10,11 +10,11 @@ set body [bench::macro_fixture \
     "Vdd vdd 0 {vdd}" \
     "Vresetn resetn 0 pwl(0 0 34n 0 34.05n {vdd})" \
     "Vin vins 0 0.80"]
-set deck [bench::write_deck threshold {slice core ravtrimflash_analog} $body]
+set deck [bench::write_deck threshold {slice core registers} $body]
 
 set saves {v(cal_done)}
 for {set k 0} {$k < 7} {incr k} {
-    lappend saves v(xdut.q$k)
+    lappend saves v(q$k)
 }
 bench::start $deck 3u $saves 0.1n
 
@@ -29,7 +29,7 @@ for {set k 0} {$k < 7} {incr k} {
     set tap [lindex $taps $k]
     ngspipe::alter $bench::session vin $tap
     bench::advance 4
-    set threshold [measure::threshold [list bench::decide_count 3 vin v(xdut.q$k)] \
+    set threshold [measure::threshold [list bench::decide_count 3 vin v(q$k)] \
         [expr {$tap - 3e-3}] [expr {$tap + 3e-3}] 0.1e-3 30]
     set error [expr {($threshold - $tap) * 1e3}]
     puts [format "tap %d at %.2f V: threshold %.4f V, error %+.3f mV" \

@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------
-* core.spice  ladder, seven slices, bias and clock buffers
+* core.spice  ladder, seven slices, bias and calibration select
 * ----------------------------------------------------------------------
 * Channel k (0-6) compares vin with tap k+1; its trim bits are
 * tx[5k+4:5k] and ty[5k+4:5k], its centring bits cx(k) and cy(k), its
 * latch output q(k).
-.subckt core vin vrefh vrefl clk cal clkc
+.subckt core vin vrefh vrefl clkc cal
 + tx0  tx1  tx2  tx3  tx4  tx5  tx6  tx7  tx8  tx9  tx10 tx11 tx12 tx13 tx14 tx15 tx16 tx17
 + tx18 tx19 tx20 tx21 tx22 tx23 tx24 tx25 tx26 tx27 tx28 tx29 tx30 tx31 tx32 tx33 tx34
 + ty0  ty1  ty2  ty3  ty4  ty5  ty6  ty7  ty8  ty9  ty10 ty11 ty12 ty13 ty14 ty15 ty16 ty17
@@ -15,11 +15,6 @@
 * reference ladder and bias
 Xlad   vrefh vrefl tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss ladder
 Xbias  pbias vdd vss tail_bias
-
-* clock buffer
-* one clkbuf_8 drives seven slices (about 35 fF each) and the fourteen
-* register flops
-Xclk   clk vss vss vdd vdd clkc sky130_fd_sc_hd__clkbuf_8
 
 * calibration select
 Xcal1  cal  vss vss vdd vdd caln sky130_fd_sc_hd__inv_2
