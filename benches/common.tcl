@@ -143,6 +143,47 @@ proc bench::run_batch {deck names} {
 }
 
 # ======================================================================
+#  Input devices
+# ======================================================================
+
+# Model instances of the lvt fingers whose gate is the slice's node gate
+# (inp or inn), for the slice instanced as slice_path. On a drawn slice
+# the extracted netlist is a flat slice with renumbered devices; on the
+# schematic the fingers sit in the strongarm instance xsa.
+proc bench::input_devices {netlist slice_path gate} {
+    if {![file isfile $netlist]} {
+        error "no netlist $netlist"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+
+    set found {}
+    foreach {cell prefix} [list slice $slice_path strongarm $slice_path.xsa] {
+        set pattern "(?ims)^\\.subckt\\s+$cell\\s.*?^\\.ends"
+        if {![regexp $pattern $text body]} {
+            continue
+        }
+        foreach line [split [string map [list "\n+" " "] $body] \n] {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] < 6 || ![string match -nocase x* [lindex $fields 0]]} {
+                continue
+            }
+            if {[string tolower [lindex $fields 2]] eq $gate
+                    && [string tolower [lindex $fields 5]] eq "sky130_fd_pr__nfet_01v8_lvt"} {
+                set name [string tolower [lindex $fields 0]]
+                lappend found "@m.$prefix.$name.msky130_fd_pr__nfet_01v8_lvt"
+            }
+        }
+        break
+    }
+    if {[llength $found] == 0} {
+        error "no lvt device with its gate on $gate in $netlist"
+    }
+    return $found
+}
+
+# ======================================================================
 #  Continuous transient
 # ======================================================================
 

@@ -5,24 +5,28 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set tap    0.80
-set device @m.xdut.xsa.xm1.msky130_fd_pr__nfet_01v8_lvt\[delvto\]
+set devices [bench::input_devices [bench::setting SIGNOFF_NETLIST] xdut inp]
 
 set saves {v(q) v(cal_done)}
 foreach node [concat [bench::names tx 5] [bench::names ty 5]] {
     lappend saves v($node)
 }
 
-# A higher threshold on the inp device needs a higher vin, so +30 mV on
-# its threshold is a +30 mV offset. ngspice applies a threshold change
-# only when a transient starts, so each sign gets its own transient.
+# A higher threshold on every finger of the inp device needs a higher vin,
+# so +30 mV on its threshold is a +30 mV offset. ngspice applies a
+# threshold change only when a transient starts, so each sign gets its own
+# transient.
 set residuals {}
 set memories {}
 foreach forced {0.030 -0.030} {
     set deck [bench::write_deck forced {slice} [bench::slice_fixture 4 "Vdd vdd 0 {vdd}" 1]]
     bench::start $deck 4u $saves
     set session $bench::session
-    set nominal [ngspipe::reply $session "print $device" $device]
-    ngspipe::command $session "alter $device = [expr {$nominal + $forced}]"
+    foreach device $devices {
+        set parameter $device\[delvto\]
+        set nominal [ngspipe::reply $session "print $parameter" $parameter]
+        ngspipe::command $session "alter $parameter = [expr {$nominal + $forced}]"
+    }
 
     # reset for two cycles, then the product's calibration
     bench::advance 2

@@ -25,7 +25,9 @@ Vtp    ntp 0 %g ac 1
 Vtn    ntn 0 %g
 Xnfp   ntp ninp 0 input_filter
 Xnfn   ntn ninn 0 input_filter
-Xnsa   ninp ninn vdd vbias nx ny vdd 0 strongarm
+Vtr    ntr 0 %g
+Xnrep  ntr pbias nlevel vdd 0 tail_replica
+Xnsa   ninp ninn vdd nlevel nx ny vdd 0 strongarm
 Vnx    vdd nx 0
 Vny    vdd ny 0
 Hnx    ox 0 Vnx 1
@@ -45,7 +47,7 @@ noise v(ox,oy) vtp dec 40 1e3 $&fstop
 setplot noise2
 print onoise_total
 .endc
-} $tap $tap [expr {$tap + 2e-3}] $probe_clock $probe_x]
+} $tap $tap $tap [expr {$tap + 2e-3}] $probe_clock $probe_x]
 
 set deck [bench::write_deck noise {slice} $body]
 set values [bench::run_batch $deck {tint gain onoise_total}]

@@ -14,12 +14,12 @@ namespace eval sizes {
     variable current_w       0.84
 
     # regeneration
-    variable cross_n_w       3
+    variable cross_n_w       2
     variable cross_n_l       0.35
     variable cross_p_w       4
     variable cross_p_l       0.35
     variable precharge_pq_w  1
-    variable precharge_xy_w  2
+    variable precharge_xy_w  1.5
 
     # trim unit
     variable unit_w          0.42

@@ -16,9 +16,11 @@ if {[info exists ::env(NETLIST_DIR)]} {
     set folder $::env(NETLIST_DIR)
 }
 
-# Fingers in a row share their diffusions, so a finger owns half of each
+# Equal fingers in parallel are one kit instance with m, and mult scales
+# the kit's mismatch draw to the area of all of them, as if each finger
+# had drawn its own. Fingers in a row share their diffusions, so a finger owns half of each
 # 0.29 um strip and only its gate edge and the strip ends as perimeter.
-proc device {name d g s b model w l {shared 0}} {
+proc device {name d g s b model w l {shared 0} {fingers 1}} {
     if {$shared} {
         set ad [format %.4g [expr {$w * 0.145}]]
         set pd [format %.4g [expr {$w + 0.29}]]
@@ -26,8 +28,12 @@ proc device {name d g s b model w l {shared 0}} {
         set ad [format %.4g [expr {$w * 0.29}]]
         set pd [format %.4g [expr {2 * ($w + 0.29)}]]
     }
-    return [format "%-7s %-4s %-5s %-4s %-3s sky130_fd_pr__%-14s w=%-4s l=%-4s ad=%s as=%s pd=%s ps=%s" \
+    set line [format "%-7s %-4s %-5s %-4s %-3s sky130_fd_pr__%-14s w=%-4s l=%-4s ad=%s as=%s pd=%s ps=%s" \
         $name $d $g $s $b $model $w $l $ad $ad $pd $pd]
+    if {$fingers > 1} {
+        append line " m=$fingers mult=$fingers"
+    }
+    return $line
 }
 
 set area [expr {$sizes::pair_fingers * $sizes::pair_w * $sizes::pair_l}]
@@ -45,25 +51,19 @@ puts $out "* -------------------------------------------------------------------
 * the most current per um at ss_cold on the 0.74 V tap, where the common
 * source must stay within about 40 mV of vss"
 foreach side {1 2} drain {p q} gate {inp inn} {
-    for {set i 0} {$i < $sizes::pair_fingers} {incr i} {
-        puts $out [device XM${side}_$i $drain $gate s vss nfet_01v8_lvt $sizes::pair_w $sizes::pair_l 1]
-    }
+    puts $out [device XM$side $drain $gate s vss nfet_01v8_lvt $sizes::pair_w $sizes::pair_l 1 $sizes::pair_fingers]
 }
 
 puts $out "
 * tail switch
 * full clock swing on the gate, so the level is never switched"
-for {set i 0} {$i < $sizes::tail_fingers} {incr i} {
-    puts $out [device XMsw_$i s clk t vss nfet_01v8 $sizes::switch_w 0.15 1]
-}
+puts $out [device XMsw s clk t vss nfet_01v8 $sizes::switch_w 0.15 1 $sizes::tail_fingers]
 puts $out "
 * tail current device
 * Gate held at the level of this slice's tail_replica, which is one finger
 * of the pair, the switch and this device. Each pair side carries
 * $sizes::pair_fingers times the replica current whatever headroom the tap leaves."
-for {set i 0} {$i < $sizes::tail_fingers} {incr i} {
-    puts $out [device XMcs_$i t level vss vss nfet_01v8 $sizes::current_w 0.15 1]
-}
+puts $out [device XMcs t level vss vss nfet_01v8 $sizes::current_w 0.15 1 $sizes::tail_fingers]
 
 puts $out "
 * cross-coupled nmos
