@@ -160,7 +160,10 @@ proc bench::input_devices {netlist slice_path gate} {
 
     set found {}
     foreach {cell prefix} [list slice $slice_path strongarm $slice_path.xsa] {
-        set pattern "(?ims)^\\.subckt\\s+$cell\\s.*?^\\.ends"
+        # Tcl takes the whole expression's preference from its first
+        # quantifier, so that one is lazy too, or the match runs on to the
+        # last .ends
+        set pattern "(?iw)^\\.subckt\\s+?$cell\\s.*?^\\.ends"
         if {![regexp $pattern $text body]} {
             continue
         }

@@ -4,19 +4,19 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-set resolution 0.15e-3
-set window     0.55e-3
+set resolution 0.1e-3
 set nominal    1.6e-3
 set tap_volts  {1 0.74 7 0.86}
 
-# Threshold at the running code, searched around a prediction. Each probe
-# reads the third evaluation, because the input filter settles with a
-# time constant of about 4.5 ns and the first probe of a code lies one
-# step from the last one.
+# Threshold at the running code, tracked from a prediction one step on
+# from the last code and always entered from a low decision, so that the
+# comparator's memory shifts every threshold alike and drops out of the
+# steps. Each probe reads the third evaluation, because the input network
+# settles with a slow mode of several ns and the first probe of a code
+# lies one step from the last one.
 proc search {center} {
-    global resolution window
-    return [measure::threshold {bench::decide_count 3 vin q} \
-        [expr {$center - $window}] [expr {$center + $window}] $resolution 24]
+    global resolution
+    return [measure::track {bench::decide_count 3 vin q} $center $resolution 30 below]
 }
 
 set steps {}
@@ -30,8 +30,8 @@ foreach {tap volts} $tap_volts {
 
     # untrimmed threshold, found in a wide window
     bench::set_code 0
-    set found(0) [measure::threshold {bench::decide vin q} \
-        [expr {$volts - 0.025}] [expr {$volts + 0.025}] $resolution 40]
+    set found(0) [search [measure::threshold {bench::decide_count 3 vin q} \
+        [expr {$volts - 0.01}] [expr {$volts + 0.01}] 1e-3 40]]
 
     # walk out along each sign, predicting from the last step
     foreach direction {1 -1} {

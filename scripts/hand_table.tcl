@@ -10,7 +10,7 @@
 # tail_replica and sr_latch netlists.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
 set cells [file join $root spice]
 if {[llength $argv] > 0} {
     set cells [file normalize [lindex $argv 0]]
@@ -18,12 +18,37 @@ if {[llength $argv] > 0} {
 set out_dir [file join $root build hand_table]
 file mkdir $out_dir
 
+# process, supply, temperature and the resistor and capacitor corner of
+# the sign-off corners
 set corners {
-    ss_cold ss 1.62 -40
-    tt      tt 1.80  27
-    ff_hot  ff 1.98 105
+    ss_cold ss 1.62 -40 high
+    tt      tt 1.80  27 nom
+    ff_hot  ff 1.98 105 low
 }
-set lvt   m.xsa.xm1_0.msky130_fd_pr__nfet_01v8_lvt
+
+# The kit's model files for one corner, in the order that its own library
+# section uses
+proc models {process passive} {
+    global kit
+    set rescap [dict get {high high nom typical low low} $passive]
+    set lines {}
+    foreach param {MC_MM_SWITCH MC_PR_SWITCH} {
+        lappend lines ".param $param=0"
+    }
+    foreach param {corner_factor process_mc_factor mismatch_factor} {
+        lappend lines ".param $param=1"
+    }
+    foreach file [list parameters_fet_$process parameters_res_$passive parameters_cap_$passive \
+            models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        lappend lines ".include [file join $kit continuous $file.spice]"
+    }
+    foreach file [list corners/$process.spice corners/$process/specialized_cells.spice \
+            rescap/res_${rescap}__cap_$rescap.spice rescap/res_${rescap}__cap_${rescap}__lin.spice] {
+        lappend lines ".include [file join $kit $file]"
+    }
+    return [join $lines \n]
+}
+set lvt   m.xsa.xm1.msky130_fd_pr__nfet_01v8_lvt
 set omega [expr {2 * acos(-1) * 1e9}]
 
 # One ac probe: the capacitance at node, read as Im(Y)/w, after the
@@ -37,7 +62,7 @@ proc probe {name source node {before {}}} {
     return [join $lines \n]
 }
 
-proc run_point {point process vdd temp tap} {
+proc run_point {point process vdd temp passive tap} {
     global kit out_dir lvt cells
     set deck [file join $out_dir $point.sp]
     set channel [open $deck w]
@@ -59,10 +84,10 @@ proc run_point {point process vdd temp tap} {
         }
         append lines "Vu$side u$side 0 {vdd}\n"
     }
-    puts $channel [string map [list @KIT@ $kit @PROCESS@ $process @VDD@ $vdd \
+    puts $channel [string map [list @MODELS@ [models $process $passive] @VDD@ $vdd \
         @TEMP@ $temp @TAP@ $tap @CELLS@ $cells @ROOT@ $::root @LVT@ $lvt @LINES@ $lines \
         @PROBES@ $probes] {* hand table point
-.lib @KIT@ @PROCESS@
+@MODELS@
 .include @CELLS@/strongarm.spice
 .include @CELLS@/trim_bank.spice
 .include @CELLS@/sr_latch.spice
@@ -110,6 +135,7 @@ Ioff 0 goff ac 0
 set num_threads=1
 op
 print @@LVT@[id] @@LVT@[gm] v(level) v(xsa.s)
+print @m.xrep.xmin.msky130_fd_pr__nfet_01v8_lvt[id]
 alter cx 1e-6
 alter cy 1e-6
 @PROBES@
@@ -127,7 +153,9 @@ alter cy 1e-6
     set values {}
     foreach line [split $log \n] {
         if {[regexp {^\s*(@\S+\[(id|gm)\]|cap_\w+|v\((level|xsa\.s)\))\s*=\s*(\S+)} $line -> name kind node value]} {
-            if {$kind ne ""} {
+            if {[string match *xrep* $name]} {
+                set name replica
+            } elseif {$kind ne ""} {
                 set name $kind
             } elseif {$node ne ""} {
                 set name $node
@@ -135,7 +163,7 @@ alter cy 1e-6
             dict set values $name $value
         }
     }
-    foreach name {id gm level xsa.s cap_ip cap_ix0 cap_ix31 cap_iy31 cap_ion cap_ioff} {
+    foreach name {id gm replica level xsa.s cap_ip cap_ix0 cap_ix31 cap_iy31 cap_ion cap_ioff} {
         if {![dict exists $values $name]} {
             puts stderr $log
             error "$name missing at point $point"
@@ -144,15 +172,13 @@ alter cy 1e-6
     return $values
 }
 
-set fingers [regexp -all -line {^XM1_\d+ } [exec cat [file join $cells strongarm.spice]]]
-puts [format "%-8s %5s %6s %6s %6s %5s %6s %6s %6s %6s %6s %6s %6s %6s" \
-    corner tap "Id uA" "It uA" Id/gm Vs "level" Cpq "Cx 0" "Cx 31" "Cy 31" Con Coff step]
-foreach {corner process vdd temp} $corners {
+puts [format "%-8s %5s %6s %6s %6s %6s %5s %6s %6s %6s %6s %6s %6s %6s %6s" \
+    corner tap "Ir uA" "Id uA" "It uA" Id/gm Vs "level" Cpq "Cx 0" "Cx 31" "Cy 31" Con Coff step]
+foreach {corner process vdd temp passive} $corners {
     foreach tap {0.74 0.86} {
-        set v [run_point ${corner}_$tap $process $vdd $temp $tap]
-        set finger [dict get $v id]
-        set device [expr {$finger * $fingers}]
-        set ratio [expr {$finger / [dict get $v gm]}]
+        set v [run_point ${corner}_$tap $process $vdd $temp $passive $tap]
+        set device [dict get $v id]
+        set ratio [expr {$device / [dict get $v gm]}]
         set cpq [dict get $v cap_ip]
         set cx0 [dict get $v cap_ix0]
         set con [dict get $v cap_ion]
@@ -160,8 +186,8 @@ foreach {corner process vdd temp} $corners {
 
         # thesis section 6.2: one code moves two units of imbalance
         set step [expr {2 * 2 * ($con - $coff) / (2 * $cpq + $cx0) * $ratio}]
-        puts [format "%-8s %5.2f %6.1f %6.1f %6.3f %5.3f %6.3f %6.2f %6.2f %6.2f %6.2f %6.3f %6.3f %6.3f" \
-            $corner $tap [expr {$device * 1e6}] [expr {2 * $device * 1e6}] $ratio \
+        puts [format "%-8s %5.2f %6.1f %6.1f %6.1f %6.3f %5.3f %6.3f %6.2f %6.2f %6.2f %6.2f %6.3f %6.3f %6.3f" \
+            $corner $tap [expr {[dict get $v replica] * 1e6}] [expr {$device * 1e6}] [expr {2 * $device * 1e6}] $ratio \
             [dict get $v xsa.s] [dict get $v level] [expr {$cpq * 1e15}] \
             [expr {$cx0 * 1e15}] [expr {[dict get $v cap_ix31] * 1e15}] \
             [expr {[dict get $v cap_iy31] * 1e15}] [expr {$con * 1e15}] [expr {$coff * 1e15}] \

@@ -121,6 +121,63 @@ test bisect-8 {step limit too small for the resolution} -body {
     measure::threshold {comparator 0.8123} 0.80 0.82 1e-4 6
 } -returnCodes error -match glob -result {*still wider*}
 
+test track-1 {threshold above the guess} -body {
+    set ::probes 0
+    list [near [measure::track {comparator 0.81234} 0.8100 1e-4 40] 0.81234 0.5e-4] \
+        $::probes
+} -result {ok 25}
+
+test track-2 {threshold below the guess} -body {
+    near [measure::track {comparator 0.81234} 0.8150 1e-4 40] 0.81234 0.5e-4
+} -result ok
+
+test track-3 {the midpoint, not one end, of the last two probes} -body {
+    near [measure::track {comparator 0.812349} 0.8100 1e-4 40] 0.81235 1e-5
+} -result ok
+
+test track-4 {a threshold out of reach fails at the step limit} -body {
+    set ::probes 0
+    set code [catch {measure::track {comparator 0.9} 0.80 1e-3 10} message]
+    list $code $::probes [string match {*no change of decision*} $message]
+} -result {1 10 1}
+
+test track-5 {garbage decision fails} -body {
+    measure::track garbage 0.80 1e-4 40
+} -returnCodes error -match glob -result {*not 0 or 1*}
+
+test track-6 {garbled guess fails} -body {
+    measure::track {comparator 0.8} 0.8x 1e-4 40
+} -returnCodes error -match glob -result {guess is not a number*}
+
+test track-7 {hysteresis ends the search on its own side} -body {
+    set ::previous 1
+    set up [measure::track {hysteresis 0.8 0.002} 0.790 1e-4 400]
+    set ::previous 0
+    set down [measure::track {hysteresis 0.8 0.002} 0.810 1e-4 400]
+    list [near $up 0.80205 0.6e-4] [near $down 0.79795 0.6e-4]
+} -result {ok ok}
+
+test track-8 {from below: a comparator with memory gives th + h from either side of the guess} -body {
+    set ::previous 0
+    set low [measure::track {hysteresis 0.8 0.002} 0.7950 1e-4 400 below]
+    set ::previous 0
+    set high [measure::track {hysteresis 0.8 0.002} 0.8100 1e-4 400 below]
+    list [near $low 0.802 0.6e-4] [near $high 0.802 0.6e-4]
+} -result {ok ok}
+
+test track-9 {from below on a plain comparator above and below the guess} -body {
+    list [near [measure::track {comparator 0.81234} 0.8100 1e-4 40 below] 0.81234 0.5e-4] \
+        [near [measure::track {comparator 0.81234} 0.8150 1e-4 60 below] 0.81234 0.5e-4]
+} -result {ok ok}
+
+test track-10 {from below fails when it never decides low} -body {
+    measure::track {comparator 0.0} 0.80 1e-3 10 below
+} -returnCodes error -match glob -result {no low decision*}
+
+test track-11 {an unknown approach fails} -body {
+    measure::track {comparator 0.8} 0.80 1e-3 10 above
+} -returnCodes error -match glob -result {approach must be*}
+
 # ============================================================================
 #  Comparator with memory
 # ============================================================================

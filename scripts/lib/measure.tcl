@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval measure {
-    namespace export number decision bracket threshold both_sides farthest \
+    namespace export number decision bracket threshold track both_sides farthest \
         worst_magnitude largest read_wrdata crossing clock_to_output \
         parse_values
 }
@@ -96,6 +96,47 @@ proc measure::bracket {decide lo hi resolution steps} {
 proc measure::threshold {decide lo hi resolution steps} {
     lassign [bracket $decide $lo $hi $resolution $steps] low high
     return [expr {($low + $high) / 2.0}]
+}
+
+# Threshold near a good guess: probes step by the resolution from the guess
+# towards the threshold until the decision changes, and the midpoint of
+# the last two probes is returned. With from = below the change is always
+# taken from a low decision to a high one, stepping down first where the
+# guess decides high, so a comparator with memory is met from the same
+# side at every call. Every call of decide counts against the step limit.
+proc measure::track {decide guess resolution steps {from either}} {
+    set guess [number $guess guess]
+    set resolution [number $resolution resolution]
+    positive_count $steps "step limit"
+    if {$resolution <= 0} {
+        error "resolution must be positive: $resolution"
+    }
+    if {$from ni {either below}} {
+        error "approach must be either or below: \"$from\""
+    }
+
+    set v $guess
+    set answer [decision $decide $v]
+    set used 1
+    if {$from eq "below"} {
+        while {$answer} {
+            if {$used >= $steps} {
+                error "no low decision within $steps steps of $resolution below $guess"
+            }
+            set v [expr {$v - $resolution}]
+            set answer [decision $decide $v]
+            incr used
+        }
+    }
+    set direction [expr {$answer ? -1 : 1}]
+    for {} {$used < $steps} {incr used} {
+        set next [expr {$v + $direction * $resolution}]
+        if {[decision $decide $next] != $answer} {
+            return [expr {($v + $next) / 2.0}]
+        }
+        set v $next
+    }
+    error "no change of decision within $steps steps of $resolution from $guess"
 }
 
 # ============================================================================
