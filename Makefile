@@ -6,7 +6,7 @@ CONFIG := signoff/ravtrimflash.toml
 BENCH  ?= offset
 CORNER ?= tt
 
-.PHONY: all rtl test main sim signoff pending clean
+.PHONY: all rtl test main sim signoff crossings pending clean
 
 all: rtl
 
@@ -24,6 +24,9 @@ sim: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+crossings: rtl
+	tclsh scripts/crossings.tcl
 
 pending:
 	tclsh scripts/pending.tcl
