@@ -6,7 +6,7 @@ CONFIG := signoff/ravtrimflash.toml
 BENCH  ?= offset
 CORNER ?= tt
 
-.PHONY: all rtl test main sim signoff pending clean
+.PHONY: all rtl test main sim signoff pending layout clean
 
 all: rtl
 
@@ -27,6 +27,9 @@ signoff: rtl
 
 pending:
 	tclsh scripts/pending.tcl
+
+layout:
+	tclsh scripts/layout.tcl
 
 clean:
 	tclsh scripts/clean.tcl
