@@ -99,7 +99,10 @@ proc via3 {x y} {
 proc stack {x y top {m1 h}} {
     via1 $x $y $m1 v
     if {$top >= 3} { via2 $x $y }
-    if {$top >= 4} { via3 $x $y }
+    if {$top >= 4} {
+        via3 $x $y
+        rect m3 [expr {$x - 0.21}] [expr {$y - 0.3}] [expr {$x + 0.21}] [expr {$y + 0.3}]
+    }
 }
 
 # Substrate and well ties along a horizontal strip, with m1 over them
@@ -769,6 +772,225 @@ proc latch {xl spine_own spine_other} {
 }
 
 # ======================================================================
+#  Input network and tail replica
+# ======================================================================
+# Left of the pair: the two filter resistors, the replica with its
+# decoupling capacitor drawn over it, the three input switches in one row
+# with their pmos in one well, and the two filter capacitors. Nets of the
+# switches run on m2 stubs at fixed heights: tap, vin, inps and inns.
+
+set switch_n [device switch_n $nlvt w 4 l 0.15 nf 1 {*}$plain]
+set switch_p [device switch_p $plvt w 4 l 0.35 nf 2 {*}$plain]
+set mirror_p [device replica_mirror $plvt w $sizes::mirror_w l $sizes::mirror_l nf $sizes::mirror_fingers {*}$plain botc 0]
+set rep_in   [device replica_input $nlvt w $sizes::pair_w l $sizes::pair_l nf 1 {*}$plain]
+set rep_sw   [device replica_switch $nmos w $sizes::switch_w l 0.15 nf 1 {*}$plain]
+set rep_cs   [device replica_current $nmos w $sizes::current_w l 0.15 nf 1 {*}$plain]
+
+proc simple {name model args} {
+    cellname create $name
+    load $name
+    sky130::${model}_draw [dict merge [sky130::${model}_defaults] $args]
+    save $name
+}
+simple filter_res sky130_fd_pr__res_high_po_0p35 l 10 guard 0
+simple filter_cap sky130_fd_pr__cap_mim_m3_1 w 14 l 14
+simple level_cap sky130_fd_pr__cap_mim_m3_1 w $sizes::level_cap_w l $sizes::level_cap_w
+
+proc put {name x y {orient 0}} {
+    global S
+    box values [um $x] [um [expr {$S * $y}]] [um $x] [um [expr {$S * $y}]]
+    getcell $name $orient child 0 0
+}
+
+proc inputs {core} {
+    global switch_n switch_p mirror_p rep_in rep_sw rep_cs
+    set x_inp [dict get $core x_inp]
+    set x_inn [dict get $core x_inn]
+    set y_bus [dict get $core y_a]
+    set pins {}
+
+    # filter resistors: inp and inn at the outer ends
+    set rp -7.9
+    set rn -9.3
+    put filter_res $rp 0
+    put filter_res $rn 0
+    hwire m2 $rp $x_inp $y_bus 0.26
+    via1 $rp $y_bus v h
+    hwire m2 $rn $x_inn [expr {-$y_bus}] 0.26
+    via1 $rn [expr {-$y_bus}] v h
+    set y_cap 7.75
+    foreach x [list $rp $rn] side {1 -1} {
+        vwire m1 $x [expr {$side * 6.9}] [expr {$side * $y_cap}] 0.26
+        stack $x [expr {$side * $y_cap}] 4 v
+    }
+
+    # level: the tail's axis bus, on to the replica
+    hwire m1 -16.0 -2.6 0 0.29
+
+    # replica mirror: pbias on top, vdd strips down to a rail, level by m2
+    set xm -13.9
+    set mp [place $mirror_p $xm 3.2]
+    set y_pb [gate_bus $mp top [fingers_on $mp top]]
+    lappend pins pbias m1 $xm $y_pb
+    set y_vdd 0.55
+    set n [llength [dict get $mp strips]]
+    for {set i 0} {$i < $n} {incr i} {
+        set x [strip $mp $i]
+        if {$i % 2} {
+            via1 $x 3.2
+            via1 $x 0
+            vwire m2 $x 0 3.2 0.26
+        } else {
+            vwire m1 $x $y_vdd 3.2 0.23
+        }
+    }
+    set x0 [expr {[strip $mp 0] - 0.3}]
+    set x1 [expr {[strip $mp end] + 0.3}]
+    hwire m1 [expr {$x0 - 0.6}] $x1 $y_vdd 0.29
+    ntap [expr {$x0 + 0.3}] [expr {$x1 - 0.3}] $y_vdd
+    rect nwell [expr {[strip $mp 0] - 0.325}] [expr {$y_vdd - 0.305}] [expr {[strip $mp end] + 0.325}] [expr {3.2 + [dict get $mirror_p half] + 0.18}]
+
+    # replica stack: level, input finger, switch finger, current finger, vss
+    set yr -2.4
+    set mi [place $rep_in -15.5 $yr]
+    set ms [place $rep_sw -14.0 $yr]
+    set mc [place $rep_cs -12.6 $yr]
+    vwire m1 [strip $mi 0] $yr -0.1 0.23
+    hwire m1 [strip $mi 1] [strip $ms 0] $yr 0.26
+    hwire m1 [strip $ms 1] [strip $mc 0] $yr 0.26
+    lassign [contact $mc top 0] x y
+    mcon $x $y
+    vwire m1 $x $y -0.1 0.23
+    lassign [contact $ms top 0] x y
+    mcon $x $y
+    via1 $x $y h v
+    via1 $x $y_vdd
+    vwire m2 $x $y $y_vdd 0.26
+    set y_vss -4.3
+    vwire m1 [strip $mc 1] $y_vss $yr 0.23
+
+    # tap into the replica's input finger
+    lassign [contact $mi bottom 0] x y
+    mcon $x $y
+    via1 $x $y h h
+    set x_tap -19.05
+    hwire m2 $x_tap $x $y 0.26
+    via2 $x_tap $y h
+
+    # decoupling capacitor over the replica, bottom plate down to vss
+    set xc -13.9
+    put level_cap $xc 0 h
+    stack -7.2 0 4
+    hwire m4 -7.2 [expr {$xc + 2.0}] 0 0.6
+    rect m3 [expr {$xc - 0.3}] -5.25 [expr {$xc + 0.3}] -3.6
+    stack $xc $y_vss 3
+
+    # input switches: n of Xswr, Xswt, Xswv, then their p in one well
+    set names {r t v}
+    set xn {-27.2 -26.1 -25.0}
+    set xp {-23.1 -21.2 -19.3}
+    set nets [dict create tap 1.2 vin 0.4 inps -0.4 inns -1.2]
+    set a {r tap t tap v vin}
+    set b {r inns t inps v inps}
+    set spans [dict create]
+    foreach name $names x0 $xn x1 $xp {
+        set dn [place $switch_n $x0 0]
+        set dp [place $switch_p $x1 0]
+        set sa [dict get $a $name]
+        set sb [dict get $b $name]
+        foreach x [list [strip $dn 0] [strip $dp 0] [strip $dp 2]] {
+            via1 $x [dict get $nets $sa] v h
+            dict lappend spans $sa $x
+        }
+        foreach x [list [strip $dn 1] [strip $dp 1]] {
+            via1 $x [dict get $nets $sb] v h
+            dict lappend spans $sb $x
+        }
+        set gate($name,n) [contact $dn [expr {$name eq "r" ? "bottom" : "top"}] 0]
+        set gate($name,p) [contact $dp [expr {$name eq "r" ? "bottom" : "top"}] 0]
+        set gate($name,p1) [contact $dp [expr {$name eq "r" ? "bottom" : "top"}] 1]
+    }
+    dict lappend spans tap $x_tap
+    dict lappend spans inps -19.75
+    dict lappend spans inns -23.6
+    foreach net {tap vin inps inns} {
+        set xs [dict get $spans $net]
+        hwire m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [dict get $nets $net] 0.26
+    }
+    lappend pins vin m2 [lindex $xn 2] 0.4
+    lappend pins tap m2 [lindex $xn 0] 1.2
+    via2 $x_tap 1.2 h
+    vwire m3 $x_tap [lindex [contact $mi bottom 0] 1] 1.2 0.3
+
+    # inps and inns on m3 to the resistors' inner ends
+    via2 -19.75 -0.4 h
+    vwire m3 -19.75 -5.2 -0.4 0.3
+    via2 -19.75 -5.2 h
+    hwire m2 -19.75 $rp -5.2 0.26
+    via1 $rp -5.2 v h
+    via2 -23.6 -1.2 h
+    vwire m3 -23.6 -1.2 5.2 0.3
+    via2 -23.6 5.2 h
+    hwire m2 -23.6 $rn 5.2 0.26
+    via1 $rn 5.2 v h
+
+    # switch gates: cal on m1, caln on m2; Xswr always on
+    set y_cal 3.0
+    set y_caln 3.6
+    foreach point [list $gate(t,n) $gate(v,p) $gate(v,p1)] {
+        lassign $point x y
+        mcon $x $y
+        vwire m1 $x $y $y_cal 0.23
+    }
+    hwire m1 [expr {[lindex $gate(t,n) 0] - 0.115}] [expr {[lindex $gate(v,p1) 0] + 0.115}] $y_cal 0.29
+    lappend pins cal m1 [lindex $gate(t,n) 0] $y_cal
+    foreach point [list $gate(v,n) $gate(t,p) $gate(t,p1)] {
+        lassign $point x y
+        mcon $x $y
+        via1 $x $y h v
+        vwire m2 $x $y $y_caln 0.26
+    }
+    hwire m2 [expr {[lindex $gate(v,n) 0] - 0.13}] [expr {[lindex $gate(t,p1) 0] + 0.13}] $y_caln 0.26
+    lappend pins caln m2 [lindex $gate(v,n) 0] $y_caln
+
+    # rails under the switches: vdd (well tie) and vss (substrate tie)
+    set y_sw_vdd -3.0
+    lassign $gate(r,n) x y
+    mcon $x $y
+    vwire m1 $x $y $y_sw_vdd 0.23
+    foreach point [list $gate(r,p) $gate(r,p1)] {
+        lassign $point x y
+        mcon $x $y
+        via1 $x $y h v
+        via1 $x $y_vss
+        vwire m2 $x $y $y_vss 0.26
+    }
+    hwire m1 -27.7 -17.3 $y_sw_vdd 0.29
+    ntap -23.4 -19.0 $y_sw_vdd
+    rect nwell -24.2 -3.43 -18.2 2.3
+    hwire m1 -27.7 -12.1 $y_vss 0.29
+    ptap -27.4 -20.5 $y_vss
+    ptap -16.0 -12.5 $y_vss
+    via1 -17.5 $y_sw_vdd
+    via1 -17.5 $y_vdd
+    vwire m2 -17.5 $y_sw_vdd $y_vdd 0.26
+
+    # filter capacitors, bottom plates joined and tied to the vss rail
+    set xf -35.93
+    put filter_cap $xf 0
+    put filter_cap [expr {$xf - 15.86}] 0
+    hwire m3 [expr {$xf + 7.5}] -27.0 $y_vss 0.4
+    stack -27.2 $y_vss 3
+    foreach x [list $xf [expr {$xf - 15.86}]] side {1 -1} {
+        set y [expr {$side * $y_cap}]
+        vwire m4 $x $y [expr {$side * 6.5}] 0.6
+    }
+    hwire m4 $xf $rp $y_cap 0.33
+    hwire m4 [expr {$xf - 15.86}] $rn [expr {-$y_cap}] 0.33
+    return [dict create pins $pins vdd_x -16.9 vdd_y $y_vdd vss_y -5.1 left [expr {$xf - 15.86 - 7.93}]]
+}
+
+# ======================================================================
 #  Slice
 # ======================================================================
 
@@ -842,6 +1064,61 @@ proc build {} {
     via3 $cx 3.5
     via3 $X3 3.5
     hwire m4 $cx $X3 3.5 0.33
+    pin clk m4 [expr {($cx + $X3) / 2.0}] 3.5
+
+    # input network and replica
+    set in [inputs $core]
+    foreach {name layer x y} [dict get $in pins] { pin $name $layer $x $y }
+
+    # vdd: regeneration rails to the drivers' rails, the inputs over the
+    # pair on m3, and the two halves joined beyond the latch
+    set y_vpwr [expr {$y_row + 2.72}]
+    foreach side {1 -1} {
+        set S $side
+        hwire m1 [dict get $regen vdd_x1] [dict get $upper x0] $y_vpwr 0.48
+    }
+    set S 1
+    set xv [expr {[dict get $regen vdd_x1] - 0.42}]
+    vwire m1 $xv $y_vpwr 7.0 0.26
+    stack $xv 7.0 3 v
+    set xi [dict get $in vdd_x]
+    vwire m1 $xi [dict get $in vdd_y] 7.0 0.26
+    stack $xi 7.0 3 v
+    hwire m3 $xi $xv 7.0 0.3
+    set xe [expr {$Q2 + 0.8}]
+    foreach side {1 -1} {
+        set S $side
+        hwire m1 [dict get $lt right] [expr {$xe + 0.2}] $y_vpwr 0.48
+        via1 $xe $y_vpwr
+    }
+    set S 1
+    vwire m2 $xe [expr {-$y_vpwr}] $y_vpwr 0.26
+    pin vdd m1 $xe $y_vpwr
+
+    # vss: an axis rail from the pair to the latch over substrate ties,
+    # and the inputs' rail on m3 into the pair's left dummy
+    set x_rail [expr {[dict get $core p_right] - 2.9}]
+    hwire m1 $x_rail [expr {$xl - 0.4}] 0 0.26
+    via1 $x_rail 0 h h
+    ptap [expr {$x_rail + 0.4}] [expr {$x_rail + 1.2}] 0
+    ptap [expr {[dict get $upper x0] + 0.6}] [expr {$xl - 0.9}] 0
+    set xd [expr {-([dict get $core p_right] - 4.0) - 1.23}]
+    hwire m3 -13.9 $xd [dict get $in vss_y] 0.3
+    via2 $xd [dict get $in vss_y]
+    pin vss m1 [expr {$xl - 1.0}] 0
+
+    # trim bit ports on the upper row, cy on the lower
+    foreach pin [dict get $upper pins] {
+        lassign $pin port bit x y
+        set name [dict get {t tx u ty c cx} $port]
+        pin [expr {$name eq "cx" ? "cx" : "$name$bit"}] m3 $x $y
+    }
+    foreach pin [dict get $lower pins] {
+        lassign $pin port bit x y
+        if {$port eq "c"} { pin cy m3 $x [expr {-$y}] }
+    }
+    pin q m3 $Q1 0
+    pin qb m3 $Q2 0
     return [dict create core $core regen $regen upper $upper lower $lower Q1 $Q1 Q2 $Q2]
 }
 
