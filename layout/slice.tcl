@@ -1023,7 +1023,7 @@ proc build {} {
     foreach side {1 -1} own [list $Q1 $Q2] other [list $Q2 $Q1] row [list $upper $lower] {
         set S $side
         set lt [latch $xl $own $other]
-        hwire m1 [dict get $row x1] [dict get $lt bus_end] $bus 0.23
+        hwire m1 [dict get $upper right] [dict get $lt bus_end] $bus 0.23
         hwire m1 [dict get $row x1] [expr {[dict get $lt strap] + 0.2}] $y_row 0.48
         hwire m1 [dict get $row x1] [dict get $lt right] [expr {$y_row + 2.72}] 0.48
     }

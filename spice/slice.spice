@@ -61,8 +61,4 @@ Xduy   cy  vss vss vdd vdd uy  sky130_fd_sc_hd__inv_1
 
 * output latch
 Xsr    x   y   q   qb vdd vss sr_latch
-
-* estimated wire loads
-Cwinp  inps  vss 3f
-Cwinn  inns  vss 3f
 .ends slice

@@ -96,13 +96,4 @@ XM7     p    clk   vdd  vdd sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29 a
 XM8     q    clk   vdd  vdd sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM9     x    clk   vdd  vdd sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM10    y    clk   vdd  vdd sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads
-* equal on both sides; x and y also run to the banks and the latch
-Cwp   p   vss  2f
-Cwq   q   vss  2f
-Cwx   x   vss  5f
-Cwy   y   vss  5f
-Cws   s   vss  2f
-Cwt   t   vss  1f
 .ends strongarm

@@ -26,17 +26,4 @@ XMc4   c4  node c4  vss sky130_fd_pr__nfet_01v8 w=6.72  l=0.42 ad=1.949 as=1.949
 * centring unit
 * one unit, half a code, on only during the SAR search
 XMcc   cc  node cc  vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* bit-line wiring
-Cwb0  b0 vss 0.5f
-Cwb1  b1 vss 0.7f
-Cwb2  b2 vss 1f
-Cwb3  b3 vss 1.5f
-Cwb4  b4 vss 2.5f
-Cwc0  c0 vss 0.5f
-Cwc1  c1 vss 0.7f
-Cwc2  c2 vss 1f
-Cwc3  c3 vss 1.5f
-Cwc4  c4 vss 2.5f
-Cwcc  cc vss 0.5f
 .ends trim_bank

@@ -85,14 +85,5 @@ puts $out "
 [device XM8 q clk vdd vdd pfet_01v8_lvt $sizes::precharge_pq_w 0.35]
 [device XM9 x clk vdd vdd pfet_01v8_lvt $sizes::precharge_xy_w 0.35]
 [device XM10 y clk vdd vdd pfet_01v8_lvt $sizes::precharge_xy_w 0.35]
-
-* estimated wire loads
-* equal on both sides; x and y also run to the banks and the latch
-Cwp   p   vss  2f
-Cwq   q   vss  2f
-Cwx   x   vss  5f
-Cwy   y   vss  5f
-Cws   s   vss  2f
-Cwt   t   vss  1f
 .ends strongarm"
 close $out

@@ -46,8 +46,5 @@ puts $out "
 * decoupling
 * holds the level against the coupling of the tail's drain at each clock edge
 Xdec level vss sky130_fd_pr__cap_mim_m3_1 w=$sizes::level_cap_w l=$sizes::level_cap_w
-
-* wiring
-Cwl  level vss 3f
 .ends tail_replica"
 close $out

@@ -49,18 +49,5 @@ puts $out "
 * centring unit
 * one unit, half a code, on only during the SAR search
 [unit_group XMcc cc 1]
-
-* bit-line wiring
-Cwb0  b0 vss 0.5f
-Cwb1  b1 vss 0.7f
-Cwb2  b2 vss 1f
-Cwb3  b3 vss 1.5f
-Cwb4  b4 vss 2.5f
-Cwc0  c0 vss 0.5f
-Cwc1  c1 vss 0.7f
-Cwc2  c2 vss 1f
-Cwc3  c3 vss 1.5f
-Cwc4  c4 vss 2.5f
-Cwcc  cc vss 0.5f
 .ends trim_bank"
 close $out
