@@ -598,7 +598,7 @@ proc bank_side {} {
         set drivers [list left $left]
         if {$right ni {same none}} { lappend drivers right $right }
         set need 0.0
-        foreach {key driver} $drivers { set need [expr {$need + $width([lindex $driver 0]) + 0.3}] }
+        foreach {key driver} $drivers { set need [expr {$need + $width([lindex $driver 0]) + 1.0}] }
         set islands [expr {$right eq "none" ? $sub : 2 * $sub + 0.5}]
         set span [expr {max($islands, $need + $shift + 0.9)}]
         set xl [expr {$x + ($span - $islands) / 2.0 + $sub / 2.0}]
@@ -629,7 +629,7 @@ proc bank_side {} {
         }
 
         # drivers over the quad, each with its line on the channel track
-        set xd [expr {$x + ($span - $need - $shift) / 2.0 + 0.15 + $offset}]
+        set xd [expr {$x + ($span - $need - $shift) / 2.0 + 0.5 + $offset}]
         foreach {key driver} $drivers {
             lassign $driver kind port bit
             lassign $pin_out($kind) ox oy
@@ -656,12 +656,12 @@ proc bank_side {} {
             stack $xa $ya 3
             vwire m3 $xa $ya [expr {$y_row + 3.2}] 0.3
             lappend pins [list $port $bit $xa $ya]
-            set xd [expr {$xd + $width($kind) + 0.3}]
+            set xd [expr {$xd + $width($kind) + 1.0}]
         }
-        set x [expr {$x + $span + 0.6}]
+        set x [expr {$x + $span + 1.0}]
         incr count
         if {$count % 2 == 0} {
-            lappend taps [expr {$x - 0.53 + $offset}]
+            lappend taps [expr {$x - 0.73 + $offset}]
         }
     }
 
@@ -1073,9 +1073,9 @@ proc build {} {
     # vdd: regeneration rails to the drivers' rails, the inputs over the
     # pair on m3, and the two halves joined beyond the latch
     set y_vpwr [expr {$y_row + 2.72}]
-    foreach side {1 -1} {
+    foreach side {1 -1} row [list $upper $lower] {
         set S $side
-        hwire m1 [dict get $regen vdd_x1] [dict get $upper x0] $y_vpwr 0.48
+        hwire m1 [dict get $regen vdd_x1] [dict get $row x0] $y_vpwr 0.48
     }
     set S 1
     set xv [expr {[dict get $regen vdd_x1] - 0.42}]
