@@ -39,7 +39,9 @@ save v(q) v(qb) v(vdd)
 tran 25p 300n
 meas tran q_high find v(q) at=147.5n
 meas tran q_low find v(q) at=297.5n
-let errors = (q_high < 0.5 * v(vdd)[0]) + (q_low > 0.5 * v(vdd)[0])
+meas tran supply find v(vdd) at=297.5n
+let half = 0.5 * supply
+let errors = (q_high lt half) + (q_low gt half)
 print errors
 .endc
 .end
