@@ -14,6 +14,7 @@ if {[info exists ::env(SIZES_OVERRIDE)]} {
 drc off
 snap internal
 set S 1
+set DX 0.0
 
 # ======================================================================
 #  Painting
@@ -28,13 +29,14 @@ proc grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
 
-# Rectangle in the current side's frame (y mirrored below the axis)
+# Rectangle in the current side's frame (y mirrored below the axis,
+# x moved by DX while the input network is drawn)
 proc rect {layer x0 y0 x1 y1} {
-    global S
+    global S DX
     set ya [expr {$S * $y0}]
     set yb [expr {$S * $y1}]
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($ya, $yb)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($ya, $yb)}]]
+    box values [um [expr {min($x0, $x1) + $DX}]] [um [expr {min($ya, $yb)}]] \
+        [um [expr {max($x0, $x1) + $DX}]] [um [expr {max($ya, $yb)}]]
     paint $layer
 }
 
@@ -105,6 +107,30 @@ proc stack {x y top {m1 h}} {
     }
 }
 
+# Wire through a list of points, each segment stretched by half the
+# width so that the corners are filled
+proc path {layer width args} {
+    set half [expr {$width / 2.0}]
+    foreach {x0 y0} [lrange $args 0 end-2] {x1 y1} [lrange $args 2 end] {
+        if {$x1 eq ""} break
+        rect $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+            [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
+    }
+}
+
+# Via2 and via3 on one spot, with enough m3 between them
+proc via23 {x y} {
+    via2 $x $y
+    via3 $x $y
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.3}] [expr {$x + 0.21}] [expr {$y + 0.3}]
+}
+
+# Mcon and via1 on an li strip, for an m2 wire across it
+proc strap {x y} {
+    mcon $x $y
+    via1 $x $y h h
+}
+
 # Substrate and well ties along a horizontal strip, with m1 over them
 proc ptap {x0 x1 y} {
     rect psd [expr {$x0 - 0.125}] [expr {$y - 0.125}] [expr {$x1 + 0.125}] [expr {$y + 0.125}]
@@ -122,45 +148,61 @@ proc ntap {x0 x1 y} {
     rect m1 [expr {$x0 - 0.08}] [expr {$y - 0.145}] [expr {$x1 + 0.08}] [expr {$y + 0.145}]
 }
 
+# Poly contact with its li pad, centred
+proc poly_contact {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
 # Net label on metal, in the top cell
 proc pin {name layer x y} {
-    global S
+    global S DX
+    set x [expr {$x + $DX}]
     box values [um $x] [um [expr {$S * $y}]] [um $x] [um [expr {$S * $y}]]
     label $name c $layer
 }
-
-# ======================================================================
-#  Devices
-# ======================================================================
-
 # Draws a device with the kit's generator into a cell of its own and
 # reads back where its diffusion strips, gates and gate contacts lie,
-# relative to the centre of its gates.
+# relative to the centre of its gates. Magic writes a cell on the 10 nm
+# grid unless a magscale line says otherwise.
 proc device {name model args} {
     cellname create $name
     load $name
     sky130::${model}_draw [dict merge [sky130::${model}_defaults] $args]
     save $name
     set found [dict create strips {} gates {} contacts {}]
+    set low {}
+    set high {}
     set layer ""
+    set unit 0.01
     set channel [open $name.mag]
     foreach line [split [read $channel] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set unit [expr {0.01 * $a / $b}]
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} continue
-        set x [expr {($x0 + $x1) * 0.0025}]
-        set y [expr {($y0 + $y1) * 0.0025}]
+        set x [expr {($x0 + $x1) * $unit / 2.0}]
+        set y [expr {($y0 + $y1) * $unit / 2.0}]
         switch -glob -- $layer {
             ndiffc - pdiffc { dict lappend found strips $x }
             nmos* - pmos* {
                 dict lappend found gates $x
-                dict set found centre $y
-                dict set found half [expr {($y1 - $y0) * 0.0025}]
+                lappend low $y0
+                lappend high $y1
             }
             polycont { dict lappend found contacts [list $x $y] }
         }
     }
     close $channel
-    set centre [dict get $found centre]
+    set y0 [tcl::mathfunc::min {*}$low]
+    set y1 [tcl::mathfunc::max {*}$high]
+    set centre [expr {($y0 + $y1) * $unit / 2.0}]
+    dict set found centre $centre
+    dict set found half [expr {($y1 - $y0) * $unit / 2.0}]
     dict set found strips [lsort -real -unique [dict get $found strips]]
     dict set found gates [lsort -real -unique [dict get $found gates]]
     set contacts {}
@@ -175,14 +217,14 @@ proc device {name model args} {
 # Places a device with its gate centre at (x, y) of the current side and
 # returns its strips and gates in slice coordinates
 proc place {device x y {flip 0}} {
-    global S
+    global S DX
     set x [grid $x]
     set y [grid $y]
     set name [dict get $device name]
     set mirror [expr {($S < 0) != $flip}]
     set yc [expr {$S * $y}]
     set origin [expr {$yc - ($mirror ? -1 : 1) * [dict get $device centre]}]
-    box values [um $x] [um $origin] [um $x] [um $origin]
+    box values [um [expr {$x + $DX}]] [um $origin] [um [expr {$x + $DX}]] [um $origin]
     if {$mirror} {
         getcell $name v child 0 0
     } else {
@@ -223,41 +265,30 @@ proc contact {placed side finger} {
     error "finger $finger of a device has no $side contact"
 }
 
+
 # ======================================================================
 #  Device cells
 # ======================================================================
+# Devices on the regeneration nodes and their neighbours keep only li on
+# their strips (bare); the kit's m1 over a 2 um strip doubles its
+# coupling to the next strip.
 
 set nmos sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set plain {guard 0 viagate 0}
+set bare  {viasrc 0 viadrn 0}
 set half_tail [expr {$sizes::tail_fingers / 2}]
 
 set current [device tail_current $nmos w $sizes::current_w l 0.15 nf $half_tail {*}$plain]
-set switch  [device tail_switch $nmos w $sizes::switch_w l 0.15 nf $half_tail {*}$plain]
-set pair    [device input_pair $nlvt w $sizes::pair_w l $sizes::pair_l nf $sizes::pair_fingers {*}$plain]
-set dummy   [device pair_dummy $nlvt w $sizes::pair_w l $sizes::pair_l nf 2 {*}$plain]
+set switch  [device tail_switch $nmos w $sizes::switch_w l 0.15 nf $half_tail {*}$plain {*}$bare]
+set pair    [device input_pair $nlvt w $sizes::pair_w l $sizes::pair_l nf $sizes::pair_fingers {*}$plain {*}$bare]
+set dummy   [device pair_dummy $nlvt w $sizes::pair_w l $sizes::pair_l nf 2 {*}$plain {*}$bare]
 
 # Offset of a row's gate contacts from its gate centre
 proc reach {device} {
     return [expr {abs([lindex [lindex [dict get $device contacts] 0] 1])}]
 }
-
-# ======================================================================
-#  Tail and input pair
-# ======================================================================
-# Two current rows straddle the axis with their shared level bus between
-# them, a switch row lies over each, and the pair's two rows lie outside.
-# The pair is a common centroid: each row holds strips p s q s p ... and
-# the mirrored row swaps p and q, so both sides have their fingers and
-# their drain strips in equal numbers at the same centroid.
-
-set gap 0.75
-set y_current [expr {0.35 + [reach $current]}]
-set y_switch  [expr {$y_current + [reach $current] + $gap + [reach $switch]}]
-set y_pair    [expr {$y_switch + [reach $switch] + $gap + [reach $pair]}]
-set track     [expr {min(0.6, [dict get $pair half] - 0.35)}]
-set x_core    0.0
 
 # Gate bus over the chosen contacts of a row
 proc gate_bus {placed side fingers {from {}} {to {}}} {
@@ -286,109 +317,89 @@ proc fingers_on {placed side} {
     return $found
 }
 
+# ======================================================================
+#  Tail and input pair
+# ======================================================================
+# The pair's two rows lie on either side of the axis, each with a switch
+# row and then a current row outside it, so that p, q and s cross the
+# axis between the pair rows only. The pair is a common centroid: each
+# row holds strips p s q s p ... and the mirrored row swaps p and q, so
+# both sides have their fingers and their drain strips in equal numbers
+# at the same centroid. Each row's strips go by m2 to three tracks over
+# it: a (strips 4k) on the row's centre, b (strips 4k+2) inside and s
+# outside.
+
+set y_pair    [expr {0.45 + [reach $pair]}]
+set y_switch  [expr {$y_pair + [reach $pair] + 1.1}]
+set y_current [expr {$y_switch + [reach $switch] + 0.9 + [reach $current]}]
+set y_tail_t  [expr {($y_switch + [reach $switch] + $y_current - [reach $current]) / 2.0}]
+set y_core_vss [expr {$y_current + [reach $current] + 0.7}]
+set track     [expr {min(0.55, [dict get $pair half] - 0.35)}]
+
+# Columns left of the core: the pair's inputs (m2), then the tail node,
+# level and clock crossings of the axis (m3)
+set x_dummy [expr {[lindex [dict get $pair strips] end] + 0.145 + 0.3 + 0.785}]
+set x_inp   [expr {-$x_dummy - 1.25}]
+set x_inn   [expr {$x_inp - 0.5}]
+set x_t     [expr {$x_inn - 0.6}]
+set x_level [expr {$x_t - 0.7}]
+set x_clk   [expr {$x_level - 0.7}]
+
 proc tail_and_pair {} {
-    global current switch pair dummy y_current y_switch y_pair track x_core
-    set xc $x_core
-    set cs [place $current $xc $y_current]
-    set sw [place $switch $xc $y_switch]
-    set pr [place $pair $xc $y_pair]
+    global S current switch pair dummy y_pair y_switch y_current y_tail_t y_core_vss track
+    global x_dummy x_inp x_inn x_t x_level x_clk
+    set pr [place $pair 0 $y_pair]
+    set sw [place $switch 0 $y_switch]
+    set cs [place $current 0 $y_current]
 
-    # current row: level on both contact rows, the lower one on the axis
-    set n [llength [dict get $cs strips]]
-    set right [expr {[strip $cs end] + 0.45}]
-    set ytop [gate_bus $cs top [fingers_on $cs top] {} $right]
-    set ybottom [gate_bus $cs bottom [fingers_on $cs bottom] {} $right]
-    rect m1 [expr {[strip $cs 0] - 0.2}] -0.465 [expr {$right + 0.145}] [expr {$ybottom + 0.115}]
-    vwire m1 $right 0 [expr {$ytop + 0.115}] 0.29
-
-    # switch row: clk on both contact rows
-    set clk_x [expr {$right + 0.95}]
-    set ytop [gate_bus $sw top [fingers_on $sw top] {} $right]
-    set ybottom [gate_bus $sw bottom [fingers_on $sw bottom] {} $clk_x]
-    vwire m1 $right [expr {$ybottom - 0.115}] [expr {$ytop + 0.115}] 0.29
-    stack $clk_x $ybottom 3
-    vwire m3 $clk_x 0 $ybottom 0.3
-
-    # t: even strips of both rows, joined between them and across the axis
-    set t_bar [expr {($y_current + [reach $current] + $y_switch - [reach $switch]) / 2.0}]
-    set t_x [expr {$right + 0.15}]
-    for {set i 0} {$i < $n} {incr i 2} {
-        set x [strip $cs $i]
-        via1 $x $y_current
-        via1 $x $y_switch
-        vwire m2 $x $y_current $y_switch 0.26
-    }
-    hwire m2 [strip $cs 0] [expr {$t_x + 0.14}] $t_bar 0.3
-    via2 $t_x $t_bar
-    vwire m3 $t_x 0 $t_bar 0.3
-
-    # vss: odd strips of the current rows, crossing the axis
-    for {set i 1} {$i < $n} {incr i 2} {
-        set x [strip $cs $i]
-        via1 $x $y_current
-        vwire m2 $x 0 $y_current 0.26
-    }
-
-    # s: odd strips of the switch row, up to the pair's inner track
-    for {set i 1} {$i < $n} {incr i 2} {
-        set x [strip $sw $i]
-        via1 $x $y_switch
-        vwire m2 $x $y_switch [expr {$y_pair - $track}] 0.26
-    }
-
-    # pair strips onto tracks p (outer), q (middle) and s (inner)
+    # pair strips onto the tracks
     set m [llength [dict get $pr strips]]
-    set ends {}
+    set ends [dict create]
     for {set i 0} {$i < $m} {incr i} {
         set x [strip $pr $i]
         if {$i % 2} {
-            set y [expr {$y_pair - $track}]
-            set net s
-        } elseif {$i % 4 == 0} {
+            set key s
             set y [expr {$y_pair + $track}]
-            set net p
-        } else {
+        } elseif {$i % 4 == 0} {
+            set key a
             set y $y_pair
-            set net q
+        } else {
+            set key b
+            set y [expr {$y_pair - $track}]
         }
-        via1 $x $y v h
-        dict lappend ends $net $x
+        strap $x $y
+        dict lappend ends $key $x
     }
-    set p_right [expr {[strip $pr end] + 4.0}]
-    hwire m2 [lindex [dict get $ends p] 0] $p_right [expr {$y_pair + $track}] 0.3
-    hwire m2 [lindex [dict get $ends q] 0] [lindex [dict get $ends q] end] $y_pair 0.3
-    hwire m2 [lindex [dict get $ends s] 0] [lindex [dict get $ends s] end] [expr {$y_pair - $track}] 0.3
+    foreach key {s b} y [list [expr {$y_pair + $track}] [expr {$y_pair - $track}]] width {0.3 0.2} {
+        set xs [dict get $ends $key]
+        hwire m2 [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] $y $width
+    }
 
-    # pair gates: drain strip 4k gives side A (top contact, inp)
+    # pair gates: drain strip 4k gives the outer contact
     set a {}
     set b {}
     for {set i 0} {$i < $m - 1} {incr i} {
         set drain [expr {$i % 2 ? $i + 1 : $i}]
         if {$drain % 4 == 0} { lappend a $i } else { lappend b $i }
     }
-    set x_inp [expr {[strip $pr 0] - 2.4}]
-    set x_inn [expr {$x_inp - 0.6}]
-    global S
     if {$S > 0} {
-        set y_a [gate_bus $pr top $a $x_inp]
-        set y_b [gate_bus $pr bottom $b $x_inn]
-        via1 $x_inp $y_a h v
-        via1 $x_inn $y_b h v
+        set outer $x_inp
+        set inner $x_inn
     } else {
-        set y_a [gate_bus $pr top $a $x_inn]
-        set y_b [gate_bus $pr bottom $b $x_inp]
-        via1 $x_inn $y_a h v
-        via1 $x_inp $y_b h v
+        set outer $x_inn
+        set inner $x_inp
     }
+    set y_outer [gate_bus $pr top $a $outer]
+    set y_inner [gate_bus $pr bottom $b $inner]
+    via1 $outer $y_outer h v
+    via1 $inner $y_inner h v
 
-    # dummies: every terminal on vss through li, then m2 to the axis
+    # dummies: every terminal on li, up to the vss rail on m3
     foreach end {-1 1} {
-        set x [expr {$xc + $end * ([strip $pr end] + 0.145 + 0.3 + 0.785)}]
-        set dm [place $dummy $x $y_pair]
+        set dm [place $dummy [expr {$end * $x_dummy}] $y_pair]
         set reach_y [expr {[reach $dummy] + 0.085}]
         foreach sx [dict get $dm strips] {
-            rect li [expr {$sx - 0.085}] $y_pair [expr {$sx + 0.085}] [expr {$y_pair + $reach_y}]
-            rect li [expr {$sx - 0.085}] $y_pair [expr {$sx + 0.085}] [expr {$y_pair - $reach_y}]
+            rect li [expr {$sx - 0.085}] [expr {$y_pair - $reach_y}] [expr {$sx + 0.085}] [expr {$y_pair + $reach_y}]
         }
         set x0 [expr {[lindex [dict get $dm strips] 0] - 0.085}]
         set x1 [expr {[lindex [dict get $dm strips] end] + 0.085}]
@@ -397,125 +408,406 @@ proc tail_and_pair {} {
             rect li $x0 [expr {$yc - 0.085}] $x1 [expr {$yc + 0.085}]
         }
         set mid [lindex [dict get $dm strips] 1]
-        via1 $mid $y_pair
-        vwire m2 $mid 0 $y_pair 0.26
-        hwire m2 [expr {min($mid, [strip $cs 0])}] [expr {max($mid, [strip $cs end])}] 0 0.3
+        set y [expr {$y_pair + $track}]
+        strap $mid $y
+        via2 $mid $y
+        vwire m3 $mid $y $y_core_vss 0.3
+        via2 $mid $y_core_vss
+        via1 $mid $y_core_vss h v
     }
-    return [dict create x_inp $x_inp x_inn $x_inn p_right $p_right \
-        p_y [expr {$y_pair + $track}] clk_x $clk_x level_x $right \
-        y_a $y_a y_b $y_b]
-}
 
-# Crossings of the axis that join the two halves of p, q, s, inp and inn
-proc pair_crossings {core} {
-    global y_pair track x_core
-    set pairs [list \
-        [expr {$x_core - 0.8}] [expr {$y_pair + $track}] [expr {-$y_pair}] \
-        $x_core [expr {$y_pair - $track}] [expr {$track - $y_pair}] \
-        [expr {$x_core + 0.8}] $y_pair [expr {-$y_pair - $track}]]
-    foreach {x y0 y1} $pairs {
-        via2 $x $y0
-        via2 $x $y1
-        vwire m3 $x $y1 $y0 0.3
+    # switch row: clk on both contact rows, joined at the left; the outer
+    # row goes on to the precharge devices
+    set n [llength [dict get $sw strips]]
+    set right [expr {[strip $sw end] + 0.6}]
+    set y_clk_out [gate_bus $sw top [fingers_on $sw top] $x_clk $right]
+    set y_clk_in [gate_bus $sw bottom [fingers_on $sw bottom] $x_clk]
+    vwire m1 $x_clk [expr {$y_clk_in - 0.115}] [expr {$y_clk_out + 0.115}] 0.23
+    via1 $right $y_clk_out h v
+
+    # current row: level on both contact rows, joined at the left
+    set y_top [gate_bus $cs top [fingers_on $cs top] $x_level]
+    set y_bottom [gate_bus $cs bottom [fingers_on $cs bottom] $x_level]
+    vwire m1 $x_level [expr {$y_bottom - 0.115}] [expr {$y_top + 0.115}] 0.23
+
+    # t: even strips of both rows, joined over the gap and carried left
+    # on m3 past the pair's input columns
+    for {set i 0} {$i < $n} {incr i 2} {
+        set x [strip $sw $i]
+        strap $x $y_switch
+        via1 $x $y_current
+        vwire m2 $x $y_switch $y_current 0.26
     }
-    vwire m2 [dict get $core x_inp] [expr {-[dict get $core y_b]}] [dict get $core y_a] 0.26
-    vwire m2 [dict get $core x_inn] [expr {-[dict get $core y_a]}] [dict get $core y_b] 0.26
+    set t_left [expr {-$x_dummy - 0.7}]
+    hwire m2 $t_left [strip $sw end] $y_tail_t 0.3
+    via2 $t_left $y_tail_t h
+    hwire m3 [expr {$x_t - 0.15}] $t_left $y_tail_t 0.3
+
+    # s: odd strips of the switch row down to the pair's s track
+    for {set i 1} {$i < $n} {incr i 2} {
+        set x [strip $sw $i]
+        strap $x $y_switch
+        vwire m2 $x [expr {$y_pair + $track}] $y_switch 0.26
+    }
+
+    # vss: odd strips of the current row up to a rail over substrate ties
+    for {set i 1} {$i < $n} {incr i 2} {
+        set x [strip $cs $i]
+        via1 $x $y_current
+        via1 $x $y_core_vss h v
+        vwire m2 $x $y_current $y_core_vss 0.26
+    }
+    set x_rail [expr {$x_dummy + 0.2}]
+    hwire m1 -$x_rail $x_rail $y_core_vss 0.29
+    ptap [expr {-$x_rail + 0.4}] [expr {$x_rail - 0.4}] $y_core_vss
+
+    return [dict create a_end [expr {[lindex [dict get $ends a] end]}] \
+        a_start [lindex [dict get $ends a] 0] y_outer $y_outer y_inner $y_inner \
+        clk_x $right clk_y $y_clk_out \
+        s_x [strip $pr 5] p_x [strip $pr 3] q_x [strip $pr 7]]
 }
 
 # ======================================================================
-#  Regeneration
+#  Regeneration and output latch
 # ======================================================================
-# M3 (nmos) and M5, M9, M7 (pmos) side by side in one row on each side.
-# Every terminal goes by an m2 stub to a vertical m3 spine on the right:
-# the drain stub of one side and the gate stubs of the other meet on the
-# same spine, so x and y take the same path.
+# One row on each side of the axis: M7, M3, M5 and M9, then the latch's
+# NAND gate. x and y run along the axis on two spines, x at +0.45 and y
+# at -0.45, on m1 past these rows and on m2 into the trim bank. The
+# drains of each side drop onto the nearer spine. The gates of the
+# cross-coupled pair and the latch's inputs have their contacts towards
+# the axis, and those that belong to the farther spine reach it on li
+# under the nearer one, with a jog away from the mirrored stub.
 
-set cross_n  [device cross_n $nlvt w $sizes::cross_n_w l $sizes::cross_n_l nf 1 {*}$plain]
-set cross_p  [device cross_p $plvt w $sizes::cross_p_w l $sizes::cross_p_l nf 1 {*}$plain]
-set charge_x [device charge_x $plvt w $sizes::precharge_xy_w l 0.35 nf 1 {*}$plain]
-set charge_p [device charge_p $plvt w $sizes::precharge_pq_w l 0.35 nf 1 {*}$plain]
+set cross_n  [device cross_n $nlvt w $sizes::cross_n_w l $sizes::cross_n_l nf 1 {*}$plain {*}$bare topc 0]
+set cross_p  [device cross_p $plvt w [expr {$sizes::cross_p_w / 2.0}] l $sizes::cross_p_l nf 2 {*}$plain {*}$bare topc 0]
+set charge_x [device charge_x $plvt w $sizes::precharge_xy_w l 0.35 nf 1 {*}$plain {*}$bare botc 0]
+set charge_p [device charge_p $plvt w $sizes::precharge_pq_w l 0.35 nf 1 {*}$plain {*}$bare botc 0]
+set latch_n    [device latch_n $nlvt w 0.84 l 0.15 nf 2 {*}$plain {*}$bare]
+set latch_p    [device latch_p $plvt w 0.42 l 0.35 nf 4 {*}$plain {*}$bare topc 0]
+set latch_hold [device latch_hold $plvt w 0.42 l 0.35 nf 1 {*}$plain {*}$bare botc 0]
 
-set x_regen 6.0
-set y_regen [expr {0.4 + [reach $cross_p]}]
-set y_vdd_regen [expr {$y_regen + [reach $cross_p] + 0.43}]
+set y_spine    0.45
+set y_gate     0.75
+set y_gate_p   0.82
+set y_clk      5.15
+set y_vdd_regen 4.5
+set y_vdd_latch 2.6
+set y_q        [expr {$y_gate_p + [reach $latch_p]}]
+set y_qb       3.1
+set n_to_p     0.52
 
-# Mcon and via1 on a gate contact, and an m2 stub from there to x1
-proc gate_stub {point x1} {
+# Centre of a device whose diffusion starts gap beyond the right end of
+# a placed one
+proc beside {placed device gap} {
+    set edge [expr {[strip $placed end] + 0.145}]
+    return [expr {$edge + $gap + 0.145 - [lindex [dict get $device strips] 0]}]
+}
+
+proc diff_bottom {placed} {
+    return [expr {[dict get $placed y] - [dict get $placed half]}]
+}
+
+# Gate stub to the farther spine: li from the contact away from the
+# mirrored stub, then down under the nearer spine
+proc cross_stub {point} {
+    global S y_spine
     lassign $point x y
-    mcon $x $y
-    via1 $x $y h h
-    hwire m2 [expr {$x - 0.13}] [expr {$x1 + 0.14}] $y 0.26
-    return $y
+    set jog [expr {$x - 0.45 * $S}]
+    path li 0.17 $x $y $jog $y $jog [expr {-$y_spine}]
+    mcon $jog [expr {-$y_spine}]
 }
 
-proc regen {spine_own spine_other spine_clk} {
-    global cross_n cross_p charge_x charge_p x_regen y_regen y_vdd_regen
-    set xr $x_regen
-    set yr $y_regen
-    set n  [place $cross_n [expr {$xr + 0.5}] $yr]
-    set p5 [place $cross_p [expr {$xr + 2.2}] $yr]
-    set p9 [place $charge_x [expr {$xr + 3.5}] $yr]
-    set p7 [place $charge_p [expr {$xr + 4.8}] $yr]
+# Vdd of a strip beside a top gate contact: from its lower end, stepped
+# sideways clear of the contact, up to the rail
+proc vdd_drop {x y step rail} {
+    mcon $x $y
+    hwire m1 $x [expr {$x + $step}] $y 0.23
+    vwire m1 [expr {$x + $step}] $y $rail 0.23
+}
 
-    # drains of the own node
-    set y_own [expr {$yr + 0.3}]
-    foreach device [list $n $p5 $p9] {
-        via1 [strip $device 0] $y_own v h
+proc regen {x0 a_start} {
+    global cross_n cross_p charge_x charge_p y_gate y_gate_p y_spine y_clk y_vdd_regen y_pair n_to_p
+    set bottom [expr {$y_gate_p + [reach $cross_p] - [dict get $cross_p half]}]
+    set m7 [place $charge_p $x0 [expr {$bottom + [dict get $charge_p half]}]]
+    set m3 [place $cross_n [beside $m7 $cross_n $n_to_p] [expr {$y_gate + [reach $cross_n]}]]
+    set m5 [place $cross_p [beside $m3 $cross_p $n_to_p] [expr {$y_gate_p + [reach $cross_p]}]]
+    set m9 [place $charge_x [beside $m5 $charge_x 0.27] [expr {$bottom + [dict get $charge_x half]}]]
+
+    # p (q below): the pair's a track onto the drain of M7 and source of M3
+    foreach x [list [strip $m7 1] [strip $m3 0]] { strap $x $y_pair }
+    hwire m2 [expr {$a_start - 0.16}] [expr {[strip $m3 0] + 0.16}] $y_pair 0.2
+
+    # own node: drains down to the nearer spine
+    set y_tap [expr {$bottom + 0.25}]
+    foreach x [list [strip $m3 1] [strip $m5 1] [strip $m9 0]] {
+        mcon $x $y_tap
+        vwire m1 $x $y_spine $y_tap 0.17
     }
-    hwire m2 [expr {[strip $n 0] - 0.13}] [expr {$spine_own + 0.14}] $y_own 0.26
-    via2 $spine_own $y_own h
 
-    # p (q below): source of M3 and drain of M7
-    set y_p [expr {$yr - 0.3}]
-    via1 [strip $n 1] $y_p v h
-    via1 [strip $p7 0] $y_p v h
-    hwire m2 [expr {[strip $n 1] - 0.13}] [expr {[strip $p7 0] + 0.13}] $y_p 0.26
+    # other node: gates of M3 and M5 to the farther spine
+    set pads [list [contact $m3 bottom 0] [contact $m5 bottom 0] [contact $m5 bottom 1]]
+    hwire li [lindex [lindex $pads 1] 0] [lindex [lindex $pads 2] 0] $y_gate_p 0.17
+    cross_stub [lindex $pads 0]
+    cross_stub [lindex $pads [expr {$::S > 0 ? 1 : 2}]]
 
-    # gates
-    set stubs {}
-    lappend stubs [gate_stub [contact $n bottom 0] $spine_other] $spine_other
-    lappend stubs [gate_stub [contact $p5 bottom 0] $spine_other] $spine_other
-    lappend stubs [gate_stub [contact $p9 bottom 0] $spine_clk] $spine_clk
-    lappend stubs [gate_stub [contact $p7 bottom 0] $spine_clk] $spine_clk
-    foreach {y x} $stubs { via2 $x $y h }
-
-    # vdd: sources up to a rail over a well tie
-    foreach device [list $p5 $p9 $p7] {
-        set x [strip $device 1]
-        vwire m1 $x $yr $y_vdd_regen 0.23
+    # clk: top contacts of the precharge devices up to the clock wire
+    set clk_xs {}
+    foreach device [list $m7 $m9] {
+        lassign [contact $device top 0] x y
+        strap $x $y
+        vwire m2 $x $y $y_clk 0.26
+        lappend clk_xs $x
     }
-    set x0 [expr {[strip $p5 0] - 0.3}]
-    set x1 [expr {[strip $p7 1] + 0.3}]
-    ntap [expr {$x0 + 0.4}] [expr {$x1 - 0.4}] $y_vdd_regen
-    hwire m1 $x0 $x1 $y_vdd_regen 0.29
-    rect nwell [expr {[strip $p5 0] - 0.325}] 0 [expr {[strip $p7 1] + 0.325}] [expr {$y_vdd_regen + 0.305}]
-    return [dict create p_x [strip $n 1] p_y $y_p own_y $y_own gate_y [lindex $stubs 0] \
-        clk_y [lindex $stubs 6] vdd_x0 $x0 vdd_x1 $x1]
+
+    # vdd: sources up to a rail over the wells' ties
+    set rail_left [expr {[strip $m7 0] - 0.45}]
+    set rail_right [expr {[strip $m9 1] + 0.45}]
+    vdd_drop [strip $m7 0] $y_tap -0.45 $y_vdd_regen
+    vdd_drop [strip $m9 1] $y_tap 0.45 $y_vdd_regen
+    foreach x [list [strip $m5 0] [strip $m5 2]] {
+        set y [expr {$bottom + 2 * [dict get $m5 half] - 0.25}]
+        mcon $x $y
+        vwire m1 $x $y $y_vdd_regen 0.17
+    }
+    hwire m1 [expr {$rail_left - 0.15}] [expr {$rail_right + 0.15}] $y_vdd_regen 0.29
+    set top [expr {$y_vdd_regen + 0.305}]
+    foreach {first last} [list $m7 $m7 $m5 $m9] {
+        set left [expr {[strip $first 0] - 0.325}]
+        set right [expr {[strip $last end] + 0.325}]
+        rect nwell $left [expr {$bottom - 0.18}] $right $top
+        ntap [expr {$left + 0.305}] [expr {$right - 0.305}] $y_vdd_regen
+    }
+    return [dict create x_left [strip $m3 1] y_left [expr {[lindex [lindex $pads 0] 0] - 0.45}] \
+        right [expr {[strip $m9 1] + 0.145}] clk_xs $clk_xs rail_left $rail_left rail_right $rail_right \
+        x_jog [expr {[strip $m9 1] + 0.45}]]
+}
+
+# q = NAND(x, qb) above the axis, qb = NAND(y, q) below. The lower nmos
+# of the stack and the four pull-ups take the own node from the spine.
+# The output leaves on an m2 bar, and the other side's output arrives on
+# an m2 wire above it.
+proc latch {x_after x_jog} {
+    global latch_n latch_p latch_hold y_gate y_gate_p y_spine y_q y_qb y_vdd_latch n_to_p
+    set n [place $latch_n [expr {max($x_after, $x_jog + 0.45) - [lindex [dict get $latch_n strips] 0]}] \
+        [expr {$y_gate + [reach $latch_n]}]]
+    set p [place $latch_p [beside $n $latch_p $n_to_p] [expr {$y_gate_p + [reach $latch_p]}]]
+    set h [place $latch_hold [beside $p $latch_hold 0.27] [expr {$y_gate_p + [reach $latch_p]}]]
+
+    # own node: lower nmos and the pull-ups, from the spine
+    lassign [contact $n bottom 0] x y
+    vwire li $x $y_spine $y 0.17
+    mcon $x $y_spine
+    set pads [dict get $p bottom]
+    hwire li [lindex [lindex $pads 0] 0] [lindex [lindex $pads end] 0] $y_gate_p 0.17
+    set x [lindex [lindex $pads 1] 0]
+    vwire li $x $y_spine $y_gate_p 0.17
+    mcon $x $y_spine
+
+    # output bar
+    set xs [list [strip $n 2] [strip $p 0] [strip $p 2] [strip $p 4] [strip $h 0]]
+    foreach x $xs { strap $x $y_q }
+    hwire m2 [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] $y_q 0.26
+
+    # other output: top contacts of the upper nmos and the holder
+    set ins {}
+    foreach point [list [contact $n top 1] [contact $h top 0]] {
+        lassign $point x y
+        strap $x $y
+        vwire m2 $x $y $y_qb 0.26
+        lappend ins $x
+    }
+    hwire m2 [expr {[lindex $ins 0] - 0.13}] [expr {[lindex $ins end] + 0.13}] $y_qb 0.26
+
+    # vdd: sources of the pull-ups up to a rail over the well's tie
+    foreach x [list [strip $p 1] [strip $p 3]] {
+        mcon $x $y_q
+        vwire m1 $x $y_q $y_vdd_latch 0.17
+    }
+    set jog [expr {[strip $h 1] + 0.45}]
+    vdd_drop [strip $h 1] $y_q 0.45 $y_vdd_latch
+    set left [expr {[strip $p 0] - 0.325}]
+    set right [expr {[strip $h end] + 0.325}]
+    hwire m1 [expr {$left - 0.2}] [expr {$jog + 0.2}] $y_vdd_latch 0.29
+    rect nwell $left [expr {[diff_bottom $p] - 0.18}] $right [expr {$y_vdd_latch + 0.305}]
+    ntap [expr {$left + 0.305}] [expr {$right - 0.305}] $y_vdd_latch
+
+    # vss: source of the lower nmos, up on m1 to a via for the supply
+    set x_vss [strip $n 0]
+    set y_vss [expr {$y_vdd_latch - 0.3}]
+    mcon $x_vss [dict get $n y]
+    vwire m1 $x_vss [dict get $n y] $y_vss 0.17
+    via1 $x_vss $y_vss
+    return [dict create vss_x $x_vss vss_y $y_vss vdd_x [expr {$left - 0.05}] right [expr {$jog + 0.3}] \
+        cross_q [strip $p 2] cross_qb [strip $p 4]]
 }
 
 # ======================================================================
 #  Trim banks
 # ======================================================================
-# Each binary group of both banks is split into two halves on a 2 x 2
-# cross: X halves at upper left and lower right, Y halves at upper right
-# and lower left, so both banks have each group's centroid in the same
-# place. Upper-row X islands take their gates from the x bus above them,
-# upper-row Y islands from the y bus below them, and the lower row is the
-# mirror image. Lines run on m2 to a channel track (m1) beside the
-# drivers, the lines of the far row crossing the axis.
+# Each node's 63 units lie in two quadrants of a cross about the bank's
+# centre: x in the upper left and lower right, y in the lower left and
+# upper right. A quadrant holds two pairs of rows, and the two rows of a
+# pair take their gates from one poly bar between them, contacted once
+# at the end nearest the centre. Each group's two halves sit in opposite
+# quadrants at the same row and column counted from the centre, so both
+# banks have every group's centroid at the centre. Each single unit (the
+# group 1 units and the centring unit) is mirrored by its y unit, in the
+# quadrant whose channel leads straight to its driver: b0 and u on the
+# left, k0 on the right.
+# A line's units share their strips. An m1 strap along the row joins
+# them, and an m2 wire takes the line straight out, away from the axis,
+# to a channel that runs to the drivers.
 
-set unit_reach 0.485
-set y_bank    1.05
-set y_channel 2.1
-set y_row     2.65
-set shift     1.5
-set x_bank    15.0
-
-foreach half {1 2 4 8} {
-    set unit_top($half) [device unit_top_$half $nmos w $sizes::unit_w l $sizes::unit_l nf $half {*}$plain botc 0]
-    set unit_bottom($half) [device unit_bottom_$half $nmos w $sizes::unit_w l $sizes::unit_l nf $half {*}$plain topc 0]
+foreach n {1 2 4 8} {
+    set unit($n) [device unit_$n $nmos w $sizes::unit_w l $sizes::unit_l nf $n {*}$plain {*}$bare topc 0 botc 0]
 }
-set unit_reach [reach $unit_top(1)]
+set pitch     [expr {[lindex [dict get $unit(2) gates] 1] - [lindex [dict get $unit(2) gates] 0]}]
+set unit_half [dict get $unit(1) half]
+set unit_edge [expr {[lindex [dict get $unit(1) strips] end] + 0.145}]
+set endcap    0.13
+set bar_w     0.15
+
+# Rows from the axis outwards, islands from the centre outwards: line
+# and units, or {} for an empty column
+set quadrant {
+    {{b4 8} {} {b1 1}}
+    {{k1 1} {} {k4 8}}
+    {{b3 4} {} {k3 4} {} {k0 1}}
+    {{b2 2} {} {k2 2} {} {b0 1} {} {u 1}}
+}
+set left_only  {b0 u}
+set right_only {k0}
+
+# Row centres, from the first diffusion edge clear of the spines
+set y_bank 0.75
+set rows_y {}
+set y [expr {$y_bank + $unit_half}]
+for {set r 0} {$r < [llength $quadrant]} {incr r} {
+    lappend rows_y $y
+    if {$r % 2 == 0} {
+        set y [expr {$y + 2 * $unit_half + 2 * $endcap + $bar_w}]
+    } else {
+        set y [expr {$y + 2 * $unit_half + 2 * $endcap + 0.21}]
+    }
+}
+
+# Head of a bar (poly contact) beside the innermost diffusion, and the
+# innermost finger's distance from the centre
+set head_x  0.85
+set inner_x [expr {$head_x + 0.275 + $unit_edge}]
+
+proc line_name {name node} {
+    if {$name eq "u"} { return u$node }
+    return [string index $name 0]$node[string range $name 1 end]
+}
+
+# Islands of the full quadrant: name, units, first column, row
+proc islands {} {
+    global quadrant
+    set found {}
+    set r 0
+    foreach row $quadrant {
+        set c 0
+        foreach island $row {
+            if {$island eq {}} {
+                incr c
+                continue
+            }
+            lassign $island name n
+            lappend found [list $name $n $c $r]
+            incr c $n
+        }
+        incr r
+    }
+    return $found
+}
+
+# A strip column for each island's m2 wire, every one different, so that
+# the wires of the inner rows pass between the fingers of the outer
+# ones. Islands with the fewest strips choose first.
+proc wire_columns {} {
+    set order [lsort -integer -index 1 [islands]]
+    set taken {}
+    set found [dict create]
+    foreach island $order {
+        lassign $island name n c r
+        for {set s 0} {$s <= $n} {incr s} {
+            set column [expr {$c + $s - 0.5}]
+            if {$column ni $taken} {
+                lappend taken $column
+                dict set found $name $column
+                break
+            }
+        }
+        if {![dict exists $found $name]} { error "no free strip column for island $name" }
+    }
+    return $found
+}
+
+proc columns_used {{skip {}}} {
+    set most 0
+    foreach island [islands] {
+        lassign $island name n c r
+        if {$name in $skip} continue
+        set most [expr {max($most, $c + $n)}]
+    }
+    return $most
+}
+
+# One quadrant, xs = -1 left and +1 right of the centre xc, in the
+# current side's frame. Returns its islands (line, wire x, row y) and
+# the heights of its bars.
+proc quadrant {xc xs node} {
+    global unit pitch unit_half endcap bar_w rows_y left_only right_only head_x inner_x
+    set wires [wire_columns]
+    set x_inner [expr {$xc + $xs * $inner_x}]
+    set found {}
+    set last [dict create]
+    foreach island [islands] {
+        lassign $island name n c r
+        if {$name in [expr {$xs < 0 ? $right_only : $left_only}]} continue
+        set y [lindex $rows_y $r]
+        set x [expr {$x_inner + $xs * ($c + ($n - 1) / 2.0) * $pitch}]
+        set placed [place $unit($n) $x $y]
+        foreach sx [dict get $placed strips] { mcon $sx $y }
+        hwire m1 [expr {[strip $placed 0] - 0.145}] [expr {[strip $placed end] + 0.145}] $y 0.23
+        set wire_x [expr {$x_inner + $xs * [dict get $wires $name] * $pitch}]
+        via1 $wire_x $y v v
+        lappend found [list [line_name $name $node] $wire_x $y]
+        set pair [expr {$r / 2}]
+        set end [expr {$c + $n - 1}]
+        if {![dict exists $last $pair] || [dict get $last $pair] < $end} {
+            dict set last $pair $end
+        }
+    }
+
+    # bars and their heads
+    set bars {}
+    set head [expr {$xc + $xs * $head_x}]
+    dict for {pair end} $last {
+        set y0 [expr {[lindex $rows_y [expr {2 * $pair}]] + $unit_half + $endcap}]
+        set y1 [expr {$y0 + $bar_w}]
+        set outer [expr {$x_inner + $xs * ($end * $pitch + 0.21)}]
+        rect poly $head $y0 $outer $y1
+        set yc [expr {($y0 + $y1) / 2.0}]
+        poly_contact $head $yc
+        mcon $head $yc
+        lappend bars $yc
+    }
+    set skip [expr {$xs < 0 ? $right_only : $left_only}]
+    return [dict create islands $found bars $bars head $head \
+        outer [expr {$x_inner + $xs * (([columns_used $skip] - 1) * $pitch + $pitch / 2.0 + 0.145)}]]
+}
+
+# ======================================================================
+#  Line drivers
+# ======================================================================
+# Four rows of kit cells right of the bank, two on each side of the axis
+# and mirrored, sharing their rails: the x side holds the drivers that
+# the tx bits and cx feed, the y side those of ty and cy. Every line has
+# an m2 column of its own through the rows, from its track in the
+# channel above the bank and from the one below, and an m1 step from its
+# driver's output.
 
 # Pin points of the kit cells, from the kit's LEF: input A near the end
 # of its first shape that lies farther from the output, and the centre
@@ -536,11 +828,12 @@ proc first_rect {body pins} {
     error "no pin $pins in the kit's LEF"
 }
 
-foreach kind {inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8} {
+foreach kind {inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8 tapvpwrvgnd_1} {
     set name sky130_fd_sc_hd__$kind
     set start [string first "MACRO $name\n" $text]
     set body [string range $text $start [string first "END $name\n" $text $start]]
-    regexp {SIZE ([0-9.]+) BY} $body -> width($kind)
+    regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $body -> width($kind) row_h
+    if {$kind eq "tapvpwrvgnd_1"} continue
     lassign [first_rect $body {X Y}] x0 y0 x1 y1
     set xo [expr {($x0 + $x1) / 2.0}]
     set pin_out($kind) [list $xo [expr {($y0 + $y1) / 2.0}]]
@@ -548,236 +841,139 @@ foreach kind {inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8} {
     set xa [expr {abs($x0 - $xo) > abs($x1 - $xo) ? $x0 + 0.1 : $x1 - 0.1}]
     set pin_a($kind) [list $xa [expr {($y0 + $y1) / 2.0}]]
 }
-set width(tap) 0.46
 
-# Driver cells by bit: inverters drive the bank's own word, buffers the
-# other word's lines
-set inverter {inv_1 inv_1 inv_2 inv_4 inv_8}
-set buffer   {buf_1 buf_1 buf_2 buf_4 buf_8}
-
-# Quads from left to right: half size, the driver of the left island's
-# line, and the driver of the right island's line where it differs.
-# A driver is its kind and its input port, named on the x side (t for
-# the own word, u for the other word, c for centring).
-proc quads {} {
-    global inverter buffer
-    set found {}
-    foreach bit {4 3 2 1} {
-        set h [expr {1 << ($bit - 1)}]
-        lappend found [list $h [list [lindex $inverter $bit] t $bit] same]
-        lappend found [list $h [list [lindex $buffer $bit] u $bit] same]
-    }
-    lappend found [list 1 [list inv_1 t 0] [list buf_1 u 0]]
-    lappend found [list 1 [list inv_1 c 0] none]
-    return $found
+# Rows from the outer one, each cell with its word (b own, k other,
+# u centring) and bit; the inverter and buffer of one bit share an input
+set driver_rows {
+    {tap {inv_8 b 4} {buf_8 k 4} {inv_1 b 1} {buf_1 k 1} tap}
+    {tap {inv_4 b 3} {buf_4 k 3} {inv_2 b 2} {buf_2 k 2} {inv_1 b 0} {buf_1 k 0} {inv_1 u 0} tap}
 }
 
-proc kit_cell {kind x y} {
+# Kit cell with its origin at (x, y) of the current side; flipped cells
+# hang below their origin
+proc kit_cell {kind x y flipped} {
     global S
     set x [grid $x]
     box values [um $x] [um [expr {$S * $y}]] [um $x] [um [expr {$S * $y}]]
-    if {$S > 0} {
-        getcell sky130_fd_sc_hd__$kind child 0 0
-    } else {
+    if {$flipped != ($S < 0)} {
         getcell sky130_fd_sc_hd__$kind v child 0 0
+    } else {
+        getcell sky130_fd_sc_hd__$kind child 0 0
     }
 }
 
-# One side of the bank: islands, gate buses, lines, drivers and rails.
-# Returns the drivers' input pins and the right end.
-proc bank_side {} {
-    global S unit_top unit_bottom unit_reach y_bank y_channel y_row shift x_bank width pin_a pin_out
-    set offset [expr {$S > 0 ? 0 : $shift}]
-    set x $x_bank
-    set pins {}
-    set taps [list [expr {$x - 0.8 + $offset}]]
-    set count 0
-    foreach quad [quads] {
-        lassign $quad h left right
-        set sub [expr {$h * 0.71 + 0.29}]
-        set drivers [list left $left]
-        if {$right ni {same none}} { lappend drivers right $right }
-        set need 0.0
-        foreach {key driver} $drivers { set need [expr {$need + $width([lindex $driver 0]) + 1.0}] }
-        set islands [expr {$right eq "none" ? $sub : 2 * $sub + 0.5}]
-        set span [expr {max($islands, $need + $shift + 0.9)}]
-        set xl [expr {$x + ($span - $islands) / 2.0 + $sub / 2.0}]
-        set xr [expr {$xl + $sub + 0.5}]
+# Line and input port of a driver on the current side
+proc driven {word bit} {
+    global S
+    set own [expr {$S > 0 ? "x" : "y"}]
+    set other [expr {$S > 0 ? "y" : "x"}]
+    switch $word {
+        b { return [list b$own$bit t$own$bit] }
+        k { return [list k$other$bit t$own$bit] }
+        u { return [list u$own c$own] }
+    }
+}
 
-        # left island: gates to the outer bus, line outwards
-        set island [place $unit_top($h) $xl $y_bank]
-        foreach point [dict get $island top] { mcon {*}$point }
-        hwire m1 [expr {[strip $island 0] - 0.115}] [expr {[strip $island end] + 0.115}] $y_bank 0.26
-        via1 $xl $y_bank h v
-        vwire m2 $xl $y_bank $y_channel 0.26
-        set lines [dict create left [list $xl]]
-
-        # right island: gates to the inner bus, line across the axis
-        if {$right ne "none"} {
-            set island [place $unit_bottom($h) $xr $y_bank]
-            foreach point [dict get $island bottom] { mcon {*}$point }
-            hwire m1 [expr {[strip $island 0] - 0.115}] [expr {[strip $island end] + 0.115}] $y_bank 0.26
-            set xs [expr {$xr + 0.2 * $S}]
-            via1 $xs $y_bank h v
-            vwire m2 $xs $y_bank [expr {-$y_channel}] 0.26
-            set xo [expr {$xr - 0.2 * $S}]
-            if {$right eq "same"} {
-                dict lappend lines left $xo
-            } else {
-                dict set lines right [list $xo]
-            }
+# The rows of one side from x0. Returns each line's output point and a
+# label point on each port's m1, in the current side's frame.
+proc driver_side {x0} {
+    global S driver_rows row_h width pin_out pin_a
+    set outputs [dict create]
+    set ports [dict create]
+    set r 0
+    foreach row $driver_rows {
+        set flipped [expr {$r > 0}]
+        set x $x0
+        if {$S > 0} {
+            lappend row tap
+        } else {
+            set row [linsert $row 0 tap]
         }
-
-        # drivers over the quad, each with its line on the channel track
-        set xd [expr {$x + ($span - $need - $shift) / 2.0 + 0.5 + $offset}]
-        foreach {key driver} $drivers {
-            lassign $driver kind port bit
-            lassign $pin_out($kind) ox oy
-            set xd [grid $xd]
-            foreach xs [concat [dict get $lines $key] [dict get $lines $key]] {
-                set apart [expr {$xd + $ox - $xs}]
-                if {abs($apart) < 0.45} {
-                    set xd [grid [expr {$xs - $ox + ($apart < 0 ? -0.45 : 0.45)}]]
-                }
+        foreach cell $row {
+            if {$cell eq "tap"} {
+                kit_cell tapvpwrvgnd_1 $x $row_h $flipped
+                set x [expr {$x + $width(tapvpwrvgnd_1)}]
+                continue
             }
-            kit_cell $kind $xd $y_row
-            set xo [expr {$xd + $ox}]
-            set yo [expr {$y_row + $oy}]
-            mcon $xo $yo
-            via1 $xo $yo v v
-            vwire m2 $xo $y_channel $yo 0.26
-            set stubs [lsort -real -unique [lmap value [concat [dict get $lines $key] $xo] {grid $value}]]
-            foreach xs $stubs { via1 $xs $y_channel h v }
-            hwire m1 [expr {[tcl::mathfunc::min {*}$stubs] - 0.18}] [expr {[tcl::mathfunc::max {*}$stubs] + 0.18}] $y_channel 0.26
+            lassign $cell kind word bit
+            kit_cell $kind $x $row_h $flipped
+            lassign [driven $word $bit] line port
+            lassign $pin_out($kind) px py
+            dict set outputs $line [list [expr {$x + $px}] [expr {$flipped ? $row_h - $py : $row_h + $py}]]
             lassign $pin_a($kind) ax ay
-            set xa [expr {$xd + $ax}]
-            set ya [expr {$y_row + $ay}]
-            mcon $xa $ya
-            stack $xa $ya 3
-            vwire m3 $xa $ya [expr {$y_row + 3.2}] 0.3
-            lappend pins [list $port $bit $xa $ya]
-            set xd [expr {$xd + $width($kind) + 1.0}]
+            set a [list [grid [expr {$x + $ax}]] [expr {$flipped ? $row_h - $ay : $row_h + $ay}]]
+            mcon {*}$a
+            if {[dict exists $ports $port]} {
+                lassign [dict get $ports $port] xp yp
+                set yj [expr {($yp + [lindex $a 1]) / 2.0}]
+                hwire m1 $xp [lindex $a 0] $yj 0.26
+                dict set ports $port [list [expr {($xp + [lindex $a 0]) / 2.0}] $yj]
+            } else {
+                hwire m1 [expr {[lindex $a 0] - 0.2}] [expr {[lindex $a 0] + 0.2}] [lindex $a 1] 0.26
+                dict set ports $port [list [expr {[lindex $a 0] + 0.12}] [lindex $a 1]]
+            }
+            set x [expr {$x + $width($kind)}]
         }
-        set x [expr {$x + $span + 1.0}]
-        incr count
-        if {$count % 2 == 0} {
-            lappend taps [expr {$x - 0.73 + $offset}]
+        incr r
+    }
+    return [dict create outputs $outputs ports $ports right $x]
+}
+
+# An m2 column for each line, at its driver's output or a few steps
+# aside. Lines whose spans overlap keep their columns 0.4 um apart, and
+# a line's m1 step from its output must not reach another output of its
+# row or another step.
+proc line_columns {lines} {
+    set found [dict create]
+    set steps {}
+    set pads {}
+    dict for {line info} $lines {
+        lappend pads [list [dict get $info x] [dict get $info y]]
+    }
+    foreach line [lsort -command [list by_output $lines] [dict keys $lines]] {
+        dict with lines $line {}
+        set best {}
+        foreach k {0 1 -1 2 -2 3 -3 4 -4 5 -5} {
+            set column [grid [expr {$x + 0.4 * $k}]]
+            set free 1
+            dict for {other spot} $found {
+                lassign $spot cx low high
+                if {abs($cx - $column) < 0.395 && $low < $top && $bottom < $high} { set free 0 }
+            }
+            set left [expr {min($x, $column) - 0.45}]
+            set right [expr {max($x, $column) + 0.45}]
+            foreach pad $pads {
+                lassign $pad px py
+                if {abs($py - $y) < 0.5 && abs($px - $x) > 0.01 && $px > $left && $px < $right} { set free 0 }
+            }
+            foreach step $steps {
+                lassign $step sy s0 s1
+                if {abs($sy - $y) < 0.5 && $s0 < $right && $left < $s1} { set free 0 }
+            }
+            if {$free} {
+                set best $column
+                break
+            }
         }
+        if {$best eq ""} { error "no column for line $line" }
+        dict set found $line [list $best $bottom $top]
+        lappend steps [list $y [expr {min($x, $best) - 0.2}] [expr {max($x, $best) + 0.2}]]
     }
-
-    # taps, rails and the well of the row
-    foreach xt $taps { kit_cell tapvpwrvgnd_1 $xt $y_row }
-    set x0 [expr {[lindex $taps 0] - 0.2}]
-    set x1 [expr {$x + 0.2 + $offset}]
-    hwire m1 $x0 $x1 $y_row 0.48
-    hwire m1 $x0 $x1 [expr {$y_row + 2.72}] 0.48
-    rect nwell [expr {$x0 - 0.19}] [expr {$y_row + 1.305}] [expr {$x1 + 0.19}] [expr {$y_row + 2.91}]
-    return [dict create pins $pins right $x x0 $x0 x1 $x1]
+    return $found
 }
 
-# Gate buses, axis tie and the straps that join each node's two buses
-proc bank_buses {x_outer x_right} {
-    global S y_bank unit_reach x_bank
-    set outer [expr {$y_bank + $unit_reach}]
-    set inner [expr {$y_bank - $unit_reach}]
-    hwire m1 $x_outer $x_right $outer 0.23
-    hwire m1 [expr {$x_bank - 1.05}] $x_right $inner 0.23
-    set xs [expr {$x_bank - ($S > 0 ? 0.9 : 0.35)}]
-    via1 $xs $outer h v
-    via1 $xs [expr {-$inner}] h v
-    vwire m2 $xs [expr {-$inner}] $outer 0.26
-}
-
-# Port wires of the trim bits: m3 down from the upper row's pin, m4
-# across, m3 down to the lower row's pin
-proc bit_wires {upper lower} {
-    global y_bank
-    set found {}
-    foreach pin $lower {
-        lassign $pin port bit x y
-        dict set found $port$bit [list $x [expr {-$y}]]
-    }
-    set level {t 0.4 u -0.4}
-    foreach pin $upper {
-        lassign $pin port bit x y
-        set other [dict get {t u u t c c} $port]
-        if {$port eq "c"} continue
-        lassign [dict get $found $other$bit] xl yl
-        set yj [dict get $level $port]
-        vwire m3 $x $yj $y 0.3
-        vwire m3 $xl $yl $yj 0.3
-        via3 $x $yj
-        via3 $xl $yj
-        hwire m4 $x $xl $yj 0.33
-    }
-}
-
-# ======================================================================
-#  Output latch
-# ======================================================================
-# One NAND gate on each side, fed by that side's outer bank bus: the
-# lower nmos of the stack and four of the five pmos take the own node,
-# the rest take the other output. Outputs leave by m2 stubs to two m3
-# spines, crossed over as in the regeneration row.
-
-set latch_n      [device latch_n $nlvt w 0.84 l 0.15 nf 2 {*}$plain]
-set latch_p      [device latch_p $plvt w 0.42 l 0.35 nf 4 {*}$plain]
-set latch_hold   [device latch_hold $plvt w 0.42 l 0.35 nf 1 {*}$plain]
-
-proc latch {xl spine_own spine_other} {
-    global latch_n latch_p latch_hold y_bank unit_reach y_row
-    set bus [expr {$y_bank + $unit_reach}]
-    set yn [expr {$bus + [reach $latch_n]}]
-    set yp [expr {$bus + [reach $latch_p]}]
-    set n [place $latch_n [expr {$xl + 0.6}] $yn]
-    set p [place $latch_p [expr {$xl + 3.2}] $yp]
-    set h [place $latch_hold [expr {$xl + 5.4}] $yp]
-
-    # own node: bottom contacts of the nmos finger 0 and the four pmos
-    mcon {*}[contact $n bottom 0]
-    foreach finger {0 1 2 3} { mcon {*}[contact $p bottom $finger] }
-    set bus_end [expr {[lindex [contact $p bottom 3] 0] + 0.145}]
-
-    # output node
-    set xs [list [strip $n 2] [strip $p 0] [strip $p 2] [strip $p 4] [strip $h 0]]
-    foreach x $xs { via1 $x $yp v h }
-    hwire m2 [expr {[strip $n 2] - 0.13}] [expr {$spine_own + 0.14}] $yp 0.26
-    via2 $spine_own $yp h
-
-    # other output: top contact of nmos finger 1, bottom contact of the holder
-    set stubs [list [gate_stub [contact $n top 1] $spine_other] [gate_stub [contact $h bottom 0] $spine_other]]
-    foreach y $stubs { via2 $spine_other $y h }
-
-    # vss: left strip of the nmos, by m2 to a strap down to the axis
-    set strap [expr {$xl - 0.6}]
-    via1 [strip $n 0] $yp v h
-    hwire m2 [expr {$strap - 0.13}] [expr {[strip $n 0] + 0.13}] $yp 0.26
-    vwire m2 $strap 0 $y_row 0.26
-    via1 $strap $y_row h v
-    via1 $strap 0 h v
-
-    # vdd: pmos sources up to a rail over a well tie, and on to the drivers' rail
-    set y_vdd [expr {$yp + [reach $latch_p] + 0.5}]
-    foreach x [list [strip $p 1] [strip $p 3] [strip $h 1]] {
-        vwire m1 $x $yp $y_vdd 0.23
-    }
-    set x0 [expr {[strip $p 0] - 0.2}]
-    set x1 [expr {[strip $h 1] + 0.6}]
-    ntap [expr {$x0 + 0.3}] [expr {$x1 - 0.5}] $y_vdd
-    hwire m1 $x0 $x1 $y_vdd 0.29
-    vwire m1 [expr {$x1 - 0.145}] $y_vdd [expr {$y_row + 2.72}] 0.29
-    rect nwell [expr {[strip $p 0] - 0.325}] [expr {$yp - 0.39}] [expr {$x1 + 0.2}] [expr {$y_vdd + 0.305}]
-    return [dict create bus_end $bus_end strap $strap right [expr {$x1 + 0.2}] \
-        own_y $yp other_y [lindex [lsort -real $stubs] end]]
+proc by_output {lines a b} {
+    return [expr {[dict get $lines $a x] < [dict get $lines $b x] ? -1 : 1}]
 }
 
 # ======================================================================
 #  Input network and tail replica
 # ======================================================================
-# Left of the pair: the two filter resistors, the replica with its
+# Left of the core: the two filter resistors, the replica with its
 # decoupling capacitor drawn over it, the three input switches in one row
 # with their pmos in one well, and the two filter capacitors. Nets of the
 # switches run on m2 stubs at fixed heights: tap, vin, inps and inns.
+# The network is drawn in its own frame and moved left as a whole by DX.
 
 set switch_n [device switch_n $nlvt w 4 l 0.15 nf 1 {*}$plain]
 set switch_p [device switch_p $plvt w 4 l 0.35 nf 2 {*}$plain]
@@ -797,16 +993,13 @@ simple filter_cap sky130_fd_pr__cap_mim_m3_1 w 14 l 14
 simple level_cap sky130_fd_pr__cap_mim_m3_1 w $sizes::level_cap_w l $sizes::level_cap_w
 
 proc put {name x y {orient 0}} {
-    global S
-    box values [um $x] [um [expr {$S * $y}]] [um $x] [um [expr {$S * $y}]]
+    global S DX
+    box values [um [expr {$x + $DX}]] [um [expr {$S * $y}]] [um [expr {$x + $DX}]] [um [expr {$S * $y}]]
     getcell $name $orient child 0 0
 }
 
-proc inputs {core} {
+proc inputs {level_end} {
     global switch_n switch_p mirror_p rep_in rep_sw rep_cs
-    set x_inp [dict get $core x_inp]
-    set x_inn [dict get $core x_inn]
-    set y_bus [dict get $core y_a]
     set pins {}
 
     # filter resistors: inp and inn at the outer ends
@@ -814,18 +1007,14 @@ proc inputs {core} {
     set rn -9.3
     put filter_res $rp 0
     put filter_res $rn 0
-    hwire m2 $rp $x_inp $y_bus 0.26
-    via1 $rp $y_bus v h
-    hwire m2 $rn $x_inn [expr {-$y_bus}] 0.26
-    via1 $rn [expr {-$y_bus}] v h
     set y_cap 7.75
     foreach x [list $rp $rn] side {1 -1} {
         vwire m1 $x [expr {$side * 6.9}] [expr {$side * $y_cap}] 0.26
         stack $x [expr {$side * $y_cap}] 4 v
     }
 
-    # level: the tail's axis bus, on to the replica
-    hwire m1 -16.0 -2.6 0 0.29
+    # level: from the replica to the core's level column
+    hwire m1 -16.0 $level_end 0 0.29
 
     # replica mirror: pbias on top, vdd strips down to a rail, level by m2
     set xm -13.9
@@ -987,139 +1176,285 @@ proc inputs {core} {
     }
     hwire m4 $xf $rp $y_cap 0.33
     hwire m4 [expr {$xf - 15.86}] $rn [expr {-$y_cap}] 0.33
-    return [dict create pins $pins vdd_x -16.9 vdd_y $y_vdd vss_y -5.1 left [expr {$xf - 15.86 - 7.93}]]
+    return [dict create pins $pins vdd_x -16.9 vdd_y $y_vdd vss_x $xc vss_y -5.1 rp $rp rn $rn \
+        left [expr {$xf - 15.86 - 7.93}]]
 }
+
 
 # ======================================================================
 #  Slice
 # ======================================================================
 
+set y_channel  6.0
+set channel_pitch 0.34
+set y_vss_strap $y_core_vss
+set y_vdd_strap 8.5
+set y_link      6.75
+
+# Crossings of the axis: q and qb on m3 over q strips of the pull-ups;
+# p, q and s between the pair rows; the pair's inputs, the tail node,
+# level and clock left of the core
+proc crossings {sides} {
+    global S y_q y_qb y_pair track y_link y_tail_t y_current y_switch y_clk
+    global x_inp x_inn x_t x_level x_clk
+    set lt [dict get $sides 1 latch]
+    set x_q [dict get $lt cross_q]
+    set x_qb [dict get $lt cross_qb]
+    foreach side {1 -1} out [list $x_q $x_qb] in [list $x_qb $x_q] {
+        set S $side
+        via2 $out $y_q
+        via2 $in $y_qb
+    }
+    set S 1
+    vwire m3 $x_q [expr {-$y_qb}] $y_q 0.3
+    vwire m3 $x_qb [expr {-$y_q}] $y_qb 0.3
+    pin q m3 $x_q 0
+    pin qb m3 $x_qb 0
+
+    set core [dict get $sides 1 core]
+    foreach {x y0 y1} [list \
+        [dict get $core p_x] $y_pair [expr {-($y_pair - $track)}] \
+        [dict get $core q_x] [expr {$y_pair - $track}] [expr {-$y_pair}] \
+        [dict get $core s_x] [expr {$y_pair + $track}] [expr {-($y_pair + $track)}]] {
+        via2 $x $y0
+        via2 $x $y1
+        vwire m3 $x $y1 $y0 0.3
+    }
+
+    vwire m2 $x_inp [expr {-[dict get $core y_inner]}] $y_link 0.26
+    vwire m2 $x_inn [expr {-$y_link}] [dict get $core y_inner] 0.26
+    vwire m3 $x_t [expr {-$y_tail_t - 0.15}] [expr {$y_tail_t + 0.15}] 0.3
+    foreach x [list $x_level $x_clk] y [list $y_current $y_switch] {
+        foreach side {1 -1} {
+            set S $side
+            stack $x $y 3
+        }
+        set S 1
+        vwire m3 $x [expr {-$y}] $y 0.3
+    }
+    stack $x_level 0 3
+    pin clk m3 $x_clk 0
+
+    # clock on to the precharge devices
+    foreach side {1 -1} {
+        set S $side
+        set core [dict get $sides $side core]
+        set regen [dict get $sides $side regen]
+        set cx [dict get $core clk_x]
+        vwire m2 $cx [dict get $core clk_y] $y_clk 0.26
+        hwire m2 [expr {$cx - 0.13}] [expr {[lindex [dict get $regen clk_xs] end] + 0.13}] $y_clk 0.26
+    }
+    set S 1
+}
+
+# The four quadrants about a centre past the latch, a substrate tie left
+# of them, and x and y from the regeneration rows to the quadrants'
+# heads. The left quadrants' heads sit on the spines' path; x reaches
+# the lower right heads on short stubs, and y's connector runs straight
+# through the upper right heads.
+proc bank {regen lt} {
+    global S pitch inner_x unit_edge right_only head_x rows_y y_spine
+    set x_edge [expr {[dict get $lt right] + 1.0}]
+    set xc [expr {$x_edge + ([columns_used $right_only] - 1) * $pitch + $unit_edge + $inner_x}]
+    set S 1
+    set ul [quadrant $xc -1 x]
+    set ur [quadrant $xc 1 y]
+    set S -1
+    set ll [quadrant $xc -1 y]
+    set lr [quadrant $xc 1 x]
+
+    # substrate tie for the latch-up rule; the driver rows' ties cover
+    # the bank's right half
+    set x_tie [expr {[dict get $ul outer] - 0.45}]
+    set y0 [lindex $rows_y 0]
+    set y1 [lindex $rows_y end]
+    foreach side {1 -1} {
+        set S $side
+        rect psd [expr {$x_tie - 0.125}] [expr {$y0 - 0.2}] [expr {$x_tie + 0.125}] [expr {$y1 + 0.2}]
+        rect psc [expr {$x_tie - 0.085}] [expr {$y0 - 0.1}] [expr {$x_tie + 0.085}] [expr {$y1 + 0.1}]
+        rect li [expr {$x_tie - 0.085}] [expr {$y0 - 0.18}] [expr {$x_tie + 0.085}] [expr {$y1 + 0.18}]
+    }
+
+    # spines: m1 past the latch, m2 under the bank, where they are
+    # farthest from the rows' m1 line straps
+    set xl [expr {$xc - $head_x}]
+    set xb [expr {$xc + $head_x}]
+    set xa [expr {$xb - 0.5}]
+    set top [lindex [dict get $ul bars] end]
+    set x_step [expr {[dict get $ul outer] - 0.9}]
+    foreach side {1 -1} start [list [dict get $regen x_left] [dict get $regen y_left]] end [list $xa $xb] {
+        set S $side
+        hwire m1 [expr {$start - 0.07}] [expr {$x_step + 0.13}] $y_spine 0.14
+        foreach x [list $x_step $xl $end] { via1 $x $y_spine h h }
+        hwire m2 [expr {$x_step - 0.16}] [expr {$end + 0.16}] $y_spine 0.14
+    }
+    set S 1
+
+    # connectors
+    vwire m1 $xl [expr {$y_spine - 0.13}] $top 0.14
+    vwire m1 $xl [expr {-$top}] [expr {-$y_spine + 0.13}] 0.14
+    foreach y [dict get $lr bars] {
+        hwire m1 [expr {$xa - 0.07}] [dict get $lr head] [expr {-$y}] 0.14
+    }
+    vwire m1 $xa [expr {-$top - 0.07}] [expr {$y_spine + 0.13}] 0.14
+    vwire m1 $xb [expr {-$y_spine - 0.13}] $top 0.14
+    return [dict create ul $ul ur $ur ll $ll lr $lr]
+}
+
+# Driver rows right of the bank, a channel track above the bank for
+# every line with an island above the axis and one below likewise, and
+# each line's column through the rows
+proc lines {quadrants x_stack} {
+    global S y_channel channel_pitch
+    set lines [dict create]
+    foreach side {1 -1} {
+        set S $side
+        set drivers [driver_side $x_stack]
+        dict for {line point} [dict get $drivers outputs] {
+            lassign $point x y
+            set y [expr {$side * $y}]
+            dict set lines $line [dict create x $x y $y bottom $y top $y]
+        }
+        dict for {port point} [dict get $drivers ports] {
+            pin $port m1 {*}$point
+        }
+        set x_right [dict get $drivers right]
+    }
+
+    foreach side {1 -1} pair {{ul ur} {ll lr}} {
+        set wires {}
+        foreach name $pair {
+            foreach island [dict get $quadrants $name islands] { lappend wires $island }
+        }
+        set k 0
+        foreach island [lsort -real -index 1 $wires] {
+            lassign $island line x y
+            dict set tracks $side $line [list $x $y [expr {$y_channel + $k * $channel_pitch}]]
+            dict set lines $line [expr {$side > 0 ? "top" : "bottom"}] [expr {$side * 100.0}]
+            incr k
+        }
+    }
+
+    dict for {line spot} [line_columns $lines] {
+        set column [lindex $spot 0]
+        set x [dict get $lines $line x]
+        set y [dict get $lines $line y]
+        set ends [list $y]
+        set S 1
+        mcon $x $y
+        hwire m1 [expr {min($x, $column) - 0.145}] [expr {max($x, $column) + 0.145}] $y 0.23
+        via1 $column $y h v
+        foreach side {1 -1} {
+            if {![dict exists $tracks $side $line]} continue
+            set S $side
+            lassign [dict get $tracks $side $line] xw yw yt
+            vwire m2 $xw $yw $yt 0.14
+            via1 $xw $yt h v
+            hwire m1 [expr {$xw - 0.16}] [expr {$column + 0.16}] $yt 0.14
+            via1 $column $yt h v
+            lappend ends [expr {$side * $yt}]
+        }
+        set S 1
+        vwire m2 $column [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] 0.14
+    }
+    return $x_right
+}
+
+# M4 straps on both sides, vss over the core's rails and vdd outside
+# it, joined at the right edge of the drivers
+proc supplies {sides in x_right} {
+    global S y_vss_strap y_vdd_strap y_core_vss y_vdd_regen y_vdd_latch row_h x_dummy
+    set x_vss_col [expr {$x_right + 0.6}]
+    set x_vdd_col [expr {$x_right + 1.4}]
+    set x_end [expr {$x_right + 1.8}]
+    foreach side {1 -1} {
+        set S $side
+        set regen [dict get $sides $side regen]
+        set lt [dict get $sides $side latch]
+        set left [expr {$side > 0 ? [dict get $in vdd_x] : [dict get $regen rail_left]}]
+        hwire m4 [expr {-$x_dummy - 0.2}] $x_end $y_vss_strap 0.4
+        hwire m4 [expr {$left - 0.2}] $x_end $y_vdd_strap 0.4
+        via23 0 $y_core_vss
+
+        # regeneration and latch rails
+        foreach x [list [dict get $regen rail_left] [dict get $lt vdd_x]] y [list $y_vdd_regen $y_vdd_latch] {
+            via1 $x $y h v
+            via2 $x $y
+            vwire m3 $x $y $y_vdd_strap 0.3
+            via3 $x $y_vdd_strap
+        }
+        set x [dict get $lt vss_x]
+        vwire m2 $x [dict get $lt vss_y] $y_vss_strap 0.26
+        via23 $x $y_vss_strap
+
+        # driver rails
+        foreach y [list 0 $row_h [expr {2 * $row_h}]] {
+            hwire m1 [expr {$x_right - 0.2}] [expr {$y == $row_h ? $x_vss_col + 0.3 : $x_end}] $y 0.48
+        }
+        foreach y [list 0 [expr {2 * $row_h}]] {
+            via1 $x_vdd_col $y h v
+            via2 $x_vdd_col $y
+        }
+        via1 $x_vss_col $row_h h v
+        via2 $x_vss_col $row_h
+        via3 $x_vdd_col $y_vdd_strap
+        via3 $x_vss_col $y_vss_strap
+    }
+    set S 1
+    vwire m3 $x_vdd_col [expr {-$y_vdd_strap}] $y_vdd_strap 0.3
+    vwire m3 $x_vss_col [expr {-$y_vss_strap}] $y_vss_strap 0.3
+    pin vdd m4 [expr {$x_end - 0.3}] $y_vdd_strap
+    pin vss m4 [expr {$x_end - 0.3}] $y_vss_strap
+}
+
 proc build {} {
-    global S x_regen y_regen y_bank unit_reach y_row cross_n charge_p
+    global S DX x_dummy x_clk x_level x_inp x_inn y_link y_vdd_strap
     cellname create slice
     load slice
 
-    # spines of x, y and clk right of the regeneration row
-    set X1 [expr {$x_regen + 6.0}]
-    set X2 [expr {$x_regen + 6.7}]
-    set X3 [expr {$x_regen + 7.4}]
-    set S 1
-    set core [tail_and_pair]
-    set regen [regen $X1 $X2 $X3]
-    set upper [bank_side]
-    bank_buses $X1 [dict get $upper right]
-    set S -1
-    tail_and_pair
-    regen $X2 $X1 $X3
-    set lower [bank_side]
-    bank_buses $X2 [dict get $upper right]
-    set S 1
-
-    # latch, fed by the outer bank buses
-    set xl [expr {[dict get $lower x1] + 2.5}]
-    set Q1 [expr {$xl + 6.6}]
-    set Q2 [expr {$xl + 7.3}]
-    set bus [expr {$y_bank + $unit_reach}]
-    foreach side {1 -1} own [list $Q1 $Q2] other [list $Q2 $Q1] row [list $upper $lower] {
-        set S $side
-        set lt [latch $xl $own $other]
-        hwire m1 [dict get $upper right] [dict get $lt bus_end] $bus 0.23
-        hwire m1 [dict get $row x1] [expr {[dict get $lt strap] + 0.2}] $y_row 0.48
-        hwire m1 [dict get $row x1] [dict get $lt right] [expr {$y_row + 2.72}] 0.48
-    }
-    set S 1
-    vwire m3 $Q1 [expr {-[dict get $lt other_y]}] [dict get $lt own_y] 0.38
-    vwire m3 $Q2 [expr {-[dict get $lt own_y]}] [dict get $lt other_y] 0.38
-
-    bit_wires [dict get $upper pins] [dict get $lower pins]
-    pair_crossings $core
-
-    # p and q from the pair's outer tracks down to the regeneration rows
+    # core, regeneration and latch, x side then y side
+    set x_regen [expr {$x_dummy + 0.785 + 0.52 + 0.145 + 0.32}]
     foreach side {1 -1} {
         set S $side
-        set px [dict get $regen p_x]
-        hwire m2 [dict get $core p_right] [expr {$px + 0.14}] [dict get $core p_y] 0.3
-        via2 $px [dict get $core p_y]
-        via2 $px [dict get $regen p_y]
-        vwire m3 $px [dict get $regen p_y] [dict get $core p_y] 0.3
+        set core [tail_and_pair]
+        set regen [regen $x_regen [dict get $core a_start]]
+        set x_latch [expr {[dict get $regen right] + 0.52 + 0.145}]
+        set lt [latch $x_latch [dict get $regen x_jog]]
+        dict set sides $side [dict create core $core regen $regen latch $lt]
     }
     set S 1
+    crossings $sides
 
-    # spines, and x and y onto the outer bank buses between the stubs
-    set far [expr {$y_regen - [reach $cross_n]}]
-    vwire m3 $X1 [expr {-$far}] [dict get $regen own_y] 0.38
-    vwire m3 $X2 [expr {-[dict get $regen own_y]}] $far 0.38
-    vwire m3 $X3 [expr {-($y_regen - [reach $charge_p])}] 3.5 0.38
-    set jog [expr {($y_regen - [reach $charge_p] + [dict get $regen own_y]) / 2.0}]
-    foreach side {1 -1} spine [list $X1 $X2] {
-        set S $side
-        vwire m1 $spine [expr {$bus - 0.115}] [expr {$jog + 0.13}] 0.26
-        stack $spine $jog 3 v
-    }
-    set S 1
+    set quadrants [bank [dict get $sides 1 regen] [dict get $sides 1 latch]]
+    set x_right [lines $quadrants [expr {[dict get $quadrants ur outer] + 1.2}]]
 
-    # clk from the tail switches to the precharge gates
-    set cx [dict get $core clk_x]
-    vwire m3 $cx 0 3.5 0.3
-    via3 $cx 3.5
-    via3 $X3 3.5
-    hwire m4 $cx $X3 3.5 0.33
-    pin clk m4 [expr {($cx + $X3) / 2.0}] 3.5
-
-    # input network and replica
-    set in [inputs $core]
+    # input network, moved left clear of the core's columns
+    set DX [expr {round(($x_clk + 6.5) * 20.0) / 20.0}]
+    set in [inputs [expr {$x_level - $DX}]]
     foreach {name layer x y} [dict get $in pins] { pin $name $layer $x $y }
+    set vdd_x [dict get $in vdd_x]
+    vwire m1 $vdd_x [dict get $in vdd_y] $y_vdd_strap 0.26
+    stack $vdd_x $y_vdd_strap 4 v
+    via3 [dict get $in vss_x] [dict get $in vss_y]
+    set moved $DX
+    set DX 0.0
+    foreach key {rp rn vdd_x vss_x} {
+        dict set in $key [expr {[dict get $in $key] + $moved}]
+    }
 
-    # vdd: regeneration rails to the drivers' rails, the inputs over the
-    # pair on m3, and the two halves joined beyond the latch
-    set y_vpwr [expr {$y_row + 2.72}]
-    foreach side {1 -1} row [list $upper $lower] {
+    # inp and inn from the resistors' inner ends to the pair's columns
+    foreach x [list [dict get $in rp] [dict get $in rn]] column [list $x_inp $x_inn] side {1 -1} {
         set S $side
-        hwire m1 [dict get $regen vdd_x1] [dict get $row x0] $y_vpwr 0.48
+        via1 $x $y_link v h
+        hwire m2 $x $column $y_link 0.26
     }
     set S 1
-    set xv [expr {[dict get $regen vdd_x1] - 0.42}]
-    vwire m1 $xv $y_vpwr 7.0 0.26
-    stack $xv 7.0 3 v
-    set xi [dict get $in vdd_x]
-    vwire m1 $xi [dict get $in vdd_y] 7.0 0.26
-    stack $xi 7.0 3 v
-    hwire m3 $xi $xv 7.0 0.3
-    set xe [expr {$Q2 + 0.8}]
-    foreach side {1 -1} {
-        set S $side
-        hwire m1 [dict get $lt right] [expr {$xe + 0.2}] $y_vpwr 0.48
-        via1 $xe $y_vpwr
-    }
-    set S 1
-    vwire m2 $xe [expr {-$y_vpwr}] $y_vpwr 0.26
-    pin vdd m1 $xe $y_vpwr
 
-    # vss: an axis rail from the pair to the latch over substrate ties,
-    # and the inputs' rail on m3 into the pair's left dummy
-    set x_rail [expr {[dict get $core p_right] - 2.9}]
-    hwire m1 $x_rail [expr {$xl - 0.4}] 0 0.26
-    via1 $x_rail 0 h h
-    ptap [expr {$x_rail + 0.4}] [expr {$x_rail + 1.2}] 0
-    ptap [expr {[dict get $upper x0] + 0.6}] [expr {$xl - 0.9}] 0
-    set xd [expr {-([dict get $core p_right] - 4.0) - 1.23}]
-    hwire m3 -13.9 $xd [dict get $in vss_y] 0.3
-    via2 $xd [dict get $in vss_y]
-    pin vss m1 [expr {$xl - 1.0}] 0
+    # vss of the input network into the lower left dummy's column
+    hwire m4 [dict get $in vss_x] [expr {-$x_dummy}] [dict get $in vss_y] 0.3
+    via3 [expr {-$x_dummy}] [dict get $in vss_y]
 
-    # trim bit ports on the upper row, cy on the lower
-    foreach pin [dict get $upper pins] {
-        lassign $pin port bit x y
-        set name [dict get {t tx u ty c cx} $port]
-        pin [expr {$name eq "cx" ? "cx" : "$name$bit"}] m3 $x $y
-    }
-    foreach pin [dict get $lower pins] {
-        lassign $pin port bit x y
-        if {$port eq "c"} { pin cy m3 $x [expr {-$y}] }
-    }
-    pin q m3 $Q1 0
-    pin qb m3 $Q2 0
-    return [dict create core $core regen $regen upper $upper lower $lower Q1 $Q1 Q2 $Q2]
+    supplies $sides $in $x_right
 }
 
 if {[catch {build} message]} {
