@@ -325,16 +325,20 @@ proc fingers_on {placed side} {
 # axis between the pair rows only. The pair is a common centroid: each
 # row holds strips p s q s p ... and the mirrored row swaps p and q, so
 # both sides have their fingers and their drain strips in equal numbers
-# at the same centroid. Each row's strips go by m2 to three tracks over
-# it: a (strips 4k) on the row's centre, b (strips 4k+2) inside and s
-# outside.
+# at the same centroid. Each row's drain strips go by m2 to two tracks
+# over it, a (strips 4k) and b (strips 4k+2, nearer the axis), spaced as
+# far apart as the strips allow. The s strips rise on m2 past the gate
+# bus to an s track between the pair and its switch row.
 
 set y_pair    [expr {0.45 + [reach $pair]}]
 set y_switch  [expr {$y_pair + [reach $pair] + 1.1}]
 set y_current [expr {$y_switch + [reach $switch] + 0.9 + [reach $current]}]
 set y_tail_t  [expr {($y_switch + [reach $switch] + $y_current - [reach $current]) / 2.0}]
 set y_core_vss [expr {$y_current + [reach $current] + 0.7}]
-set track     [expr {min(0.55, [dict get $pair half] - 0.35)}]
+set track_a   0.25
+set track_b   -0.5
+set track_s   [expr {[dict get $pair half] - 0.28}]
+set y_s       [expr {$y_pair + [reach $pair] + 0.3}]
 
 # Columns left of the core: the pair's inputs (m2), then the tail node,
 # level and clock crossings of the axis (m3)
@@ -346,7 +350,8 @@ set x_level [expr {$x_t - 0.7}]
 set x_clk   [expr {$x_level - 0.7}]
 
 proc tail_and_pair {} {
-    global S current switch pair dummy y_pair y_switch y_current y_tail_t y_core_vss track
+    global S current switch pair dummy y_pair y_switch y_current y_tail_t y_core_vss
+    global track_a track_b track_s y_s
     global x_dummy x_inp x_inn x_t x_level x_clk
     set pr [place $pair 0 $y_pair]
     set sw [place $switch 0 $y_switch]
@@ -359,18 +364,19 @@ proc tail_and_pair {} {
         set x [strip $pr $i]
         if {$i % 2} {
             set key s
-            set y [expr {$y_pair + $track}]
+            set y [expr {$y_pair + $track_s}]
+            vwire m2 $x $y $y_s 0.26
         } elseif {$i % 4 == 0} {
             set key a
-            set y $y_pair
+            set y [expr {$y_pair + $track_a}]
         } else {
             set key b
-            set y [expr {$y_pair - $track}]
+            set y [expr {$y_pair + $track_b}]
         }
         strap $x $y
         dict lappend ends $key $x
     }
-    foreach key {s b} y [list [expr {$y_pair + $track}] [expr {$y_pair - $track}]] width {0.3 0.2} {
+    foreach key {s b} y [list $y_s [expr {$y_pair + $track_b}]] width {0.14 0.2} {
         set xs [dict get $ends $key]
         hwire m2 [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] $y $width
     }
@@ -408,7 +414,7 @@ proc tail_and_pair {} {
             rect li $x0 [expr {$yc - 0.085}] $x1 [expr {$yc + 0.085}]
         }
         set mid [lindex [dict get $dm strips] 1]
-        set y [expr {$y_pair + $track}]
+        set y [expr {$y_pair + $track_s}]
         strap $mid $y
         via2 $mid $y
         vwire m3 $mid $y $y_core_vss 0.3
@@ -447,7 +453,7 @@ proc tail_and_pair {} {
     for {set i 1} {$i < $n} {incr i 2} {
         set x [strip $sw $i]
         strap $x $y_switch
-        vwire m2 $x [expr {$y_pair + $track}] $y_switch 0.26
+        vwire m2 $x $y_s $y_switch 0.26
     }
 
     # vss: odd strips of the current row up to a rail over substrate ties
@@ -491,9 +497,9 @@ set y_gate     0.75
 set y_gate_p   0.82
 set y_clk      5.15
 set y_vdd_regen 4.5
-set y_vdd_latch 2.6
+set y_vdd_latch 3.2
 set y_q        [expr {$y_gate_p + [reach $latch_p]}]
-set y_qb       3.1
+set y_qb       3.7
 set n_to_p     0.52
 
 # Centre of a device whose diffusion starts gap beyond the right end of
@@ -526,7 +532,7 @@ proc vdd_drop {x y step rail} {
 }
 
 proc regen {x0 a_start} {
-    global cross_n cross_p charge_x charge_p y_gate y_gate_p y_spine y_clk y_vdd_regen y_pair n_to_p
+    global cross_n cross_p charge_x charge_p y_gate y_gate_p y_spine y_clk y_vdd_regen y_pair track_a n_to_p
     set bottom [expr {$y_gate_p + [reach $cross_p] - [dict get $cross_p half]}]
     set m7 [place $charge_p $x0 [expr {$bottom + [dict get $charge_p half]}]]
     set m3 [place $cross_n [beside $m7 $cross_n $n_to_p] [expr {$y_gate + [reach $cross_n]}]]
@@ -534,8 +540,9 @@ proc regen {x0 a_start} {
     set m9 [place $charge_x [beside $m5 $charge_x 0.27] [expr {$bottom + [dict get $charge_x half]}]]
 
     # p (q below): the pair's a track onto the drain of M7 and source of M3
-    foreach x [list [strip $m7 1] [strip $m3 0]] { strap $x $y_pair }
-    hwire m2 [expr {$a_start - 0.16}] [expr {[strip $m3 0] + 0.16}] $y_pair 0.2
+    set y [expr {$y_pair + $track_a}]
+    foreach x [list [strip $m7 1] [strip $m3 0]] { strap $x $y }
+    hwire m2 [expr {$a_start - 0.16}] [expr {[strip $m3 0] + 0.16}] $y 0.2
 
     # own node: drains down to the nearer spine
     set y_tap [expr {$bottom + 0.25}]
@@ -583,15 +590,17 @@ proc regen {x0 a_start} {
 }
 
 # q = NAND(x, qb) above the axis, qb = NAND(y, q) below. The lower nmos
-# of the stack and the four pull-ups take the own node from the spine.
-# The output leaves on an m2 bar, and the other side's output arrives on
-# an m2 wire above it.
+# of the stack and the four pull-ups take the own node from the spine,
+# and the holder stands over the pull-ups, its strips over theirs, to
+# keep the spine short. The output leaves on an m2 bar, and the other
+# side's output arrives on an m2 wire above the latch.
 proc latch {x_after x_jog} {
     global latch_n latch_p latch_hold y_gate y_gate_p y_spine y_q y_qb y_vdd_latch n_to_p
     set n [place $latch_n [expr {max($x_after, $x_jog + 0.45) - [lindex [dict get $latch_n strips] 0]}] \
         [expr {$y_gate + [reach $latch_n]}]]
     set p [place $latch_p [beside $n $latch_p $n_to_p] [expr {$y_gate_p + [reach $latch_p]}]]
-    set h [place $latch_hold [beside $p $latch_hold 0.27] [expr {$y_gate_p + [reach $latch_p]}]]
+    set y_h [expr {[dict get $p y] + [dict get $p half] + 0.47 + [dict get $latch_hold half]}]
+    set h [place $latch_hold [expr {([strip $p 2] + [strip $p 3]) / 2.0}] $y_h]
 
     # own node: lower nmos and the pull-ups, from the spine
     lassign [contact $n bottom 0] x y
@@ -603,10 +612,12 @@ proc latch {x_after x_jog} {
     vwire li $x $y_spine $y_gate_p 0.17
     mcon $x $y_spine
 
-    # output bar
-    set xs [list [strip $n 2] [strip $p 0] [strip $p 2] [strip $p 4] [strip $h 0]]
+    # output bar, and the holder's drain down onto it
+    set xs [list [strip $n 2] [strip $p 0] [strip $p 2] [strip $p 4]]
     foreach x $xs { strap $x $y_q }
     hwire m2 [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] $y_q 0.26
+    strap [strip $h 0] $y_h
+    vwire m2 [strip $h 0] $y_q $y_h 0.26
 
     # other output: top contacts of the upper nmos and the holder
     set ins {}
@@ -616,18 +627,17 @@ proc latch {x_after x_jog} {
         vwire m2 $x $y $y_qb 0.26
         lappend ins $x
     }
-    hwire m2 [expr {[lindex $ins 0] - 0.13}] [expr {[lindex $ins end] + 0.13}] $y_qb 0.26
+    hwire m2 [expr {[lindex $ins 0] - 0.13}] [expr {[strip $p 4] + 0.14}] $y_qb 0.26
 
-    # vdd: sources of the pull-ups up to a rail over the well's tie
-    foreach x [list [strip $p 1] [strip $p 3]] {
-        mcon $x $y_q
-        vwire m1 $x $y_q $y_vdd_latch 0.17
-    }
-    set jog [expr {[strip $h 1] + 0.45}]
-    vdd_drop [strip $h 1] $y_q 0.45 $y_vdd_latch
+    # vdd: sources of the pull-ups up to a rail over the well's tie; the
+    # third strip reaches the holder's source on li
+    mcon [strip $p 1] $y_q
+    vwire m1 [strip $p 1] $y_q $y_vdd_latch 0.17
+    vwire li [strip $p 3] [diff_bottom $p] [diff_bottom $h] 0.17
+    vdd_drop [strip $h 1] $y_h 0.45 $y_vdd_latch
     set left [expr {[strip $p 0] - 0.325}]
-    set right [expr {[strip $h end] + 0.325}]
-    hwire m1 [expr {$left - 0.2}] [expr {$jog + 0.2}] $y_vdd_latch 0.29
+    set right [expr {[strip $p end] + 0.325}]
+    hwire m1 [expr {$left - 0.2}] [expr {$right + 0.1}] $y_vdd_latch 0.29
     rect nwell $left [expr {[diff_bottom $p] - 0.18}] $right [expr {$y_vdd_latch + 0.305}]
     ntap [expr {$left + 0.305}] [expr {$right - 0.305}] $y_vdd_latch
 
@@ -637,8 +647,8 @@ proc latch {x_after x_jog} {
     mcon $x_vss [dict get $n y]
     vwire m1 $x_vss [dict get $n y] $y_vss 0.17
     via1 $x_vss $y_vss
-    return [dict create vss_x $x_vss vss_y $y_vss vdd_x [expr {$left - 0.05}] right [expr {$jog + 0.3}] \
-        cross_q [strip $p 2] cross_qb [strip $p 4]]
+    return [dict create vss_x $x_vss vss_y $y_vss vdd_x [strip $p 1] right [expr {$right + 0.2}] \
+        cross_q [strip $p 0] cross_qb [strip $p 4]]
 }
 
 # ======================================================================
@@ -657,6 +667,9 @@ proc latch {x_after x_jog} {
 # A line's units share their strips. An m1 strap along the row joins
 # them, and an m2 wire takes the line straight out, away from the axis,
 # to a channel that runs to the drivers.
+# The bars are poly only: the longest runs 7.4 um from its head, about
+# 2.4 kOhm at 48 Ohm/sq, which an extraction of capacitance alone does
+# not show.
 
 foreach n {1 2 4 8} {
     set unit($n) [device unit_$n $nmos w $sizes::unit_w l $sizes::unit_l nf $n {*}$plain {*}$bare topc 0 botc 0]
@@ -807,7 +820,8 @@ proc quadrant {xc xs node} {
 # the tx bits and cx feed, the y side those of ty and cy. Every line has
 # an m2 column of its own through the rows, from its track in the
 # channel above the bank and from the one below, and an m1 step from its
-# driver's output.
+# driver's output. The y side's rows start one tap cell later, so that
+# mirrored outputs do not compete for one column.
 
 # Pin points of the kit cells, from the kit's LEF: input A near the end
 # of its first shape that lies farther from the output, and the centre
@@ -1195,7 +1209,7 @@ set y_link      6.75
 # p, q and s between the pair rows; the pair's inputs, the tail node,
 # level and clock left of the core
 proc crossings {sides} {
-    global S y_q y_qb y_pair track y_link y_tail_t y_current y_switch y_clk
+    global S y_q y_qb y_pair track_a track_b track_s y_link y_tail_t y_current y_switch y_clk
     global x_inp x_inn x_t x_level x_clk
     set lt [dict get $sides 1 latch]
     set x_q [dict get $lt cross_q]
@@ -1213,9 +1227,9 @@ proc crossings {sides} {
 
     set core [dict get $sides 1 core]
     foreach {x y0 y1} [list \
-        [dict get $core p_x] $y_pair [expr {-($y_pair - $track)}] \
-        [dict get $core q_x] [expr {$y_pair - $track}] [expr {-$y_pair}] \
-        [dict get $core s_x] [expr {$y_pair + $track}] [expr {-($y_pair + $track)}]] {
+        [dict get $core p_x] [expr {$y_pair + $track_a}] [expr {-($y_pair + $track_b)}] \
+        [dict get $core q_x] [expr {$y_pair + $track_b}] [expr {-($y_pair + $track_a)}] \
+        [dict get $core s_x] [expr {$y_pair + $track_s}] [expr {-($y_pair + $track_s)}]] {
         via2 $x $y0
         via2 $x $y1
         vwire m3 $x $y1 $y0 0.3
