@@ -6,7 +6,7 @@ CONFIG := signoff/ravtrimflash.toml
 BENCH  ?= offset
 CORNER ?= tt
 
-.PHONY: all rtl test main sim signoff crossings pending clean
+.PHONY: all rtl test main sim signoff crossings pending layout clean
 
 all: rtl
 
@@ -30,6 +30,9 @@ crossings: rtl
 
 pending:
 	tclsh scripts/pending.tcl
+
+layout:
+	tclsh scripts/layout.tcl
 
 clean:
 	tclsh scripts/clean.tcl
