@@ -276,6 +276,28 @@ proc bench::decide_count {count source node v} {
     return [level $node]
 }
 
+# Near its threshold the comparator alternates from one evaluation to the
+# next, because each decision's kick on the input filters favours the
+# other one next time. A vote over every evaluation after the first at
+# input v tells the band apart from the plain levels: any finds the band's
+# lower edge, all its upper edge.
+proc bench::decide_vote {rule count source node v} {
+    variable session
+    variable probes
+    if {$count < 3} {
+        error "a vote needs at least three evaluations, not $count"
+    }
+    incr probes
+    ngspipe::alter $session $source $v
+    advance 1
+    set decisions {}
+    for {set i 1} {$i < $count} {incr i} {
+        advance 1
+        lappend decisions [level $node]
+    }
+    return [measure::vote $rule $decisions]
+}
+
 # Same, after two evaluations at a preset input that forces the previous
 # decision
 proc bench::decide_after {count source node preset v} {

@@ -9,14 +9,14 @@ set nominal    1.6e-3
 set tap_volts  {1 0.74 7 0.86}
 
 # Threshold at the running code, tracked from a prediction one step on
-# from the last code and always entered from a low decision, so that the
-# comparator's memory shifts every threshold alike and drops out of the
-# steps. Each probe reads the third evaluation, because the input network
-# settles with a slow mode of several ns and the first probe of a code
-# lies one step from the last one.
+# from the last code: the lower edge of the band in which the comparator
+# alternates, always entered from below. The band keeps its width from
+# code to code, so the edge steps as the threshold does. A probe votes on
+# its second and third evaluations, so the one-step move of the first
+# probe of a code has settled.
 proc search {center} {
     global resolution
-    return [measure::track {bench::decide_count 3 vin q} $center $resolution 30 below]
+    return [measure::track {bench::decide_vote any 3 vin q} $center $resolution 30 below]
 }
 
 set steps {}
@@ -54,10 +54,11 @@ foreach {tap volts} $tap_volts {
         lappend tap_steps [expr {$step * 1e3}]
     }
     lappend steps {*}$tap_steps
-    foreach code {-31 -30 -16 -1 0 1 15 30} {
-        puts [format "tap %d: step from code %+d to %+d: %.3f mV" $tap $code \
-            [expr {$code + 1}] [lindex $tap_steps [expr {$code + 31}]]]
+    set line {}
+    foreach step $tap_steps {
+        lappend line [format %.2f $step]
     }
+    puts "tap $tap: steps from code -31 to +31 (mV): [join $line]"
     set up   [expr {($found(31) - $found(0)) * 1e3}]
     set down [expr {($found(0) - $found(-31)) * 1e3}]
     lappend ranges $up $down

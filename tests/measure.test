@@ -78,6 +78,32 @@ for {set step 0} {$step <= 300} {incr step} {
 }
 
 # ============================================================================
+#  Votes
+# ============================================================================
+
+test vote-1 {any, all and majority of an alternating run} -body {
+    list [measure::vote any {0 1 0}] [measure::vote all {0 1 0}] \
+        [measure::vote majority {0 1 0}] [measure::vote majority {1 0 1}]
+} -result {1 0 0 1}
+
+test vote-2 {all ones and all zeros} -body {
+    list [measure::vote any {0 0 0 0}] [measure::vote all {1 1 1}] \
+        [measure::vote any {1}] [measure::vote all {0}]
+} -result {0 1 1 0}
+
+test vote-3 {an even tie fails} -body {
+    measure::vote majority {0 1 1 0}
+} -returnCodes error -match glob -result {tie in 0110}
+
+test vote-4 {a garbled decision fails} -body {
+    measure::vote any {0 1 0.5}
+} -returnCodes error -match glob -result {decision is not 0 or 1*}
+
+test vote-5 {no decisions and an unknown rule fail} -body {
+    list [catch {measure::vote any {}}] [catch {measure::vote most {1 1}}]
+} -result {1 1}
+
+# ============================================================================
 #  Threshold bisection
 # ============================================================================
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval measure {
-    namespace export number decision bracket threshold track both_sides farthest \
+    namespace export number decision vote bracket threshold track both_sides farthest \
         worst_magnitude largest read_wrdata crossing clock_to_output \
         parse_values
 }
@@ -27,6 +27,33 @@ proc measure::decision {decide args} {
         error "decision for [join $args] is not 0 or 1: \"$answer\""
     }
     return $answer
+}
+
+# One decision from several: any (a single 1 is enough), all (every one
+# must be 1) or majority (more 1s than 0s; an even tie fails).
+proc measure::vote {rule decisions} {
+    if {[llength $decisions] == 0} {
+        error "no decisions to vote on"
+    }
+    set ones 0
+    foreach decision $decisions {
+        if {$decision ne "0" && $decision ne "1"} {
+            error "decision is not 0 or 1: \"$decision\""
+        }
+        incr ones $decision
+    }
+    set count [llength $decisions]
+    switch -- $rule {
+        any      { return [expr {$ones > 0}] }
+        all      { return [expr {$ones == $count}] }
+        majority {
+            if {2 * $ones == $count} {
+                error "tie in [join $decisions {}]"
+            }
+            return [expr {2 * $ones > $count}]
+        }
+        default  { error "rule must be any, all or majority: \"$rule\"" }
+    }
 }
 
 proc measure::positive_count {count what} {
