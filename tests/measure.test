@@ -217,6 +217,181 @@ test delay-3 {output that never crosses fails} -body {
 } -returnCodes error -match glob -result {signal does not fall*}
 
 # ============================================================================
+#  Several thresholds at once
+# ============================================================================
+
+set rounds 0
+
+proc comparators {thresholds inputs} {
+    incr ::rounds
+    set answers {}
+    foreach threshold $thresholds v $inputs {
+        lappend answers [expr {$v >= $threshold}]
+    }
+    return $answers
+}
+
+proc one_decision {inputs} {
+    return 1
+}
+
+proc garbage_decisions {inputs} {
+    return [lrepeat [llength $inputs] yes]
+}
+
+proc falling_second {inputs} {
+    lassign $inputs first second
+    return [list [expr {$first >= 0}] [expr {$second < 0}]]
+}
+
+test brackets-1 {unequal thresholds, widened below and above, both orders} \
+    -body {
+    set found [measure::thresholds {comparators {0.3 -1.7 2.2}} \
+        {-1 -1 -1} {1 1 1} 1e-3 40]
+    set reversed [measure::thresholds {comparators {2.2 -1.7 0.3}} \
+        {-1 -1 -1} {1 1 1} 1e-3 40]
+    list [near [lindex $found 0] 0.3 0.5e-3] [near [lindex $found 1] -1.7 0.5e-3] \
+        [near [lindex $found 2] 2.2 0.5e-3] [near [lindex $reversed 0] 2.2 0.5e-3] \
+        [near [lindex $reversed 1] -1.7 0.5e-3] [near [lindex $reversed 2] 0.3 0.5e-3]
+} -result {ok ok ok ok ok ok}
+
+test brackets-2 {each bracket holds its threshold within the resolution} -body {
+    set result {}
+    foreach pair [measure::brackets {comparators {0.0123 -0.0031}} \
+            {-0.004 -0.004} {0.004 0.004} 1e-4 30] threshold {0.0123 -0.0031} {
+        lassign $pair lo hi
+        lappend result [expr {$lo < $threshold && $hi >= $threshold
+            && $hi - $lo < 1e-4}]
+    }
+    set result
+} -result {1 1}
+
+test brackets-3 {one call decides every channel} -body {
+    set ::rounds 0
+    measure::thresholds {comparators {0.5 0.25}} {0 0} {1 1} 0.1 20
+    set ::rounds
+} -result 6
+
+test brackets-4 {falling decision names its channel} -body {
+    measure::thresholds falling_second {-1 -1} {1 1} 1e-3 40
+} -returnCodes error -match glob -result {decision of channel 1 falls*}
+
+test brackets-5 {wrong number of decisions fails} -body {
+    measure::thresholds one_decision {-1 -1} {1 1} 1e-3 40
+} -returnCodes error -match glob -result {1 decisions for 2 inputs*}
+
+test brackets-6 {garbage decision fails} -body {
+    measure::thresholds garbage_decisions {-1 -1} {1 1} 1e-3 40
+} -returnCodes error -match glob -result {*not 0 or 1*}
+
+test brackets-7 {step limit names the open channels} -body {
+    set ::rounds 0
+    set code [catch {measure::thresholds {comparators {0.3 1e9}} {0 0} {1 1} \
+        1e-3 12} message]
+    list $code $::rounds [string match {channels 1 (*) not within*} $message]
+} -result {1 12 1}
+
+test brackets-8 {windows that do not pair up fail} -body {
+    list [catch {measure::thresholds {comparators {0 0}} {-1 -1} {1} 1e-3 40}] \
+        [catch {measure::thresholds {comparators {}} {} {} 1e-3 40}] \
+        [catch {measure::thresholds {comparators {0}} {1} {1} 1e-3 40}] \
+        [catch {measure::thresholds {comparators {0}} {-1} {x} 1e-3 40}]
+} -result {1 1 1 1}
+
+# ============================================================================
+#  Settling
+# ============================================================================
+
+# A step of size height at t0 that decays with tau, plus a 3 mV ripple at
+# the 5 ns period, every 0.1 ns. The step lies within 1 mV from tau ln(100)
+# after t0, so a sample placed there gives that time exactly.
+proc settling {height tau t0 stop} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    for {set i 0} {$i * 1e-10 <= $stop + 1e-15} {incr i} {
+        set t [expr {$i * 1e-10}]
+        set v [expr {0.85 + 3e-3 * sin(2 * $pi * $t / 5e-9)}]
+        if {$t >= $t0} {
+            set v [expr {$v + $height * exp(-($t - $t0) / $tau)}]
+        } else {
+            set v [expr {$v + $height}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+set crossing [expr {10e-9 + 7e-9 * log(100)}]
+
+test settle-1 {step up and step down, sampled where the step crosses 1 mV} \
+    -body {
+    lassign [settling -0.1 7e-9 10e-9 113.3e-9] times rising
+    lassign [settling 0.1 7e-9 10e-9 113.3e-9] times falling
+    set expected [expr {7e-9 * log(100)}]
+    list [near [measure::settle_time $times $rising 10e-9 1e-3 5e-9 \
+            $crossing] $expected 0.01e-9] \
+        [near [measure::settle_time $times $falling 10e-9 1e-3 5e-9 \
+            $crossing] $expected 0.01e-9]
+} -result {ok ok}
+
+test settle-2 {other sampling phase, within one chord of the crossing} -body {
+    lassign [settling 0.1 7e-9 10e-9 113.3e-9] times values
+    set found [measure::settle_time $times $values 10e-9 1e-3 5e-9 11e-9]
+    expr {$found >= 7e-9 * log(100) && $found < 7e-9 * log(100) + 0.6e-9}
+} -result 1
+
+test settle-3 {measured from the given start, earlier samples ignored} \
+    -body {
+    lassign [settling 0.1 7e-9 10e-9 113.3e-9] times values
+    lset values 50 5.0
+    lset values 150 5.0
+    near [measure::settle_time $times $values 20e-9 1e-3 5e-9 $crossing] \
+        [expr {7e-9 * log(100) - 10e-9}] 0.01e-9
+} -result ok
+
+test settle-4 {tolerance sets the band} -body {
+    lassign [settling 0.1 7e-9 10e-9 113.3e-9] times values
+    near [measure::settle_time $times $values 10e-9 2e-3 5e-9 \
+        [expr {10e-9 + 7e-9 * log(50)}]] [expr {7e-9 * log(50)}] 0.01e-9
+} -result ok
+
+test settle-5 {ripple alone settles at the first sample} -body {
+    lassign [settling 0 7e-9 10e-9 60e-9] times values
+    near [measure::settle_time $times $values 10e-9 1e-3 5e-9 1e-9] \
+        1e-9 1e-15
+} -result ok
+
+test settle-6 {signal still moving at the end fails} -body {
+    lassign [settling 0.1 40e-9 10e-9 110e-9] times values
+    measure::settle_time $times $values 10e-9 1e-3 5e-9 1e-9
+} -returnCodes error -match glob -result {signal still moves*}
+
+test settle-7 {record shorter than three periods after the start fails} \
+    -body {
+    lassign [settling 0.1 1e-9 10e-9 20e-9] times values
+    measure::settle_time $times $values 10e-9 1e-3 5e-9 1e-9
+} -returnCodes error -match glob -result {record holds under three periods*}
+
+test settle-8 {missing or garbled input fails} -body {
+    lassign [settling 0.1 7e-9 10e-9 60e-9] times values
+    set garbled $values
+    lset garbled 300 abc
+    list [catch {measure::settle_time {} {} 0 1e-3 5e-9 1e-9}] \
+        [catch {measure::settle_time $times [lrange $values 1 end] 10e-9 \
+            1e-3 5e-9 1e-9}] \
+        [catch {measure::settle_time $times $garbled 10e-9 1e-3 5e-9 1e-9}] \
+        [catch {measure::settle_time [lreverse $times] $values 10e-9 1e-3 \
+            5e-9 1e-9}] \
+        [catch {measure::settle_time $times $values 70e-9 1e-3 5e-9 1e-9}] \
+        [catch {measure::settle_time $times $values 10e-9 0 5e-9 1e-9}] \
+        [catch {measure::settle_time $times $values 10e-9 1e-3 -5e-9 1e-9}] \
+        [catch {measure::settle_time $times $values nan 1e-3 5e-9 1e-9}] \
+        [catch {measure::settle_time $times $values 10e-9 1e-3 5e-9 x}]
+} -result {1 1 1 1 1 1 1 1 1}
+
+# ============================================================================
 #  Simulator text output
 # ============================================================================
 

@@ -283,3 +283,231 @@ proc measure::parse_values {text} {
     }
     return $values
 }
+
+# ============================================================================
+#  Several thresholds at once
+# ============================================================================
+
+# Replies of a decision that takes one input a channel
+proc measure::decisions {decide inputs} {
+    set answers [{*}$decide $inputs]
+    if {[llength $answers] != [llength $inputs]} {
+        error "[llength $answers] decisions for [llength $inputs] inputs:\
+            \"$answers\""
+    }
+    foreach answer $answers {
+        if {$answer ne "0" && $answer ne "1"} {
+            error "decision for [join $inputs] is not 0 or 1: \"$answers\""
+        }
+    }
+    return $answers
+}
+
+# Returns one {lo hi} a channel, as bracket does for one, when every call
+# of decide takes an input for each channel and decides them all. Each call
+# counts one step against the limit, and channels already within the
+# resolution are probed at their midpoint, whose answer is not used.
+proc measure::brackets {decide lows highs resolution steps} {
+    set count [llength $lows]
+    if {$count == 0} {
+        error "no windows given"
+    }
+    if {[llength $highs] != $count} {
+        error "$count low ends and [llength $highs] high ends"
+    }
+    set resolution [number $resolution resolution]
+    positive_count $steps "step limit"
+    if {$resolution <= 0} {
+        error "resolution must be positive: $resolution"
+    }
+    set low {}
+    set high {}
+    foreach lo $lows hi $highs {
+        set lo [number $lo "window low end"]
+        set hi [number $hi "window high end"]
+        if {$hi <= $lo} {
+            error "empty window $lo..$hi"
+        }
+        lappend low $lo
+        lappend high $hi
+    }
+
+    set low_answers [decisions $decide $low]
+    set high_answers [decisions $decide $high]
+    set used 2
+    while {1} {
+        set inputs {}
+        set moves {}
+        for {set k 0} {$k < $count} {incr k} {
+            set lo [lindex $low $k]
+            set hi [lindex $high $k]
+            set low_answer [lindex $low_answers $k]
+            set high_answer [lindex $high_answers $k]
+            if {$low_answer == 1 && $high_answer == 0} {
+                error "decision of channel $k falls with input between\
+                    $lo and $hi"
+            }
+            if {$low_answer == 1} {
+                lappend moves widen_low
+                lappend inputs [expr {2 * $lo - $hi}]
+            } elseif {$high_answer == 0} {
+                lappend moves widen_high
+                lappend inputs [expr {2 * $hi - $lo}]
+            } elseif {$hi - $lo >= $resolution} {
+                lappend moves bisect
+                lappend inputs [expr {($lo + $hi) / 2.0}]
+            } else {
+                lappend moves done
+                lappend inputs [expr {($lo + $hi) / 2.0}]
+            }
+        }
+        set open [lsearch -all -not -exact $moves done]
+        if {[llength $open] == 0} {
+            break
+        }
+        if {$used >= $steps} {
+            set channels {}
+            foreach k $open {
+                lappend channels "$k ([lindex $low $k]..[lindex $high $k])"
+            }
+            error "channels [join $channels {, }] not within $resolution\
+                after $used steps"
+        }
+        incr used
+
+        set answers [decisions $decide $inputs]
+        foreach k $open {
+            set input [lindex $inputs $k]
+            set answer [lindex $answers $k]
+            switch [lindex $moves $k] {
+                widen_low {
+                    lset low $k $input
+                    lset low_answers $k $answer
+                }
+                widen_high {
+                    lset high $k $input
+                    lset high_answers $k $answer
+                }
+                bisect {
+                    if {$answer} {
+                        lset high $k $input
+                    } else {
+                        lset low $k $input
+                    }
+                }
+            }
+        }
+    }
+
+    set found {}
+    foreach lo $low hi $high {
+        lappend found [list $lo $hi]
+    }
+    return $found
+}
+
+proc measure::thresholds {decide lows highs resolution steps} {
+    set found {}
+    foreach pair [brackets $decide $lows $highs $resolution $steps] {
+        lassign $pair low high
+        lappend found [expr {($low + $high) / 2.0}]
+    }
+    return $found
+}
+
+# ============================================================================
+#  Settling
+# ============================================================================
+
+# Linear interpolation at x inside a rising list of times
+proc measure::interpolate {times levels x} {
+    set lo 0
+    set hi [expr {[llength $times] - 1}]
+    while {$hi - $lo > 1} {
+        set middle [expr {($lo + $hi) / 2}]
+        if {[lindex $times $middle] <= $x} {
+            set lo $middle
+        } else {
+            set hi $middle
+        }
+    }
+    set t1 [lindex $times $lo]
+    set t2 [lindex $times $hi]
+    set v1 [lindex $levels $lo]
+    set v2 [lindex $levels $hi]
+    return [expr {$v1 + ($v2 - $v1) * ($x - $t1) / ($t2 - $t1)}]
+}
+
+# Time from start until the signal, sampled once a period at edge plus a
+# whole number of periods, stays within tolerance of its last sample. A
+# ripple locked to the period then looks the same at every sample. The time
+# is interpolated on the deviation between the last sample outside the
+# tolerance and the next one, and a signal already within the tolerance at
+# the first sample counts as settled there. The last sample is only trusted
+# as the final value when the one before it lies within a tenth of the
+# tolerance of it.
+proc measure::settle_time {time values start tolerance period edge} {
+    set start [number $start "start time"]
+    set tolerance [number $tolerance tolerance]
+    set period [number $period period]
+    set edge [number $edge "sampling edge"]
+    if {$tolerance <= 0} {
+        error "tolerance must be positive: $tolerance"
+    }
+    if {$period <= 0} {
+        error "period must be positive: $period"
+    }
+    if {[llength $time] != [llength $values]} {
+        error "time and values differ in length"
+    }
+    if {[llength $time] < 2} {
+        error "record holds fewer than two samples"
+    }
+    set times {}
+    set levels {}
+    foreach t $time v $values {
+        set t [number $t "sample time"]
+        if {[llength $times] > 0 && $t <= [lindex $times end]} {
+            error "sample times do not rise at $t"
+        }
+        lappend times $t
+        lappend levels [number $v "sample value"]
+    }
+    set end [lindex $times end]
+    if {$start < [lindex $times 0] || $start > $end} {
+        error "start $start lies outside the record"
+    }
+
+    # one sample a period
+    set n [expr {int(ceil(($start - $edge) / $period - 1e-9))}]
+    set instants {}
+    set samples {}
+    for {set t [expr {$edge + $n * $period}]} {$t <= $end} \
+            {set t [expr {$edge + [incr n] * $period}]} {
+        lappend instants $t
+        lappend samples [interpolate $times $levels $t]
+    }
+    if {[llength $samples] < 3} {
+        error "record holds under three periods after $start"
+    }
+    set final [lindex $samples end]
+    set drift [expr {abs([lindex $samples end-1] - $final)}]
+    if {$drift > $tolerance / 10.0} {
+        error "signal still moves by $drift in the last period"
+    }
+
+    # last sample outside the tolerance
+    for {set j [expr {[llength $samples] - 1}]} {$j >= 0} {incr j -1} {
+        if {abs([lindex $samples $j] - $final) > $tolerance} {
+            break
+        }
+    }
+    if {$j < 0} {
+        return [expr {[lindex $instants 0] - $start}]
+    }
+    set d1 [expr {abs([lindex $samples $j] - $final)}]
+    set d2 [expr {abs([lindex $samples $j+1] - $final)}]
+    set t1 [lindex $instants $j]
+    set when [expr {$t1 + ($d1 - $tolerance) / ($d1 - $d2) * $period}]
+    return [expr {$when - $start}]
+}
