@@ -346,11 +346,71 @@ Rclk clks clk 50
 @VIN@
 Rin vins vin 1k
 
+* ngspice puts braces round the 100th and later nodes of an instance line
+* whose names match a parameter, which left the macro's supply pin, its
+* 106th node, on a floating node {vdd}. The pin is therefore fed through a
+* 0 V source from a node that no parameter is named after.
+Vmacro vdd vmacro 0
 Xdut vin vrefh vrefl clk resetn cal code_enable
 + @TX@
 + @TY@
 + @CX@ @CY@
-+ dec0 dec1 dec2 dec3 dec4 dec5 dec6 code0 code1 code2 code3 code4 code5 code6 vdd 0
++ dec0 dec1 dec2 dec3 dec4 dec5 dec6 code0 code1 code2 code3 code4 code5 code6 vmacro 0
 + ravtrimflash_analog
 }][logic_block [names dec 7]]
+}
+
+# ======================================================================
+#  Frozen macro
+# ======================================================================
+
+# The whole macro without its logic. CAL is held high, so both inputs of
+# every comparator sit on its tap, and the trim and centring bits come from
+# sources at the levels given as a dict of node and 0 or 1. The supply pin
+# and instance line are those of macro_fixture, so a mismatch sample with
+# the same seed draws the same devices.
+proc bench::frozen_fixture {supply vin levels} {
+    variable period
+    variable first_edge
+    set half [expr {$period / 2}]
+    set sources {}
+    foreach node [concat [names tx 35] [names ty 35] [names cx 7] [names cy 7]] {
+        if {![dict exists $levels $node]} {
+            error "no level given for $node"
+        }
+        set level [dict get $levels $node]
+        if {$level ne "0" && $level ne "1"} {
+            error "level of $node is not 0 or 1: \"$level\""
+        }
+        append sources "V$node $node 0 [expr {$level ? {{vdd}} : 0}]\n"
+    }
+    return [string map [list @SUPPLY@ $supply @VIN@ $vin @SOURCES@ $sources \
+        @EDGE@ $first_edge @HIGH@ [expr {$half - 50e-12}] @PERIOD@ $period \
+        @TX@ [names tx 35] @TY@ [names ty 35] @CX@ [names cx 7] @CY@ [names cy 7]] {
+* supply
+@SUPPLY@
+
+* references, clock and reset
+Vrefh vrefh 0 0.88
+Vrefl vrefl 0 0.72
+Vclk clks 0 pulse(0 {vdd} @EDGE@ 50p 50p @HIGH@ @PERIOD@)
+Rclk clks clk 50
+Vresetn resetn 0 {vdd}
+
+* held logic levels
+Vcal cal 0 {vdd}
+Vcode_enable code_enable 0 0
+@SOURCES@
+* input source
+@VIN@
+Rin vins vin 1k
+
+Vmacro vdd vmacro 0
+Xdut vin vrefh vrefl clk resetn cal code_enable
++ @TX@
++ @TY@
++ @CX@ @CY@
++ dec0 dec1 dec2 dec3 dec4 dec5 dec6 code0 code1 code2 code3 code4 code5 code6 vmacro 0
++ ravtrimflash_analog
+}]
 }
