@@ -9,87 +9,147 @@ set period $bench::period
 set edge   $bench::first_edge
 set taps   {0.74 0.76 0.78 0.80 0.82 0.84 0.86}
 
+# Offsets forced on channels 0 to 6, as threshold shifts of every inp finger
+set forced {-0.025 -0.015 -0.005 0.005 0.015 0.025 0.030}
+
 # Schedule
-# The supply ramps in 20 ns and RESETN rises two cycles later. Code checks
-# sit 2.5 ns before the end of each hold, in the low phase. VIN reaches the
-# seven input filters through 1 kOhm, a slow mode of about 7 ns, so each
-# hold is long enough to settle its move to 0.5 mV before the checked
-# evaluation.
-set reset_rise  34e-9
-set first_point [expr {$reset_rise + 66 * $period}]
-set points {}
-lappend points [list [expr {[lindex $taps 0] - 3e-3}] 12]
-lappend points [list [expr {[lindex $taps 0] + 3e-3}] 6]
-foreach tap [lrange $taps 1 end] {
-    lappend points [list [expr {$tap - 3e-3}] 8] [list [expr {$tap + 3e-3}] 6]
+# VIN and its hold in cycles, rising through the ladder after the first
+# calibration. VIN reaches the gates with a slow mode of about 7 ns, and
+# the CODE register shows a hold's last evaluation one cycle after the
+# hold, so each hold settles its move to about 0.5 mV by that evaluation.
+# Moves of 37 mV or more onto a point within 3 mV of a tap get longer.
+set first_vin  0.863
+set walk {
+    0.700 3   0.737 7   0.743 4   0.757 5   0.763 4   0.777 5   0.783 4
+    0.797 5   0.803 4   0.817 5   0.823 4   0.837 5   0.843 4   0.857 5
+    0.863 4   0.900 2
 }
-lappend points {0.70 12} {0.90 12}
+set second_vin 0.737
 
-set vin_pwl [list 0 0.90 $first_point 0.90]
-set time $first_point
-set checks {}
-foreach point $points {
-    lassign $point volts hold
-    lappend vin_pwl [expr {$time + 50e-12}] $volts
-    set time [expr {$time + $hold * $period}]
-    lappend vin_pwl $time $volts
-    lappend checks [list [expr {$time - 2.5e-9}] $volts]
+# The 100 mV step for the settling time runs between points 10 mV from
+# the taps. Within 3 mV of a tap the comparator regenerates slowly, its kick
+# onto the shared VIN node varies from cycle to cycle, and the gates never
+# repeat to 0.1 mV.
+set step_from  {0.750 4}
+set step_to    {0.850 14}
+
+# Vectors
+set gates {}
+for {set k 0} {$k < 7} {incr k} {
+    lappend gates xdut.xcore.xs$k.inp
 }
-set reset_fall  [expr {$time + 1e-9}]
-set second_rise [expr {$reset_fall + 2 * $period}]
-lappend vin_pwl [expr {$reset_fall + 50e-12}] 0.70
-set stop [expr {$second_rise + 66 * $period + 5e-9}]
-
-set resetn_pwl [list 0 0 $reset_rise 0 [expr {$reset_rise + 50e-12}] {vdd} \
-    $reset_fall {vdd} [expr {$reset_fall + 50e-12}] 0 \
-    $second_rise 0 [expr {$second_rise + 50e-12}] {vdd}]
+set codes [bench::names code 7]
+set written [concat resetn cal_done code_enable $codes $gates]
+set saves [lmap node $written {string cat v( $node )}]
+foreach node [concat [bench::names tx 35] [bench::names ty 35] \
+        [bench::names cx 7] [bench::names cy 7]] {
+    lappend saves v($node)
+}
 
 # Deck
-set vectors [concat resetn cal_done [bench::names code 7] \
-    [bench::names tx 35] [bench::names ty 35]]
-set saves {}
-foreach vector $vectors {
-    lappend saves v($vector)
-}
-set wave [file join [bench::setting SIGNOFF_DIR] macro.txt]
 set body [bench::macro_fixture \
     "Vdd vdd 0 pwl(0 0 20n {vdd})" \
-    "Vresetn resetn 0 pwl([join $resetn_pwl { }])" \
-    "Vin vins 0 pwl([join $vin_pwl { }])"]
-append body "
-.control
-set num_threads=1
-option interp
-save [join $saves { }]
-tran 0.1n $stop
-wrdata $wave [join $saves { }]
-.endc
-"
+    "Vresetn resetn 0 0" \
+    "Vin vins 0 $first_vin"]
 set deck [bench::write_deck macro {slice core ravtrimflash_analog} $body]
-if {[catch {exec ngspice -b $deck 2>@1} log]} {
-    puts $log
-    error "ngspice failed on the macro deck"
-}
-if {[regexp -line {^.*(Error|error:).*$} $log line]} {
-    error "ngspice reported: $line"
+bench::start $deck 2u $saves 0.1n
+set session $bench::session
+ngspipe::command $session "option klu"
+
+proc present {} {
+    return [ngspipe::last $::bench::session time]
 }
 
-# Waveforms
+# Simulated time and ngspice CPU seconds so far, for the CPU budget
+proc progress {label} {
+    set channel [open /proc/[lindex [pid $::bench::session] 0]/stat]
+    set text [read $channel]
+    close $channel
+    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
+    puts [format "%s at %.1f ns, ngspice CPU %.1f s" $label [expr {[present] * 1e9}] \
+        [expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}]]
+    flush stdout
+}
+
+# ======================================================================
+#  Forced offsets
+# ======================================================================
+
+# Each finger's threshold is read first, so it keeps its corner. A change
+# reaches the devices only when the transient starts.
+for {set k 0} {$k < 7} {incr k} {
+    set offset [lindex $forced $k]
+    for {set finger 0} {$finger < 10} {incr finger} {
+        set device "@m.xdut.xcore.xs$k.xsa.xm1_$finger.msky130_fd_pr__nfet_01v8_lvt\[delvto\]"
+        set nominal [ngspipe::reply $session "print $device" $device]
+        ngspipe::command $session "alter $device = [expr {$nominal + $offset}]"
+    }
+}
+
+# ======================================================================
+#  Transient
+# ======================================================================
+
+# RESETN rises two cycles after the supply ramp
+bench::advance 6
+progress "supply up"
+ngspipe::alter $session vresetn $vdd
+bench::await_cal_done 66 86
+progress "first calibration done"
+
+set points {}
+set start [present]
+foreach {volts hold} $walk {
+    ngspipe::alter $session vin $volts
+    bench::advance $hold
+    set stop [present]
+    lappend points [list $volts $start $stop]
+    set start $stop
+}
+progress "walk done"
+
+# The last code shows one cycle after its hold, before RESETN falls
+bench::advance 2
+ngspipe::alter $session vresetn 0
+ngspipe::alter $session vin $second_vin
+bench::advance 2
+ngspipe::alter $session vresetn $vdd
+bench::await_cal_done [expr {$bench::cycle + 60}] [expr {$bench::cycle + 80}]
+progress "second calibration done"
+
+lassign $step_from volts hold
+set start [present]
+ngspipe::alter $session vin $volts
+bench::advance $hold
+set step_start [present]
+lappend points [list $volts $start $step_start]
+lassign $step_to step_vin hold
+ngspipe::alter $session vin $step_vin
+bench::advance $hold
+set step_stop [present]
+lappend points [list $step_vin $step_start $step_stop]
+bench::advance 2
+set run_end [present]
+progress "run done"
+
+# ======================================================================
+#  Waveforms
+# ======================================================================
+
+set wave [file join [bench::setting SIGNOFF_DIR] macro.txt]
+ngspipe::command $session "wrdata $wave [join [lrange $saves 0 [llength $written]-1]]"
 set columns [measure::read_wrdata $wave]
 set time_axis [lindex $columns 0]
-set index 1
-foreach vector $vectors {
-    set wave_of($vector) [lindex $columns $index]
-    incr index
+foreach node $written column [lrange $columns 1 end] {
+    set wave_of($node) $column
 }
 
 proc value_at {vector t} {
     global time_axis wave_of
-    set i [expr {int(round(($t - [lindex $time_axis 0]) / 0.1e-9))}]
-    if {$i < 0 || $i >= [llength $time_axis] || abs([lindex $time_axis $i] - $t) > 0.06e-9} {
+    if {$t < [lindex $time_axis 0] || $t > [lindex $time_axis end]} {
         error "no sample of $vector at $t"
     }
-    return [lindex $wave_of($vector) $i]
+    return [measure::interpolate $time_axis $wave_of($vector) $t]
 }
 
 # Logic level, or -1 for a mid-level (unknown) output
@@ -102,9 +162,10 @@ proc level_at {vector t} {
 }
 
 proc word_at {t} {
+    global codes
     set bits {}
-    for {set k 0} {$k < 7} {incr k} {
-        lappend bits [level_at code$k $t]
+    foreach node $codes {
+        lappend bits [level_at $node $t]
     }
     return $bits
 }
@@ -118,68 +179,155 @@ proc expected_word {volts} {
     return $bits
 }
 
-proc trim_word {channel t} {
-    set x 0
-    set y 0
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set x [expr {$x | ([level_at tx[expr {5 * $channel + $bit}] $t] << $bit)}]
-        set y [expr {$y | ([level_at ty[expr {5 * $channel + $bit}] $t] << $bit)}]
-    }
-    return [list $x $y]
+# Clock source edges, at the middle of their 50 ps ramps
+proc rising_edge {n} {
+    global edge period
+    return [expr {$edge + 25e-12 + $n * $period}]
 }
 
-# Checks
+proc last_rising_before {t} {
+    global edge period
+    return [rising_edge [expr {int(floor(($t - $edge - 25e-12) / $period))}]]
+}
+
+proc falling_edges_between {t1 t2} {
+    global edge period
+    set first [expr {$edge + $period / 2 + 25e-12}]
+    return [expr {int(floor(($t2 - $first) / $period))
+        - int(floor(($t1 - $first) / $period))}]
+}
+
+# Levels held by a bit over a window of the saved points: 0 or 1, or -1
+# when it moves or sits between the levels anywhere in the window
+proc held_level {vector first last} {
+    global vdd session
+    set range "$vector\[$first,$last\]"
+    ngspipe::command $session "let held_low = vecmin($range)"
+    ngspipe::command $session "let held_high = vecmax($range)"
+    set low [ngspipe::reply $session "print held_low" held_low]
+    set high [ngspipe::reply $session "print held_high" held_high]
+    if {$low > 0.8 * $vdd} { return 1 }
+    if {$high < 0.2 * $vdd} { return 0 }
+    return -1
+}
+
+# First saved point at or after t
+proc index_from {t} {
+    global time_axis
+    set lo 0
+    set hi [llength $time_axis]
+    while {$lo < $hi} {
+        set middle [expr {($lo + $hi) / 2}]
+        if {[lindex $time_axis $middle] < $t} {
+            set lo [expr {$middle + 1}]
+        } else {
+            set hi $middle
+        }
+    }
+    return $lo
+}
+
+# ======================================================================
+#  Checks
+# ======================================================================
+
+set half [expr {$vdd / 2}]
+set reset_rises [list [measure::crossing $time_axis $wave_of(resetn) $half rise 0]]
+set reset_fall [measure::crossing $time_axis $wave_of(resetn) $half fall \
+    [lindex $reset_rises 0]]
+lappend reset_rises [measure::crossing $time_axis $wave_of(resetn) $half rise \
+    $reset_fall]
 set errors 0
 set cycles {}
-foreach {rise until volts} [list $reset_rise $reset_fall 0.90 $second_rise $stop 0.70] {
-    set done [measure::crossing $time_axis $wave_of(cal_done) [expr {$vdd / 2}] rise $rise]
-    if {$done > $until} {
-        error "CAL_DONE did not rise before [expr {$until * 1e9}] ns"
-    }
-    lappend cycles [expr {int(ceil(($done - $rise) / $period - 0.05))}]
 
-    # first CODE word after CAL_DONE
-    set word [word_at [expr {$done + 2.5e-9}]]
-    set expected [expected_word $volts]
-    if {$word ne $expected} {
+foreach rise $reset_rises volts [list $first_vin $second_vin] until [list $reset_fall $run_end] {
+    set done [measure::crossing $time_axis $wave_of(cal_done) $half rise $rise]
+    set enable [measure::crossing $time_axis $wave_of(code_enable) $half rise $rise]
+    lappend cycles [falling_edges_between $rise $done]
+    puts [format "calibration at VIN %.3f V: CAL_DONE on cycle %d" \
+        $volts [lindex $cycles end]]
+
+    # first CODE word, registered on the rising edge between code_enable
+    # and CAL_DONE and read in the low phase after it
+    set edges {}
+    for {set n 0} {[rising_edge $n] < $done} {incr n} {
+        if {[rising_edge $n] > $enable} {
+            lappend edges [rising_edge $n]
+        }
+    }
+    if {[llength $edges] != 1} {
         incr errors
-        puts "first code at VIN $volts V: $word, expected $expected"
+        puts "[llength $edges] rising edges between code_enable and CAL_DONE"
+    } else {
+        set word [word_at [expr {[lindex $edges 0] + 0.75 * $period}]]
+        set expected [expected_word $volts]
+        if {$word ne $expected} {
+            incr errors
+            puts "first code at VIN $volts V: $word, expected $expected"
+        } else {
+            puts "first code at VIN $volts V: $word"
+        }
     }
 
-    # trim words, frozen until the next reset
-    set after [expr {$done + 2.5e-9}]
-    set last [expr {$until - 2e-9}]
-    for {set channel 0} {$channel < 7} {incr channel} {
-        set frozen [trim_word $channel $after]
-        if {[trim_word $channel $last] ne $frozen} {
-            incr errors
-            puts "channel $channel trim moved after CAL_DONE"
-        }
-        lassign $frozen x y
-        if {$x < 0 || $y < 0} {
-            incr errors
-            puts "channel $channel trim word unknown"
-        }
-        puts [format "trim channel %d after calibration at VIN %.2f V: x %2d, y %2d" \
-            $channel $volts $x $y]
-    }
-    puts [format "CAL_DONE at VIN %.2f V: cycle %d" $volts [lindex $cycles end]]
-
-    if {$volts == 0.90} {
-        foreach check $checks {
-            lassign $check t level
-            set word [word_at $t]
-            set expected [expected_word $level]
-            if {$word ne $expected} {
+    # trim and centring bits, at every saved point until RESETN falls
+    set first [index_from $done]
+    set last [expr {[index_from $until] - 1}]
+    foreach side {x y} {
+        for {set k 0} {$k < 7} {incr k} {
+            set trim($side,$k) 0
+            for {set bit 0} {$bit < 5} {incr bit} {
+                set level [held_level v(t$side[expr {5 * $k + $bit}]) $first $last]
+                if {$level < 0} {
+                    incr errors
+                    puts "channel $k: trim bit t$side[expr {5 * $k + $bit}] moves or is unknown after CAL_DONE"
+                } else {
+                    incr trim($side,$k) [expr {$level << $bit}]
+                }
+            }
+            set level [held_level v(c$side$k) $first $last]
+            if {$level != 0} {
                 incr errors
-                puts [format "VIN %.3f V: code %s, expected %s" $level $word $expected]
-            } else {
-                puts [format "VIN %.3f V: code %s" $level $word]
+                puts "channel $k: centring bit c$side$k is not held low after CAL_DONE"
             }
         }
     }
+    for {set k 0} {$k < 7} {incr k} {
+        puts [format "channel %d, forced %+3.0f mV: trim x %2d, y %2d" $k \
+            [expr {[lindex $forced $k] * 1e3}] $trim(x,$k) $trim(y,$k)]
+    }
 }
+
+# codes, each read one cycle after its hold
+foreach point $points {
+    lassign $point volts start stop
+    set t [expr {[last_rising_before $stop] + 1.75 * $period}]
+    set word [word_at $t]
+    set expected [expected_word $volts]
+    if {$word ne $expected} {
+        incr errors
+        puts [format "VIN %.3f V: code %s, expected %s" $volts $word $expected]
+    } else {
+        puts [format "VIN %.3f V: code %s" $volts $word]
+    }
+}
+
+# settling of every gate after the step, seen at each rising clock edge,
+# where the comparator takes its input
+set settle {}
+set first [expr {[index_from $step_start] - 1}]
+set last [expr {[index_from $step_stop] - 1}]
+set times [lrange $time_axis $first $last]
+for {set k 0} {$k < 7} {incr k} {
+    set values [lrange $wave_of([lindex $gates $k]) $first $last]
+    set seconds [measure::settle_time $times $values $step_start 1e-3 $period \
+        [rising_edge 0]]
+    puts [format "channel %d gate within 1 mV %.2f ns after the step to %.3f V" \
+        $k [expr {$seconds * 1e9}] $step_vin]
+    lappend settle [expr {$seconds * 1e9}]
+}
+bench::finish
 
 bench::report function_errors $errors
 bench::report cal_cycles [measure::largest $cycles]
+bench::report settle_ns [measure::largest $settle]
 bench::report_cpu
