@@ -414,3 +414,21 @@ Xdut vin vrefh vrefl clk resetn cal code_enable
 + ravtrimflash_analog
 }]
 }
+
+# ======================================================================
+#  Progress
+# ======================================================================
+
+# Simulated time and the CPU seconds of the running ngspice, for the CPU
+# budget of the long benches
+proc bench::progress {label} {
+    variable session
+    set channel [open /proc/[lindex [pid $session] 0]/stat]
+    set text [read $channel]
+    close $channel
+    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
+    puts [format "%s at %.1f ns, ngspice CPU %.1f s" $label \
+        [expr {[ngspipe::last $session time] * 1e9}] \
+        [expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}]]
+    flush stdout
+}

@@ -13,16 +13,16 @@ set taps   {0.74 0.76 0.78 0.80 0.82 0.84 0.86}
 set forced {-0.025 -0.015 -0.005 0.005 0.015 0.025 0.030}
 
 # Schedule
-# VIN and its hold in cycles, rising through the ladder after the first
-# calibration. VIN reaches the gates with a slow mode of about 7 ns, and
-# the CODE register shows a hold's last evaluation one cycle after the
-# hold, so each hold settles its move to about 0.5 mV by that evaluation.
-# Moves of 37 mV or more onto a point within 3 mV of a tap get longer.
+# After the first calibration VIN rises through the ladder. VIN reaches the
+# gates on one slow mode, about 7 ns at tt and 16 ns at ss_cold, which the
+# first move measures. Each point is then held until the move lies within
+# its target (mV) at the hold's last evaluation, which the CODE register
+# shows one cycle after the hold.
 set first_vin  0.863
 set walk {
-    0.700 3   0.737 7   0.743 4   0.757 5   0.763 4   0.777 5   0.783 4
-    0.797 5   0.803 4   0.817 5   0.823 4   0.837 5   0.843 4   0.857 5
-    0.863 4   0.900 2
+    0.700 10    0.737 0.3   0.743 0.3   0.757 0.3   0.763 0.3   0.777 0.3
+    0.783 0.3   0.797 0.3   0.803 0.3   0.817 0.3   0.823 0.3   0.837 0.3
+    0.843 0.3   0.857 0.3   0.863 0.3   0.900 10
 }
 set second_vin 0.737
 
@@ -30,8 +30,8 @@ set second_vin 0.737
 # the taps. Within 3 mV of a tap the comparator regenerates slowly, its kick
 # onto the shared VIN node varies from cycle to cycle, and the gates never
 # repeat to 0.1 mV.
-set step_from  {0.750 4}
-set step_to    {0.850 14}
+set step_from  0.750
+set step_to    0.850
 
 # Vectors
 set gates {}
@@ -60,15 +60,37 @@ proc present {} {
     return [ngspipe::last $::bench::session time]
 }
 
-# Simulated time and ngspice CPU seconds so far, for the CPU budget
-proc progress {label} {
-    set channel [open /proc/[lindex [pid $::bench::session] 0]/stat]
-    set text [read $channel]
-    close $channel
-    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
-    puts [format "%s at %.1f ns, ngspice CPU %.1f s" $label [expr {[present] * 1e9}] \
-        [expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}]]
-    flush stdout
+# Clock source edges, at the middle of their 50 ps ramps
+proc rising_edge {n} {
+    global edge period
+    return [expr {$edge + 25e-12 + $n * $period}]
+}
+
+proc last_rising_before {t} {
+    global edge period
+    return [rising_edge [expr {int(floor(($t - $edge - 25e-12) / $period))}]]
+}
+
+# Mean of the seven gates at time t
+proc gate_mean {t} {
+    global gates session
+    set sum 0.0
+    foreach node $gates {
+        set sum [expr {$sum + [ngspipe::value_at $session v($node) $t]}]
+    }
+    return [expr {$sum / [llength $gates]}]
+}
+
+# Cycles for a move of VIN to come within target of its end by the hold's
+# last evaluation, whose rising edge comes 2.4 ns after the move
+proc hold_for {move target} {
+    global tau period
+    set needed [expr {$tau * log(abs($move) / $target) - 2.4e-9}]
+    set cycles [expr {max(2, 1 + int(ceil($needed / $period)))}]
+    if {$cycles > 60} {
+        error "a move of $move V needs $cycles cycles to settle within $target V"
+    }
+    return $cycles
 }
 
 # ======================================================================
@@ -92,21 +114,38 @@ for {set k 0} {$k < 7} {incr k} {
 
 # RESETN rises two cycles after the supply ramp
 bench::advance 6
-progress "supply up"
+bench::progress "supply up"
 ngspipe::alter $session vresetn $vdd
 bench::await_cal_done 66 86
-progress "first calibration done"
+bench::progress "first calibration done"
 
+# The fall to the first point gives the input mode's time constant
 set points {}
 set start [present]
-foreach {volts hold} $walk {
-    ngspipe::alter $session vin $volts
+lassign $walk volts target
+ngspipe::alter $session vin $volts
+bench::advance 4
+set last [last_rising_before [present]]
+set tau [measure::decay_time \
+    [lmap n {2 1 0} {gate_mean [expr {$last - $n * $period}]}] $period]
+puts [format "input mode time constant %.2f ns" [expr {$tau * 1e9}]]
+set hold [expr {[hold_for [expr {$volts - $first_vin}] [expr {$target * 1e-3}]] - 4}]
+if {$hold > 0} {
     bench::advance $hold
-    set stop [present]
-    lappend points [list $volts $start $stop]
-    set start $stop
 }
-progress "walk done"
+
+set previous $volts
+foreach {volts target} [lrange $walk 2 end] {
+    set stop [present]
+    lappend points [list $previous $start $stop]
+    set start $stop
+    ngspipe::alter $session vin $volts
+    bench::advance [hold_for [expr {$volts - $previous}] [expr {$target * 1e-3}]]
+    set previous $volts
+}
+set stop [present]
+lappend points [list $previous $start $stop]
+bench::progress "walk done"
 
 # The last code shows one cycle after its hold, before RESETN falls
 bench::advance 2
@@ -115,22 +154,24 @@ ngspipe::alter $session vin $second_vin
 bench::advance 2
 ngspipe::alter $session vresetn $vdd
 bench::await_cal_done [expr {$bench::cycle + 60}] [expr {$bench::cycle + 80}]
-progress "second calibration done"
+bench::progress "second calibration done"
 
-lassign $step_from volts hold
 set start [present]
-ngspipe::alter $session vin $volts
-bench::advance $hold
+ngspipe::alter $session vin $step_from
+bench::advance [hold_for [expr {$step_from - $second_vin}] 0.3e-3]
 set step_start [present]
-lappend points [list $volts $start $step_start]
-lassign $step_to step_vin hold
-ngspipe::alter $session vin $step_vin
-bench::advance $hold
+lappend points [list $step_from $start $step_start]
+
+# The step is held until one period moves the gates by well under the
+# tenth of the tolerance that its final level needs.
+set ratio [expr {exp(-$period / $tau)}]
+ngspipe::alter $session vin $step_to
+bench::advance [hold_for [expr {$step_to - $step_from}] [expr {0.05e-3 * $ratio / (1 - $ratio)}]]
 set step_stop [present]
-lappend points [list $step_vin $step_start $step_stop]
+lappend points [list $step_to $step_start $step_stop]
 bench::advance 2
 set run_end [present]
-progress "run done"
+bench::progress "run done"
 
 # ======================================================================
 #  Waveforms
@@ -177,17 +218,6 @@ proc expected_word {volts} {
         lappend bits [expr {$volts > $tap ? 1 : 0}]
     }
     return $bits
-}
-
-# Clock source edges, at the middle of their 50 ps ramps
-proc rising_edge {n} {
-    global edge period
-    return [expr {$edge + 25e-12 + $n * $period}]
-}
-
-proc last_rising_before {t} {
-    global edge period
-    return [rising_edge [expr {int(floor(($t - $edge - 25e-12) / $period))}]]
 }
 
 proc falling_edges_between {t1 t2} {
@@ -322,7 +352,7 @@ for {set k 0} {$k < 7} {incr k} {
     set seconds [measure::settle_time $times $values $step_start 1e-3 $period \
         [rising_edge 0]]
     puts [format "channel %d gate within 1 mV %.2f ns after the step to %.3f V" \
-        $k [expr {$seconds * 1e9}] $step_vin]
+        $k [expr {$seconds * 1e9}] $step_to]
     lappend settle [expr {$seconds * 1e9}]
 }
 bench::finish

@@ -391,6 +391,26 @@ test settle-8 {missing or garbled input fails} -body {
         [catch {measure::settle_time $times $values 10e-9 1e-3 5e-9 x}]
 } -result {1 1 1 1 1 1 1 1 1}
 
+test decay-1 {time constant of a fall and of a rise} -body {
+    set fall [lmap n {0 1 2} {expr {0.7 + 0.163 * exp(-$n * 5e-9 / 7e-9)}}]
+    set rise [lmap n {0 1 2} {expr {0.9 - 0.04 * exp(-(2.4e-9 + $n * 5e-9) / 16e-9)}}]
+    list [near [measure::decay_time $fall 5e-9] 7e-9 1e-15] \
+        [near [measure::decay_time $rise 5e-9] 16e-9 1e-15]
+} -result {ok ok}
+
+test decay-2 {growing, ringing or flat samples fail} -body {
+    list [catch {measure::decay_time {0.0 1.0 3.0} 5e-9}] \
+        [catch {measure::decay_time {0.0 1.0 0.5} 5e-9}] \
+        [catch {measure::decay_time {0.8 0.8 0.8} 5e-9}] \
+        [catch {measure::decay_time {0.0 1.0 2.0} 5e-9}]
+} -result {1 1 1 1}
+
+test decay-3 {missing or garbled samples fail} -body {
+    list [catch {measure::decay_time {0.0 1.0} 5e-9}] \
+        [catch {measure::decay_time {0.0 x 1.5} 5e-9}] \
+        [catch {measure::decay_time {0.0 1.0 1.5} 0}]
+} -result {1 1 1}
+
 # ============================================================================
 #  Simulator text output
 # ============================================================================

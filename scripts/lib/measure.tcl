@@ -511,3 +511,22 @@ proc measure::settle_time {time values start tolerance period edge} {
     set when [expr {$t1 + ($d1 - $tolerance) / ($d1 - $d2) * $period}]
     return [expr {$when - $start}]
 }
+
+# Time constant of a signal settling on one exponential, from three samples
+# one period apart. The ratio of the second move to the first gives it.
+proc measure::decay_time {samples period} {
+    set period [number $period period]
+    if {$period <= 0} {
+        error "period must be positive: $period"
+    }
+    if {[llength $samples] != 3} {
+        error "three samples needed, not [llength $samples]"
+    }
+    lassign [lmap sample $samples {number $sample sample}] first middle last
+    set early [expr {$middle - $first}]
+    set late [expr {$last - $middle}]
+    if {$early == 0 || $late / $early <= 0 || $late / $early >= 1} {
+        error "samples $samples do not settle"
+    }
+    return [expr {-$period / log($late / $early)}]
+}
