@@ -432,3 +432,40 @@ proc bench::progress {label} {
         [expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}]]
     flush stdout
 }
+
+# ======================================================================
+#  Clock edges and the input mode
+# ======================================================================
+
+# Rising edge n of the clock source, at the middle of its 50 ps ramp
+proc bench::rising_edge {n} {
+    variable period
+    variable first_edge
+    return [expr {$first_edge + 25e-12 + $n * $period}]
+}
+
+proc bench::last_rising_before {t} {
+    variable period
+    variable first_edge
+    return [rising_edge [expr {int(floor(($t - $first_edge - 25e-12) / $period))}]]
+}
+
+# Time constant of the slow mode by which VIN reaches the seven inp gates of
+# the macro, from their mean at the last three rising edges. VIN must have
+# moved in the low phase three cycles or more before, and the gates must
+# be saved.
+proc bench::input_mode {} {
+    variable session
+    variable period
+    set last [last_rising_before [ngspipe::last $session time]]
+    set means {}
+    foreach n {2 1 0} {
+        set t [expr {$last - $n * $period}]
+        set sum 0.0
+        for {set k 0} {$k < 7} {incr k} {
+            set sum [expr {$sum + [ngspipe::value_at $session v(xdut.xcore.xs$k.inp) $t]}]
+        }
+        lappend means [expr {$sum / 7}]
+    }
+    return [measure::decay_time $means $period]
+}

@@ -60,27 +60,6 @@ proc present {} {
     return [ngspipe::last $::bench::session time]
 }
 
-# Clock source edges, at the middle of their 50 ps ramps
-proc rising_edge {n} {
-    global edge period
-    return [expr {$edge + 25e-12 + $n * $period}]
-}
-
-proc last_rising_before {t} {
-    global edge period
-    return [rising_edge [expr {int(floor(($t - $edge - 25e-12) / $period))}]]
-}
-
-# Mean of the seven gates at time t
-proc gate_mean {t} {
-    global gates session
-    set sum 0.0
-    foreach node $gates {
-        set sum [expr {$sum + [ngspipe::value_at $session v($node) $t]}]
-    }
-    return [expr {$sum / [llength $gates]}]
-}
-
 # Cycles for a move of VIN to come within target of its end by the hold's
 # last evaluation, whose rising edge comes 2.4 ns after the move
 proc hold_for {move target} {
@@ -125,9 +104,7 @@ set start [present]
 lassign $walk volts target
 ngspipe::alter $session vin $volts
 bench::advance 4
-set last [last_rising_before [present]]
-set tau [measure::decay_time \
-    [lmap n {2 1 0} {gate_mean [expr {$last - $n * $period}]}] $period]
+set tau [bench::input_mode]
 puts [format "input mode time constant %.2f ns" [expr {$tau * 1e9}]]
 set hold [expr {[hold_for [expr {$volts - $first_vin}] [expr {$target * 1e-3}]] - 4}]
 if {$hold > 0} {
@@ -280,9 +257,9 @@ foreach rise $reset_rises volts [list $first_vin $second_vin] until [list $reset
     # first CODE word, registered on the rising edge between code_enable
     # and CAL_DONE and read in the low phase after it
     set edges {}
-    for {set n 0} {[rising_edge $n] < $done} {incr n} {
-        if {[rising_edge $n] > $enable} {
-            lappend edges [rising_edge $n]
+    for {set n 0} {[bench::rising_edge $n] < $done} {incr n} {
+        if {[bench::rising_edge $n] > $enable} {
+            lappend edges [bench::rising_edge $n]
         }
     }
     if {[llength $edges] != 1} {
@@ -330,7 +307,7 @@ foreach rise $reset_rises volts [list $first_vin $second_vin] until [list $reset
 # codes, each read one cycle after its hold
 foreach point $points {
     lassign $point volts start stop
-    set t [expr {[last_rising_before $stop] + 1.75 * $period}]
+    set t [expr {[bench::last_rising_before $stop] + 1.75 * $period}]
     set word [word_at $t]
     set expected [expected_word $volts]
     if {$word ne $expected} {
@@ -350,7 +327,7 @@ set times [lrange $time_axis $first $last]
 for {set k 0} {$k < 7} {incr k} {
     set values [lrange $wave_of([lindex $gates $k]) $first $last]
     set seconds [measure::settle_time $times $values $step_start 1e-3 $period \
-        [rising_edge 0]]
+        [bench::rising_edge 0]]
     puts [format "channel %d gate within 1 mV %.2f ns after the step to %.3f V" \
         $k [expr {$seconds * 1e9}] $step_to]
     lappend settle [expr {$seconds * 1e9}]

@@ -4,7 +4,31 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-set taps {0.74 0.76 0.78 0.80 0.82 0.84 0.86}
+set taps   {0.74 0.76 0.78 0.80 0.82 0.84 0.86}
+set levels [concat [bench::names tx 35] [bench::names ty 35] \
+    [bench::names cx 7] [bench::names cy 7]]
+
+proc finger {k side index} {
+    return "@m.xdut.xcore.xs$k.xsa.xm${side}_$index.msky130_fd_pr__nfet_01v8_lvt\[delvto\]"
+}
+
+# Threshold shifts of every input finger, which hold corner and mismatch
+proc finger_thresholds {session} {
+    set values [dict create]
+    for {set k 0} {$k < 7} {incr k} {
+        foreach side {1 2} {
+            for {set index 0} {$index < 10} {incr index} {
+                set device [finger $k $side $index]
+                dict set values $device [ngspipe::reply $session "print $device" $device]
+            }
+        }
+    }
+    return $values
+}
+
+# ======================================================================
+#  Operating thresholds
+# ======================================================================
 
 set body [bench::macro_fixture \
     "Vdd vdd 0 {vdd}" \
@@ -12,32 +36,140 @@ set body [bench::macro_fixture \
     "Vin vins 0 0.80"]
 set deck [bench::write_deck threshold {slice core ravtrimflash_analog} $body]
 
-set saves {v(cal_done)}
+set decisions {}
 for {set k 0} {$k < 7} {incr k} {
-    lappend saves v(xdut.q$k)
+    lappend decisions v(xdut.q$k)
+}
+set saves [concat v(cal_done) $decisions [lmap node $levels {string cat v( $node )}]]
+for {set k 0} {$k < 7} {incr k} {
+    lappend saves v(xdut.xcore.xs$k.inp)
 }
 bench::start $deck 3u $saves 0.1n
+ngspipe::command $bench::session "option klu"
+set operating_fingers [finger_thresholds $bench::session]
 
 # calibration, RESETN rising at 34 ns, checked up to the 64-cycle limit
 bench::await_cal_done 66 72
+bench::progress "calibration done"
+set frozen [dict create]
+foreach node $levels {
+    dict set frozen $node [bench::level v($node)]
+}
 
-# One bisection per tap on the shared vin node. VIN reaches the input
-# filters with a slow mode of about 7 ns, so VIN first rests on the tap
-# for four cycles and each probe reads the third evaluation.
+# One bisection per tap on the shared vin node. VIN reaches the gates on a
+# slow mode, about 7 ns at tt and twice that at ss_cold, which the move to
+# the first tap measures. VIN rests on each tap until the move has settled
+# to 6 %, and each probe reads the evaluation by which its move has settled
+# to a fifth. At tt that is a rest of four cycles and the third evaluation.
+set period $bench::period
+ngspipe::alter $bench::session vin [lindex $taps 0]
+bench::advance 4
+set tau [bench::input_mode]
+set count [expr {max(3, 1 + int(ceil(($tau * log(5) - 2.4e-9) / $period)))}]
+proc rest_for {move} {
+    global tau period
+    return [expr {max(2, int(ceil($tau * log(abs($move) / 1.2e-3) / $period)))}]
+}
+puts [format "input mode time constant %.2f ns, %d evaluations a probe" \
+    [expr {$tau * 1e9}] $count]
+
 set errors {}
+set previous 0.80
 for {set k 0} {$k < 7} {incr k} {
     set tap [lindex $taps $k]
-    ngspipe::alter $bench::session vin $tap
-    bench::advance 4
-    set threshold [measure::threshold [list bench::decide_count 3 vin v(xdut.q$k)] \
+    if {$k == 0} {
+        set rest [expr {[rest_for [expr {$tap - $previous}]] - 4}]
+    } else {
+        ngspipe::alter $bench::session vin $tap
+        set rest [rest_for [expr {$tap - $previous}]]
+    }
+    if {$rest > 0} {
+        bench::advance $rest
+    }
+    set threshold [measure::threshold [list bench::decide_count $count vin v(xdut.q$k)] \
         [expr {$tap - 3e-3}] [expr {$tap + 3e-3}] 0.1e-3 30]
     set error [expr {($threshold - $tap) * 1e3}]
     puts [format "tap %d at %.2f V: threshold %.4f V, error %+.3f mV" \
         [expr {$k + 1}] $tap $threshold $error]
     lappend errors $error
+    set previous $threshold
 }
+bench::progress "operating thresholds done"
 bench::finish
 
+# ======================================================================
+#  Residuals in the calibration configuration
+# ======================================================================
+
+# The same macro with the frozen words from sources and CAL held high. It
+# must draw the same devices as the first deck, which its input fingers
+# show.
+set body [bench::frozen_fixture "Vdd vdd 0 {vdd}" "Vin vins 0 0.80" $frozen]
+set deck [bench::write_deck threshold_frozen {slice core ravtrimflash_analog} $body]
+set session [ngspipe::open $deck {0.1n 18.6n}]
+set bench::session $session
+ngspipe::command $session "option klu"
+foreach vector $decisions {
+    ngspipe::command $session "save $vector"
+}
+set fingers [finger_thresholds $session]
+dict for {device value} $operating_fingers {
+    if {abs([dict get $fingers $device] - $value) > 1e-9} {
+        error "the frozen deck draws other devices: $device is\
+            [dict get $fingers $device] V, not $value V"
+    }
+}
+
+# Each probe lowers every inp finger's threshold of channel k by u(k), so
+# the decision rises with u(k) and flips where u(k) equals the channel's
+# residual offset. A threshold change reaches a device only when a
+# transient starts, so each probe is a fresh transient from the operating
+# point, read after its fourth evaluation.
+proc residual_decisions {shifts} {
+    global session fingers decisions
+    set stop 18.6e-9
+    for {set k 0} {$k < 7} {incr k} {
+        for {set index 0} {$index < 10} {incr index} {
+            set device [finger $k 1 $index]
+            set value [expr {[dict get $fingers $device] - [lindex $shifts $k]}]
+            ngspipe::command $session "alter $device = [format %.12g $value]"
+        }
+    }
+    ngspipe::command $session "destroy all"
+    ngspipe::command $session "tran 0.1n [format %.12g $stop]"
+    set reached [ngspipe::last $session time]
+    if {$reached < $stop * (1 - 1e-9)} {
+        error "frozen transient ended at $reached, before $stop"
+    }
+    set answers {}
+    foreach vector $decisions {
+        incr bench::probes
+        lappend answers [bench::level $vector]
+    }
+    return $answers
+}
+
+# windows around each operating error
+set lows {}
+set highs {}
+foreach error $errors {
+    lappend lows [expr {($error - 0.75) * 1e-3}]
+    lappend highs [expr {($error + 0.75) * 1e-3}]
+}
+set residuals [measure::thresholds residual_decisions $lows $highs 0.1e-3 20]
+bench::progress "residuals done"
+ngspipe::close $session
+
+set deltas {}
+for {set k 0} {$k < 7} {incr k} {
+    set residual [expr {[lindex $residuals $k] * 1e3}]
+    set delta [expr {[lindex $errors $k] - $residual}]
+    puts [format "tap %d: calibrated residual %+.3f mV, operating minus residual %+.3f mV" \
+        [expr {$k + 1}] $residual $delta]
+    lappend deltas $delta
+}
+
 bench::report error_mv [expr {abs([measure::worst_magnitude $errors])}]
+bench::report config_delta_mv [expr {abs([measure::worst_magnitude $deltas])}]
 bench::report probes $bench::probes
 bench::report_cpu
