@@ -56,16 +56,17 @@ foreach node $levels {
     dict set frozen $node [bench::level v($node)]
 }
 
-# One bisection per tap on the shared vin node. VIN reaches the gates on a
-# slow mode, about 7 ns at tt and twice that at ss_cold, which the move to
-# the first tap measures. VIN rests on each tap until the move has settled
+# One bisection per tap on the shared vin node. VIN reaches the gates on
+# a slow mode, 7 to 8 ns at tt and about 10 ns at ss_cold, which the move
+# to the first tap measures. VIN rests on each tap until the move has settled
 # to 6 %, and each probe reads the evaluation by which its move has settled
-# to a fifth. At tt that is a rest of four cycles and the third evaluation.
+# to a quarter. At tt that is a rest of four or five cycles and the third
+# evaluation.
 set period $bench::period
 ngspipe::alter $bench::session vin [lindex $taps 0]
 bench::advance 4
 set tau [bench::input_mode]
-set count [expr {max(3, 1 + int(ceil(($tau * log(5) - 2.4e-9) / $period)))}]
+set count [expr {max(3, 1 + int(ceil(($tau * log(4) - 2.4e-9) / $period)))}]
 proc rest_for {move} {
     global tau period
     return [expr {max(2, int(ceil($tau * log(abs($move) / 1.2e-3) / $period)))}]
