@@ -15,9 +15,9 @@ set forced {-0.025 -0.015 -0.005 0.005 0.015 0.025 0.030}
 # Schedule
 # After the first calibration VIN rises through the ladder. VIN reaches the
 # gates on one slow mode, 7 to 8 ns at tt and about 10 ns at ss_cold,
-# which the first move measures. Each point is then held until the move lies within
-# its target (mV) at the hold's last evaluation, which the CODE register
-# shows one cycle after the hold.
+# which the first move measures. Each point is then held until the move
+# lies within its target (mV) at the hold's last evaluation, which the
+# CODE register shows one cycle after the hold.
 set first_vin  0.863
 set walk {
     0.700 10    0.737 0.3   0.743 0.3   0.757 0.3   0.763 0.3   0.777 0.3

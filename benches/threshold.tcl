@@ -58,10 +58,10 @@ foreach node $levels {
 
 # One bisection per tap on the shared vin node. VIN reaches the gates on
 # a slow mode, 7 to 8 ns at tt and about 10 ns at ss_cold, which the move
-# to the first tap measures. VIN rests on each tap until the move has settled
-# to 6 %, and each probe reads the evaluation by which its move has settled
-# to a quarter. At tt that is a rest of four or five cycles and the third
-# evaluation.
+# to the first tap measures. VIN rests on each tap until the move has
+# settled to 6 %, and each probe reads the evaluation by which its move
+# has settled to a quarter. At tt that is a rest of four or five cycles
+# and the third evaluation.
 set period $bench::period
 ngspipe::alter $bench::session vin [lindex $taps 0]
 bench::advance 4
