@@ -432,3 +432,113 @@ Xreg clk clkc resetn code_enable q0 q1 q2 q3 q4 q5 q6
 + dec0 dec1 dec2 dec3 dec4 dec5 dec6 code0 code1 code2 code3 code4 code5 code6 vdd 0 registers
 }][logic_block [names dec 7]]
 }
+
+# ======================================================================
+#  Frozen macro
+# ======================================================================
+
+# The whole macro without its logic. CAL is held high, so both inputs of
+# every comparator sit on its tap, and the trim and centring bits come from
+# sources at the levels given as a dict of node and 0 or 1. The supply pin
+# and instance line are those of macro_fixture, so a mismatch sample with
+# the same seed draws the same devices.
+proc bench::frozen_fixture {supply vin levels} {
+    variable period
+    variable first_edge
+    set half [expr {$period / 2}]
+    set sources {}
+    foreach node [concat [names tx 35] [names ty 35] [names cx 7] [names cy 7]] {
+        if {![dict exists $levels $node]} {
+            error "no level given for $node"
+        }
+        set level [dict get $levels $node]
+        if {$level ne "0" && $level ne "1"} {
+            error "level of $node is not 0 or 1: \"$level\""
+        }
+        append sources "V$node $node 0 [expr {$level ? {{vdd}} : 0}]\n"
+    }
+    return [string map [list @SUPPLY@ $supply @VIN@ $vin @SOURCES@ $sources \
+        @EDGE@ $first_edge @HIGH@ [expr {$half - 50e-12}] @PERIOD@ $period \
+        @TX@ [names tx 35] @TY@ [names ty 35] @CX@ [names cx 7] @CY@ [names cy 7]] {
+* supply
+@SUPPLY@
+
+* references, clock and reset
+Vrefh vrefh 0 0.88
+Vrefl vrefl 0 0.72
+Vclk clks 0 pulse(0 {vdd} @EDGE@ 50p 50p @HIGH@ @PERIOD@)
+Rclk clks clk 50
+Vresetn resetn 0 {vdd}
+
+* held logic levels
+Vcal cal 0 {vdd}
+Vcode_enable code_enable 0 0
+@SOURCES@
+* input source
+@VIN@
+Rin vins vin 1k
+
+Xcore vin vrefh vrefl clkc cal
++ @TX@
++ @TY@
++ @CX@ @CY@
++ q0 q1 q2 q3 q4 q5 q6 vdd 0 core
+Xreg clk clkc resetn code_enable q0 q1 q2 q3 q4 q5 q6
++ dec0 dec1 dec2 dec3 dec4 dec5 dec6 code0 code1 code2 code3 code4 code5 code6 vdd 0 registers
+}]
+}
+
+# ======================================================================
+#  Progress
+# ======================================================================
+
+# Simulated time and the CPU seconds of the running ngspice, for the CPU
+# budget of the long benches
+proc bench::progress {label} {
+    variable session
+    set channel [open /proc/[lindex [pid $session] 0]/stat]
+    set text [read $channel]
+    close $channel
+    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
+    puts [format "%s at %.1f ns, ngspice CPU %.1f s" $label \
+        [expr {[ngspipe::last $session time] * 1e9}] \
+        [expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}]]
+    flush stdout
+}
+
+# ======================================================================
+#  Clock edges and the input mode
+# ======================================================================
+
+# Rising edge n of the clock source, at the middle of its 50 ps ramp
+proc bench::rising_edge {n} {
+    variable period
+    variable first_edge
+    return [expr {$first_edge + 25e-12 + $n * $period}]
+}
+
+proc bench::last_rising_before {t} {
+    variable period
+    variable first_edge
+    return [rising_edge [expr {int(floor(($t - $first_edge - 25e-12) / $period))}]]
+}
+
+# Time constant of the slow mode by which VIN reaches the seven inp gates of
+# the macro, from their mean at the last three rising edges. VIN must have
+# moved in the low phase three cycles or more before, and the gates must
+# be saved.
+proc bench::input_mode {} {
+    variable session
+    variable period
+    set last [last_rising_before [ngspipe::last $session time]]
+    set means {}
+    foreach n {2 1 0} {
+        set t [expr {$last - $n * $period}]
+        set sum 0.0
+        for {set k 0} {$k < 7} {incr k} {
+            set sum [expr {$sum + [ngspipe::value_at $session v(xcore.xs$k.inp) $t]}]
+        }
+        lappend means [expr {$sum / 7}]
+    }
+    return [measure::decay_time $means $period]
+}
