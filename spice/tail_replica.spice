@@ -23,5 +23,5 @@ XMcs    mr    level vss  vss sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.243
 
 * decoupling
 * holds the level against the coupling of the tail's drain at each clock edge
-Xdec level vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xdec level vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends tail_replica

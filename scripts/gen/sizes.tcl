@@ -30,5 +30,5 @@ namespace eval sizes {
     variable mirror_fingers  4
     variable mirror_w        4
     variable mirror_l        1
-    variable level_cap_w     7
+    variable level_cap_w     5
 }
