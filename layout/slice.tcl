@@ -1085,7 +1085,7 @@ proc inputs {level_end} {
     put level_cap $xc 0 h
     stack -7.2 0 4
     hwire m4 -7.2 [expr {$xc + 2.0}] 0 0.6
-    rect m3 [expr {$xc - 0.3}] -5.25 [expr {$xc + 0.3}] -3.6
+    rect m3 [expr {$xc - 0.3}] -5.25 [expr {$xc + 0.3}] [expr {-$sizes::level_cap_w / 2.0}]
     stack $xc $y_vss 3
 
     # input switches: n of Xswr, Xswt, Xswv, then their p in one well

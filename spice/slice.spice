@@ -28,36 +28,37 @@ Xby    y  by0 by1 by2 by3 by4  ky0 ky1 ky2 ky3 ky4  uy vss trim_bank
 
 * own-word drivers
 * Kit cells on vdd itself, so no trim rail has to settle after power-up.
+* They are simulated from line_driver, with their fingers merged.
 * X couples into each line through its units while it falls, so the
 * driver grows with its group. With inv_1 on every group the 16-unit line
 * bounced and the step at the code 15 to 16 carry fell to 0.64 mV.
-Xdbx0  tx0 vss vss vdd vdd bx0 sky130_fd_sc_hd__inv_1
-Xdbx1  tx1 vss vss vdd vdd bx1 sky130_fd_sc_hd__inv_1
-Xdbx2  tx2 vss vss vdd vdd bx2 sky130_fd_sc_hd__inv_2
-Xdbx3  tx3 vss vss vdd vdd bx3 sky130_fd_sc_hd__inv_4
-Xdbx4  tx4 vss vss vdd vdd bx4 sky130_fd_sc_hd__inv_8
-Xdby0  ty0 vss vss vdd vdd by0 sky130_fd_sc_hd__inv_1
-Xdby1  ty1 vss vss vdd vdd by1 sky130_fd_sc_hd__inv_1
-Xdby2  ty2 vss vss vdd vdd by2 sky130_fd_sc_hd__inv_2
-Xdby3  ty3 vss vss vdd vdd by3 sky130_fd_sc_hd__inv_4
-Xdby4  ty4 vss vss vdd vdd by4 sky130_fd_sc_hd__inv_8
+Xdbx0  tx0 vss vss vdd vdd bx0 line_inv_1
+Xdbx1  tx1 vss vss vdd vdd bx1 line_inv_1
+Xdbx2  tx2 vss vss vdd vdd bx2 line_inv_2
+Xdbx3  tx3 vss vss vdd vdd bx3 line_inv_4
+Xdbx4  tx4 vss vss vdd vdd bx4 line_inv_8
+Xdby0  ty0 vss vss vdd vdd by0 line_inv_1
+Xdby1  ty1 vss vss vdd vdd by1 line_inv_1
+Xdby2  ty2 vss vss vdd vdd by2 line_inv_2
+Xdby3  ty3 vss vss vdd vdd by3 line_inv_4
+Xdby4  ty4 vss vss vdd vdd by4 line_inv_8
 
 * other-word drivers
 * Non-inverting, so a set bit of x's word turns the matching group on y off
-Xdky0  tx0 vss vss vdd vdd ky0 sky130_fd_sc_hd__buf_1
-Xdky1  tx1 vss vss vdd vdd ky1 sky130_fd_sc_hd__buf_1
-Xdky2  tx2 vss vss vdd vdd ky2 sky130_fd_sc_hd__buf_2
-Xdky3  tx3 vss vss vdd vdd ky3 sky130_fd_sc_hd__buf_4
-Xdky4  tx4 vss vss vdd vdd ky4 sky130_fd_sc_hd__buf_8
-Xdkx0  ty0 vss vss vdd vdd kx0 sky130_fd_sc_hd__buf_1
-Xdkx1  ty1 vss vss vdd vdd kx1 sky130_fd_sc_hd__buf_1
-Xdkx2  ty2 vss vss vdd vdd kx2 sky130_fd_sc_hd__buf_2
-Xdkx3  ty3 vss vss vdd vdd kx3 sky130_fd_sc_hd__buf_4
-Xdkx4  ty4 vss vss vdd vdd kx4 sky130_fd_sc_hd__buf_8
+Xdky0  tx0 vss vss vdd vdd ky0 line_buf_1
+Xdky1  tx1 vss vss vdd vdd ky1 line_buf_1
+Xdky2  tx2 vss vss vdd vdd ky2 line_buf_2
+Xdky3  tx3 vss vss vdd vdd ky3 line_buf_4
+Xdky4  tx4 vss vss vdd vdd ky4 line_buf_8
+Xdkx0  ty0 vss vss vdd vdd kx0 line_buf_1
+Xdkx1  ty1 vss vss vdd vdd kx1 line_buf_1
+Xdkx2  ty2 vss vss vdd vdd kx2 line_buf_2
+Xdkx3  ty3 vss vss vdd vdd kx3 line_buf_4
+Xdkx4  ty4 vss vss vdd vdd kx4 line_buf_8
 
 * centring drivers
-Xdux   cx  vss vss vdd vdd ux  sky130_fd_sc_hd__inv_1
-Xduy   cy  vss vss vdd vdd uy  sky130_fd_sc_hd__inv_1
+Xdux   cx  vss vss vdd vdd ux  line_inv_1
+Xduy   cy  vss vss vdd vdd uy  line_inv_1
 
 * output latch
 Xsr    x   y   q   qb vdd vss sr_latch
