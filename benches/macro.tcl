@@ -12,19 +12,34 @@ set taps   {0.74 0.76 0.78 0.80 0.82 0.84 0.86}
 # Offsets forced on channels 0 to 6, as threshold shifts of every inp device
 set forced {-0.025 -0.015 -0.005 0.005 0.015 0.025 0.030}
 
-# Schedule
-# After the first calibration VIN rises through the ladder. VIN reaches the
-# gates on one slow mode, 7 to 8 ns at tt and about 10 ns at ss_cold,
-# which the first move measures. Each point is then held until the move
-# lies within its target (mV) at the hold's last evaluation, which the
-# CODE register shows one cycle after the hold.
-set first_vin  0.863
-set walk {
-    0.700 10    0.737 0.3   0.743 0.3   0.757 0.3   0.763 0.3   0.777 0.3
-    0.783 0.3   0.797 0.3   0.803 0.3   0.817 0.3   0.823 0.3   0.837 0.3
-    0.843 0.3   0.857 0.3   0.863 0.3   0.900 10
+# Mode
+# The upper run calibrates with VIN at tap 7 + 3 mV, walks down through
+# taps 7 to 4 and then times the 100 mV step. The lower run calibrates with
+# VIN at tap 1 - 3 mV, restarted by a RESETN pulse while its first search
+# is half done, and walks up through taps 1 to 3. Each run stays within the
+# CPU budget of one bench, and between them every tap is crossed both ways.
+set mode [lindex $argv 0]
+if {$mode ni {upper lower}} {
+    error "usage: macro.tcl upper|lower"
 }
-set second_vin 0.737
+
+# Schedule
+# VIN reaches the gates on one slow mode, 8 ns at tt and about 10 ns at
+# ss_cold, which the first move measures. Each point is then held until the
+# move lies within its target (mV) at the hold's last evaluation, which the
+# CODE register shows one cycle after the hold.
+if {$mode eq "upper"} {
+    set first_vin 0.863
+    set walk {
+        0.900 10    0.857 0.3   0.843 0.3   0.837 0.3   0.823 0.3   0.817 0.3
+        0.803 0.3   0.797 0.3
+    }
+} else {
+    set first_vin 0.737
+    set walk {
+        0.700 10    0.743 0.3   0.757 0.3   0.763 0.3   0.777 0.3   0.783 0.3
+    }
+}
 
 # The 100 mV step for the settling time runs between points 10 mV from
 # the taps. Within 3 mV of a tap the comparator regenerates slowly, its kick
@@ -92,14 +107,21 @@ for {set k 0} {$k < 7} {incr k} {
 #  Transient
 # ======================================================================
 
-# RESETN rises two cycles after the supply ramp
+# RESETN rises two cycles after the supply ramp. In the lower run it falls
+# again after 30 cycles, with the trim words half searched.
 bench::advance 6
 bench::progress "supply up"
 ngspipe::alter $session vresetn $vdd
-bench::await_cal_done 66 86
-bench::progress "first calibration done"
+if {$mode eq "lower"} {
+    bench::advance 30
+    ngspipe::alter $session vresetn 0
+    bench::advance 2
+    ngspipe::alter $session vresetn $vdd
+}
+bench::await_cal_done [expr {$bench::cycle + 60}] [expr {$bench::cycle + 80}]
+bench::progress "calibration done"
 
-# The fall to the first point gives the input mode's time constant
+# The first move gives the input mode's time constant
 set points {}
 set start [present]
 lassign $walk volts target
@@ -125,28 +147,21 @@ set stop [present]
 lappend points [list $previous $start $stop]
 bench::progress "walk done"
 
-# The last code shows one cycle after its hold, before RESETN falls
-bench::advance 2
-ngspipe::alter $session vresetn 0
-ngspipe::alter $session vin $second_vin
-bench::advance 2
-ngspipe::alter $session vresetn $vdd
-bench::await_cal_done [expr {$bench::cycle + 60}] [expr {$bench::cycle + 80}]
-bench::progress "second calibration done"
+if {$mode eq "upper"} {
+    set start [present]
+    ngspipe::alter $session vin $step_from
+    bench::advance [hold_for [expr {$step_from - $previous}] 0.3e-3]
+    set step_start [present]
+    lappend points [list $step_from $start $step_start]
 
-set start [present]
-ngspipe::alter $session vin $step_from
-bench::advance [hold_for [expr {$step_from - $second_vin}] 0.3e-3]
-set step_start [present]
-lappend points [list $step_from $start $step_start]
-
-# The step is held until one period moves the gates by well under the
-# tenth of the tolerance that its final level needs.
-set ratio [expr {exp(-$period / $tau)}]
-ngspipe::alter $session vin $step_to
-bench::advance [hold_for [expr {$step_to - $step_from}] [expr {0.05e-3 * $ratio / (1 - $ratio)}]]
-set step_stop [present]
-lappend points [list $step_to $step_start $step_stop]
+    # The step is held until one period moves the gates by well under the
+    # tenth of the tolerance that its final level needs.
+    set ratio [expr {exp(-$period / $tau)}]
+    ngspipe::alter $session vin $step_to
+    bench::advance [hold_for [expr {$step_to - $step_from}] [expr {0.05e-3 * $ratio / (1 - $ratio)}]]
+    set step_stop [present]
+    lappend points [list $step_to $step_start $step_stop]
+}
 bench::advance 2
 set run_end [present]
 bench::progress "run done"
@@ -240,15 +255,15 @@ proc index_from {t} {
 # ======================================================================
 
 set half [expr {$vdd / 2}]
-set reset_rises [list [measure::crossing $time_axis $wave_of(resetn) $half rise 0]]
-set reset_fall [measure::crossing $time_axis $wave_of(resetn) $half fall \
-    [lindex $reset_rises 0]]
-lappend reset_rises [measure::crossing $time_axis $wave_of(resetn) $half rise \
-    $reset_fall]
+set rise [measure::crossing $time_axis $wave_of(resetn) $half rise 0]
+if {$mode eq "lower"} {
+    set fall [measure::crossing $time_axis $wave_of(resetn) $half fall $rise]
+    set rise [measure::crossing $time_axis $wave_of(resetn) $half rise $fall]
+}
 set errors 0
 set cycles {}
 
-foreach rise $reset_rises volts [list $first_vin $second_vin] until [list $reset_fall $run_end] {
+foreach rise [list $rise] volts [list $first_vin] until [list $run_end] {
     set done [measure::crossing $time_axis $wave_of(cal_done) $half rise $rise]
     set enable [measure::crossing $time_axis $wave_of(code_enable) $half rise $rise]
     lappend cycles [falling_edges_between $rise $done]
@@ -321,21 +336,25 @@ foreach point $points {
 
 # settling of every gate after the step, seen at each rising clock edge,
 # where the comparator takes its input
-set settle {}
-set first [expr {[index_from $step_start] - 1}]
-set last [expr {[index_from $step_stop] - 1}]
-set times [lrange $time_axis $first $last]
-for {set k 0} {$k < 7} {incr k} {
-    set values [lrange $wave_of([lindex $gates $k]) $first $last]
-    set seconds [measure::settle_time $times $values $step_start 1e-3 $period \
-        [bench::rising_edge 0]]
-    puts [format "channel %d gate within 1 mV %.2f ns after the step to %.3f V" \
-        $k [expr {$seconds * 1e9}] $step_to]
-    lappend settle [expr {$seconds * 1e9}]
+if {$mode eq "upper"} {
+    set settle {}
+    set first [expr {[index_from $step_start] - 1}]
+    set last [expr {[index_from $step_stop] - 1}]
+    set times [lrange $time_axis $first $last]
+    for {set k 0} {$k < 7} {incr k} {
+        set values [lrange $wave_of([lindex $gates $k]) $first $last]
+        set seconds [measure::settle_time $times $values $step_start 1e-3 $period \
+            [bench::rising_edge 0]]
+        puts [format "channel %d gate within 1 mV %.2f ns after the step to %.3f V" \
+            $k [expr {$seconds * 1e9}] $step_to]
+        lappend settle [expr {$seconds * 1e9}]
+    }
 }
 bench::finish
 
 bench::report function_errors $errors
 bench::report cal_cycles [measure::largest $cycles]
-bench::report settle_ns [measure::largest $settle]
+if {$mode eq "upper"} {
+    bench::report settle_ns [measure::largest $settle]
+}
 bench::report_cpu

@@ -5,89 +5,221 @@ ravtrimflash design notes
 1. Design
 =========
 
-Each comparator is a StrongARM latch with an nfet_01v8_lvt input pair of
-8/0.5 um, cross-coupled 2/0.5 um NMOS and PMOS pairs and four 1/0.15 um
-precharge devices. Its regeneration nodes X and Y each carry a trim_bank of
-31 nfet_01v8 MOSCap units of 0.42/0.35 um in groups of 1, 2, 4, 8 and 16.
-A set bit pulls its units' drain and source to VSS, so they are on while
-the node is high. A clear bit holds them at VDD. The sign selects the bank,
-and the other bank stays at code 0, so both nodes always carry 31 units.
+Each comparator slice holds a StrongARM latch, two constant-sum trim
+banks, three input switches, two input filters, an SR latch, the trim
+line drivers and a tail replica. The input pair is nfet_01v8_lvt, ten
+fingers of 2/0.35 um a side (7 um2). Fingers of 0.35 um carry the most
+current per um at ss_cold on the 0.74 V tap, where the common source has
+only about 40 mV above VSS. The cross-coupled pairs (NMOS 2/0.35 um, PMOS
+4/0.35 um), the precharge devices and the SR latch are lvt, because the
+standard threshold voltages of the NMOS and PMOS together nearly fill
+1.62 V at ss_cold.
 
-The tail is a 3/0.15 um nfet_01v8 whose gate swings between VSS and vbias.
-The tail_bias block sets vbias from a threshold-referenced loop, in which
-the current is Vgs(Mref)/Rref and does not follow VDD. Six pfet copies of
-that current feed a 0.5/0.15 um replica of the tail, so every tail runs at
-six times the replica's current.
+The tail is a stack of 20 fingers: a clock switch of 0.42/0.15 um on top
+of a current device of 0.84/0.15 um whose gate sits at the slice's level.
+The level comes from tail_replica, one finger each of the input device,
+the switch and the current device, fed from a pfet mirror on the shared
+pbias. The replica's input finger sits on the slice's own tap, so each
+tail finger carries the replica's current whatever headroom the tap
+leaves. tail_bias sets pbias from a threshold-referenced loop, in which
+the current is Vgs(Mref)/Rref and does not follow VDD. Mref is lvt with
+l = 2 um, which runs near its zero-temperature point, so the current rises
+about 1.4 times from ss_cold to ff_hot.
 
-Each input reaches its gate through a transmission gate and an input_filter
-of about 9.5 kOhm and 0.39 pF. INP takes VIN in operation and the tap in
-calibration. INN takes the tap through an identical, always-on switch.
+Each regeneration node carries a trim_bank of nfet_01v8 MOSCap units of
+0.42/0.42 um. The bank on X holds the groups of X's own word (1, 2, 4, 8
+and 16 units) and, driven in the opposite sense, the groups of Y's word,
+so the on-units of X and Y always add up to 62 and Cx + Cy does not change
+with the code. Each node also has one centring unit, which the logic turns
+on during the SAR search on the node opposite the sign's bank, so the
+search ends with the residual within half a step either side. Each binary
+group is one device of the group's total width in the schematic and equal
+units in the layout. The line drivers are kit inverters and buffers on
+VDD, simulated with their parallel fingers merged (line_inv_N and
+line_buf_N, written by ``scripts/gen/line_driver.tcl``).
+
+Each input reaches its gate through a transmission gate and an
+input_filter of about 9 kOhm and 0.39 pF. INP takes VIN in operation and
+the tap in calibration. INN takes the tap through an identical, always-on
+switch. The ladder's taps carry two 30 x 30 um MIM units each (about
+3.6 pF), cut from 43.6 pF in the first circuit.
 
 2. Trim step sizing
 ===================
 
-The step follows the thesis's section 6.2, Vos = 2 dC / (2 Cpq + Cxy) x
-Id/gm. The table below is printed by ``scripts/hand_table.tcl`` from
-operating points of the schematic at the start of regeneration (X and Y
-0.3 V below the rail, both inputs on the tap). Node capacitances are read
-at 1 GHz and include every device and wire load on the node. Cxy is given
-with both banks at code 0 and with the X bank at code 31. Con and Coff are
-one unit with its node 0.3 V below the rail. The two step columns apply the
-equation with the measured load of one unit (code 1) and of the mean unit
-at full code (code 31). Capacitances are in fF and steps in mV.
+The step follows Vos = 2 dC / (2 Cpq + Cx) x Id/gm. The table below is
+printed by ``tclsh scripts/hand_table.tcl`` from operating points of the
+schematic at the start of regeneration, with the sign-off corners' model
+files (ss with high and ff with low resistors). Ir is the reference
+current, Id one input device's current and It the tail's. Cx is given at
+code 0 and with X's word at 31, and Cy with X's word at 31, so Cx 0 is
+half of the constant sum. Con and Coff are one unit on and off. The step
+column applies the equation to one unit. Currents are in uA,
+capacitances in fF, voltages in V and steps in mV.
 
 .. code-block:: text
 
-   corner     tap   Id uA  Id/gm    Cpq   Cxy 0  Cxy 31    Con   Coff  step 1 step 31
-   ss_cold   0.74    35.4  0.064  14.30   28.22   55.01  1.275  0.411   1.936   1.316
-   ss_cold   0.86    65.2  0.092  21.79   35.44   62.23  1.275  0.411   2.018   1.507
-   tt        0.74    42.2  0.078  13.13   27.70   55.24  1.284  0.396   2.555   1.692
-   tt        0.86    61.9  0.094  14.57   28.61   56.15  1.284  0.396   2.888   1.956
-   ff_hot    0.74    39.0  0.085  12.08   27.77   55.83  1.292  0.387   2.962   1.923
-   ff_hot    0.86    47.3  0.092  12.40   27.97   56.03  1.292  0.387   3.165   2.067
+   corner     tap  Ir uA  Id uA  It uA  Id/gm    Vs  level    Cpq   Cx 0  Cx 31  Cy 31    Con   Coff   step
+   ss_cold   0.74   10.2   88.6  177.3  0.059 0.036  1.371  17.84  76.04 108.80  42.88  1.502  0.448  2.224
+   ss_cold   0.86   11.5  110.8  221.6  0.065 0.124  0.948  21.60  78.04 111.07  44.79  1.502  0.448  2.263
+   tt        0.74   13.2  125.5  251.0  0.074 0.070  1.020  16.74  78.28 112.02  44.47  1.511  0.426  2.893
+   tt        0.86   13.5  132.8  265.5  0.077 0.168  0.885  17.96  79.24 113.06  45.40  1.511  0.426  2.900
+   ff_hot    0.74   15.3  150.3  300.5  0.089 0.110  0.902  15.64  86.20 122.30  51.20  1.519  0.412  3.338
+   ff_hot    0.86   15.5  153.5  307.0  0.090 0.210  0.835  16.28  86.87 123.02  51.85  1.519  0.412  3.332
 
-The equation overstates the simulated step by about 1.5 times, because the
-imbalance on X and Y acts only in the propagation phase. Its ratios still
-show the two causes of spread that remain:
+The tail carries at least 177 uA on every tap at ss_cold, against the
+120 uA that the plan asks for. At ss_cold on the 0.74 V tap the replica
+cannot carry twice the reference current with its input finger on the tap,
+so the level rises to the mirror's limit (1.371 V) and the tail runs at
+its largest current there.
 
-* The on-bank doubles Cxy at full code, so the step falls by about a third
-  from code 1 to code 31. The plan asked for under 10 %, which needs the
-  node capacitance to be large against the full bank. That costs delay and
-  is not done yet.
-* Id/gm moves from 0.064 V (ss_cold, 0.74 V) to 0.094 V (tt, 0.86 V). At
-  the low tap the tail leaves saturation, so its current depends on the
-  tap, not only on the bias.
+The step spread is the product of three terms, as the plan's budget
+counts it:
 
-The step bench measures the step on the schematic at all three corners.
-Its figures are in the README, and the rows that miss are in
-signoff/pending.
+* Corner term, 3.338 / 2.224 = 1.50 at the 0.74 V tap. Id/gm alone moves
+  1.51 times from ss_cold to ff_hot. The node load moves the other way
+  (2 Cpq + Cx 0 is 111.7 fF at ss_cold and 117.5 fF at ff_hot, 0.95), and
+  the unit's on-minus-off capacitance moves by 1.05.
+* Tap term, at most 2.263 / 2.224 = 1.02 (ss_cold), because the replica
+  holds the current per device nearly equal on both end taps.
+* Code term. The constant sum holds the node load, so the table gives no
+  code term. The step bench measures what remains.
 
-3. Offset budget
-================
+The product of the corner and tap terms is 1.53 against the plan's 1.52,
+so the code term has no room. The step bench's figures at the three
+corners are in the README. Cpq is largest at ss_cold on the 0.86 V tap
+(21.6 fF against 17.8 fF on the 0.74 V tap). There the source of the
+pair sits highest above VSS and the input devices are furthest into
+saturation, which moves their gate-to-drain and junction charge. That
+cause was read from the operating points and not isolated by a run.
 
-Each pair's share of the raw offset is computed by hand from the kit's
-matching constants in the following table. A pair differs by sqrt(2) times
-the constant over sqrt(WL).
+The equation overstates the simulated step by about 1.5 times, because
+the imbalance on X and Y acts only in the propagation phase.
 
-=================  ==========  ========  =========  ==============  ===========
-Pair               Device      WL (um2)  Pair (mV)  Gain to input   Input (mV)
-=================  ==========  ========  =========  ==============  ===========
-input pair M1/M2   lvt 8/0.5   4.0       3.86       1               3.86
-NMOS pair M3/M4    nfet 2/0.5  1.0       4.75       3 or more       1.58
-PMOS pair M5/M6    pfet 2/0.5  1.0       8.28       6 or more       1.38
-total                                                               4.4
-=================  ==========  ========  =========  ==============  ===========
+3. Offset and threshold budget
+==============================
 
-The total of 4.4 mV is within the plan's 5.0 mV. The offset bench measures
-the sigma over 30 fixed-seed samples at typical.
+Each pair's share of the raw offset is computed from the kit's matching
+constants in the following table. A pair differs by sqrt(2) times the
+constant over sqrt(WL). The lvt constant is used for the pfet pair too.
 
-4. Design failures
+=================  ================  ========  =========  ==============  ===========
+Pair               Device            WL (um2)  Pair (mV)  Gain to input   Input (mV)
+=================  ================  ========  =========  ==============  ===========
+input pair         lvt 10 x 2/0.35   7.0       2.92       1               2.92
+NMOS pair M3/M4    lvt 2/0.35        0.7       9.22       3 or more       3.07
+PMOS pair M5/M6    lvt 4/0.35        1.4       6.52       6 or more       1.09
+total                                                                     4.38
+=================  ================  ========  =========  ==============  ===========
+
+The total of 4.4 mV is within the plan's 5.0 mV. The offset bench
+measures the sigma over 30 fixed-seed samples at tt, and the raw offset
+at ss_cold and ff_hot is recorded outside CI (section 6).
+
+After calibration the threshold error is the sum of the following terms.
+
+=====================================================  ============  =======================================
+Term                                                   Size (mV)     Source
+=====================================================  ============  =======================================
+residual after the search, half a step with centring   up to 1.0     step bench, largest step / 2
+input noise, 3 sigma of the .noise estimate            about 0.7     noise bench, 0.22 mV rms at tt
+ladder mismatch                                        0.35          res_high_po body matching
+operating minus calibrated threshold                   @DELTA@       threshold bench print
+=====================================================  ============  =======================================
+
+The noise line is an estimate, because ngspice's devices are silent in a
+transient and ngspice has no periodic noise analysis. The operating minus
+calibrated term is the largest, and it is the subject of section 5.
+
+4. Bias and start-up
+====================
+
+pbias is decoupled to VDD by a 10 x 10 um MIM, so the mirror's gate
+follows supply ripple and each replica's current stays flat. Each level
+is decoupled to VSS by a 5 x 5 um MIM. The startup bench holds the bias,
+one replica on the 0.74 V tap and one clocked strongarm, and measures the
+time from the end of a 20 ns or 10 us supply ramp until the level and
+vdd - pbias stay within 1 % of their final values. With a 7 x 7 um level
+capacitor the 20 ns ramp gave 24.8 ns at tt, 52.3 ns at ff_hot and
+73.7 ns at ss_cold (``signoff sim ... startup --corner CORNER`` on the
+schematic), against the 60 ns of bias_startup. At ss_cold the level
+approaches the mirror's limit, where the net charging current is the small
+difference of two nearly equal currents. A 5 x 5 um capacitor gave
+28.1 ns, 50.9 ns and 37.6 ns in the same runs. At ff_hot vdd - pbias
+takes 47.1 ns either way. In the steady state of those runs the level
+moves by 0.37 % (ss_cold), 0.79 % (tt) and 1.61 % (ff_hot) peak to peak
+over a cycle, so the ff_hot level stays within 1 % of its mean.
+
+5. Input network and kick
+=========================
+
+VIN reaches the seven gates on a slow mode of 8.1 ns at tt and 9.9 ns at
+ss_cold (macro bench), and every gate is within 1 mV of a 100 mV step
+@SETTLE@. The plan asks for 1.5 ns. The mode is set by the filter
+(9 kOhm and 0.39 pF, 3.7 ns) together with the 1 kOhm source and the
+seven filter capacitors on the shared VIN node.
+
+The filter is there because of the pair's kick. During regeneration the
+decision-dependent swing of P and Q couples a differential kick of up to
+about 10 mV onto the gates, and the common-mode kick on the filter
+capacitors is about 60 mV at every evaluation. Part of the differential
+kick is still on the gates at the next evaluation, about 0.5 mV, so near
+its threshold a comparator alternates its decisions. With a static input
+the band of alternation was about 0.4 mV at ss_cold, 0.6 mV at tt and
+1.2 to 1.5 mV at ff_hot (scratch runs of one slice with ideal inputs,
+outside CI). The same effect makes the threshold depend on the previous
+decision (forced bench, latch_memory) and shifts the operating threshold
+against the calibrated one, because in operation INP sees the shared VIN
+node with six other comparators' kicks and INN sees its own tap.
+
+Three attempts to reduce the kick were recorded, each in one slice at tt
+and ff_hot on the schematic in scratch runs outside CI:
+
+1. Clock-coupled compensation capacitors onto the gates cut the common-mode
+   swing but not the alternation band, and cost about 0.14 mW of clock
+   power. Not kept.
+2. Neutralising capacitors from the opposite drain onto each gate left the
+   band unchanged. Not kept.
+3. Filter changes. Half the resistance gave a band of about 0.8 mV at
+   ff_hot, twice the resistance a wider band, and a 20 x 20 um filter
+   capacitor about 1.0 mV. None moves the slow mode to 1.5 ns while
+   keeping the kick off the shared node. Not kept.
+
+input_settling therefore stays on the list with the best figure, and so
+do the operating-minus-calibrated print and latch_memory where they miss.
+A cascode between the pair's drains and the cross-coupled NMOS, which
+holds the pair's drains still during regeneration, is the next step.
+
+6. Records outside CI
+=====================
+
+@RECORDS@
+
+7. CPU budget
+=============
+
+The sky130 kit's devices are subcircuits, so a macro deck spends most of
+its fixed time in subcircuit and parameter expansion. The first macro
+deck of this revision, with the kit's line driver cells, took 104 s in
+expansion and 30 s in parsing, and 2.9 s of CPU a clock cycle at tt (a
+scratch run of 80 ns with ``rusage``). With the drivers' parallel fingers
+merged into one instance each, the same run took 34 s and 10 s, and
+about 1.3 s a cycle, and the macro bench at tt fell from 1329 s to 738 s.
+A smaller time step or a looser relative tolerance did not help: the
+number of time points is set by the regeneration.
+
+The macro run is split into an upper run (calibration at tap 7 + 3 mV,
+taps 7 to 4 and the 100 mV step) and a lower run (calibration restarted
+by a RESETN pulse at tap 1 - 3 mV, taps 1 to 3), so each run stays within
+the budget of one bench.
+
+8. Design failures
 ==================
 
 Each failure met while building the first cut is listed below with its
 cause and fix.
 
-4.1 Input filter kick
+8.1 Input filter kick
 ---------------------
 
 The first input filter (1 kOhm and 53 fF) left an untrimmed offset of
@@ -98,7 +230,7 @@ from the part that returns through the tap. The filter was raised to about
 9.5 kOhm and 0.39 pF, which gave -0.54 mV in the same run. Smaller
 capacitors left more (0.2 pF: -0.63 mV, 0.1 pF: -1.04 mV).
 
-4.2 Slow input network
+8.2 Slow input network
 ----------------------
 
 With the larger filter, VIN reaches the seven gates with a slow mode of
@@ -109,7 +241,7 @@ move had not settled. The holds of the macro bench were lengthened to 6 to
 and reads the third evaluation of every probe. A faster input needs a
 smaller kick, not a smaller filter, and stays open.
 
-4.3 Tail bias
+8.3 Tail bias
 -------------
 
 The first tail driver passed vbias through a PMOS alone, whose body effect
@@ -121,7 +253,7 @@ ss_cold the reference loop lacked headroom with standard-threshold devices,
 so the loop devices are lvt. A 0.42/20 um pfet for the start-up pull-up
 failed the model's parameter check at ss, and 0.5/8 um is used.
 
-4.4 Latch load memory
+8.4 Latch load memory
 ---------------------
 
 A 1.5 um pull-up finger on X in the SR latch changed its gate capacitance
@@ -129,7 +261,7 @@ by 0.2 fF (6 %) with the stored state at ff and 105 C. The pull-ups are cut
 into 0.42 um fingers, and X and Y drive the lower NMOS of each NAND stack,
 whose load does not depend on the state.
 
-4.5 Co-simulation bridge
+8.5 Co-simulation bridge
 ------------------------
 
 ngspice's Icarus bridge hung, or dropped every change, when the Verilog
@@ -137,7 +269,7 @@ module had an output port wider than 32 bits. The d_cosim wrapper now cuts
 the 73 output bits into ports of at most 18 bits. The instance still has
 one input vector and one output vector.
 
-4.6 Bench time step
+8.6 Bench time step
 -------------------
 
 The Tcl benches first ran their transients with a 10 ps step, which also
@@ -146,10 +278,10 @@ ten minutes on its first tap. Slices now run at 25 ps and the macro-level
 benches at 0.1 ns. The untrimmed offset of one slice moved by 0.12 mV
 between 10 ps and 0.1 ns.
 
-4.7 Step compression
+8.7 Step compression
 --------------------
 
-After the carry fix of section 4.8, the step bench at tt (``signoff sim
+After the carry fix of section 8.8, the step bench at tt (``signoff sim
 ... step --corner tt``) found steps from 0.84 mV to 1.94 mV on the
 schematic, against 1.17 mV to 2.0 mV. Every code adds on-units to the node that already carries them, so Cxy nearly
 doubles from code 0 to code 31 and the incremental step falls roughly
@@ -161,7 +293,7 @@ step tenfold. A trim that keeps the sum of the X and Y loads constant, or
 a weighting that grows with code, is the likely way out. This is open and
 the step rows are listed.
 
-4.8 Carry step
+8.8 Carry step
 --------------
 
 The first step bench at tt found its smallest step, 0.64 mV, at the code
@@ -173,7 +305,7 @@ their groups (inv_1, inv_1, inv_2, inv_4, inv_8). In the same bench the
 carry step rose to 1.33 mV at tap 1 and 1.46 mV at tap 7, and the smallest
 step moved to the end of the range (0.84 mV, code -31 to -30 at tap 1).
 
-4.9 Regeneration delay
+8.9 Regeneration delay
 ----------------------
 
 The delay bench at tt gave 2.18 ns (falling output, code +31) and 2.34 ns
@@ -183,7 +315,7 @@ only 40 to 65 uA. Cross-coupled pairs of 3.4/0.3 um in place of 2/0.5 um
 gained only 0.07 ns. The row is listed until the slice is resized and
 drawn.
 
-4.10 No regeneration at ss_cold
+8.10 No regeneration at ss_cold
 ------------------------------
 
 At ss_cold every comparator of the macro decided 0 whatever its input, so
@@ -200,9 +332,91 @@ in the slice, because every corner figure must then be run again. Until it
 is, the ss_cold runs of most benches abort or read nonsense, and their rows
 are listed.
 
-4.11 Logic test deck
+8.11 Logic test deck
 -------------------
 
 In the co-simulated logic test, a ``>`` inside an ngspice ``let`` was taken
 as output redirection, so the count of trim moves after CAL stayed at 0
 whatever happened. The comparison is now written with ``gt``.
+
+8.12 Comparator too weak for the constant-sum load
+--------------------------------------------------
+
+A trial of the constant-sum banks on the first circuit's comparator,
+outside the project, gave over 2.45 ns for a 1 mV decision at tt and no
+regeneration at ss_cold on tap 1. The tail now stacks a clock switch over
+a current device set by the slice's own replica (section 1), carries at
+least 177 uA at ss_cold (hand table), and the regeneration devices and
+the SR latch are lvt. A standard pfet precharge left the last winner
+15 mV short of the rail after the 2.5 ns low phase at ss_cold, so the
+precharge is lvt too. This closes sections 8.7, 8.9 and 8.10 on the
+schematic. The macro bench decides every code right at ss_cold and tt
+(section 6 and the README).
+
+8.13 Subcircuits of 100 ports
+-----------------------------
+
+The first macro deck of this revision decided 0 on every comparator,
+because ngspice leaves a subcircuit with 100 or more ports unconnected
+without an error. The analog top level had 106. It is split into core
+(98 ports) and registers, which the benches instantiate side by side.
+A test of the bench fixtures checks that the core's instance line holds
+fewer than 100 nodes.
+
+8.14 Tcl regular expressions
+----------------------------
+
+Tcl takes a whole regular expression's greediness from its first
+quantifier. A lazy body after a greedy first quantifier ran on to the last
+``.ends`` of a netlist, so the input-device look-up and the line driver
+generator make their first quantifier lazy too. The look-up has tests on
+a schematic and an extracted netlist in tests/cases.
+
+8.15 Equal fingers and mismatch
+-------------------------------
+
+Equal fingers written as one kit instance with ``m`` alone draw one
+mismatch sample for all of them at one finger's area, which overstates
+the offset. They are written with ``m=N mult=N``, so the kit scales its
+draw to the total area.
+
+8.16 Hand table at the wrong corners
+------------------------------------
+
+The first reprint of the hand table used the plain ss and ff model
+sections, with typical resistors. The sign-off corners pair ss with high
+and ff with low resistors, which moves the reference current by about
+10 %. The table now reads the sign-off corners' model files.
+
+8.17 Dithering near the threshold
+---------------------------------
+
+The step bench first read one decision per probe and tracked each
+threshold upwards. Near its threshold the comparator alternates its
+decisions (section 5), so the steps came out noisy (0.9 mV to 2.4 mV at tt
+for a step that the hand table puts near 1.9 mV). The bench now tracks the
+lower edge from below with a vote of three decisions (any one high), which
+finds the same edge of the alternation band at every code.
+
+8.18 Regeneration node wiring
+-----------------------------
+
+The first drawn slice ran X and Y along the whole bank row and carried
+about 51 fF of wiring on each. The banks are now folded into a cross of
+row pairs that share a poly gate bar, and X and Y run on short spines from
+the regeneration rows, which brought the extracted wiring to 14.5 fF and
+14.6 fF (Magic extraction in ``signoff run signoff/ravtrimflash_slice.toml
+--only drc,lvs,pex``).
+
+8.19 Level start-up at ss_cold
+------------------------------
+
+bias_startup missed at ss_cold with a 7 x 7 um level capacitor (73.7 ns
+against 60 ns). The cause and the fix are in section 4.
+
+8.20 Macro CPU time
+-------------------
+
+The first macro run of this revision took 1329 s of CPU at tt, over the
+10 minutes of one run. The kit's driver cells held most of the devices.
+Section 7 gives the fix.

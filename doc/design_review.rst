@@ -157,3 +157,125 @@ numbers.
      - forced bench, and the project's own row latch_memory (at most
        1 mV between the two previous decisions)
      - fixed
+
+3. Findings on the revised plan
+===============================
+
+The plan was revised after the first circuit, and a review of the
+revision raised eight more cases, DR14 to DR21. Each is listed in the
+following table with the test that covers it. Figures are from the
+schematic unless marked extracted, made by ``signoff sim
+signoff/ravtrimflash.toml BENCH --corner CORNER`` on the circuit of this
+revision, and the README gives the figures of the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 14 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - DR14
+     - With constant-sum banks every code carries the old full-code
+       load, so the 2.34 ns of the first circuit at tt gets worse.
+     - high
+     - Stacked tail of 20 fingers set by a per-slice replica, lvt
+       cross-coupled pairs, precharge and latch, 2/0.35 um pair fingers;
+       the schematic is sized for 1.8 ns at ss_cold.
+     - delay bench at codes 0 and +-31, three corners
+     - @DR14@
+   * - DR15
+     - The step-spread budget left out the node capacitance, and the
+       product of its terms exceeded the window.
+     - high
+     - Hand table reprinted with the constant-sum load, the tail and
+       input-device currents and the node capacitance (design notes,
+       section 2).
+     - hand table; step bench on both end taps at three corners
+     - @DR15@
+   * - DR16
+     - Switched tail gates pull a shared bias down at every clock edge.
+     - high
+     - No shared tail bias: each slice sets its own tail level with a
+       replica and a 5 x 5 um MIM, and only the pfet mirror gate (pbias)
+       is shared, decoupled to vdd.
+     - startup bench with a clocked comparator on the replica level
+     - @DR16@
+   * - DR17
+     - The first CODE word is wrong when VIN sits near an end tap
+       through calibration.
+     - high
+     - Trim words change while the comparators are in reset, so each
+       phase waits one slot; the handover lasts until the end taps see
+       VIN within 1 mV, and CAL_DONE comes on cycle 60.
+     - macro bench (calibration at tap 7 + 3 mV) and macro_low bench
+       (calibration restarted by a RESETN pulse at tap 1 - 3 mV), first
+       word and CAL_DONE cycle at three corners
+     - @DR17@
+   * - DR18
+     - The CI budget exceeded its cap and the measured run times.
+     - medium
+     - Each binary bank group and each kit driver's parallel fingers are
+       simulated as one device; the macro run is split into an upper and
+       a lower run.
+     - CPU table of the CI run in the README
+     - @DR18@
+   * - DR19
+     - Tail current read per device, so the target had no bias point.
+     - medium
+     - At least 120 uA of tail current (60 uA a device) on every tap at
+       ss_cold; the hand table prints both currents.
+     - hand table, both end taps, three corners
+     - @DR19@
+   * - DR20
+     - Seven full-size replicas would take 0.72 mW.
+     - medium
+     - Replicas of one finger each, carrying twice the reference
+       current.
+     - power bench
+     - @DR20@
+   * - DR21
+     - The replica's decoupling charges too slowly for bias_startup.
+     - high
+     - Level capacitor cut from 7 x 7 um to 5 x 5 um, with one clocked
+       comparator on the replica in the start-up bench.
+     - startup bench with 20 ns and 10 us ramps at three corners
+     - @DR21@
+
+4. Cases of the second review
+=============================
+
+The four cases of the second review of the plan are DR10 to DR13 above.
+Their state on this revision is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - Id
+     - What was done
+     - State
+   * - DR10
+     - The logic takes a majority of seven decisions for the sign and
+       for each SAR bit, and a centring unit on the node opposite the
+       sign's bank holds the residual within half a step during the
+       search. The threshold budget in the design notes has a noise
+       line from the noise bench's .noise estimate.
+     - @DR10@
+   * - DR11
+     - Threshold-referenced bias (Vgs/R with an lvt reference device),
+       whose current rises about 1.4 times from ss_cold to ff_hot, with
+       its start-up row bias_startup.
+     - @DR11@
+   * - DR12
+     - The drawn slice's extracted netlist is simulated at codes 0, 1,
+       30 and 31 of both signs at every corner, with the untrimmed
+       offset, in the slice's own configuration.
+     - @DR12@
+   * - DR13
+     - X and Y drive the lower NMOS of each NAND stack, and the forced
+       bench searches each threshold after both previous decisions.
+     - @DR13@
