@@ -14,11 +14,13 @@ set phase     [measure::number [bench::setting SIGNOFF_RIPPLE_PHASE_DEG] ripple_
 set source_phase [expr {fmod($phase - 360.0 * $frequency * $bench::first_edge + 720.0, 360.0)}]
 
 # Reads the decision of an evaluation that starts at ripple phase
-# phase + 180 * parity, after at least two evaluations at v.
+# phase + 180 * parity, after at least four evaluations at v. The slice's
+# input network settles with about 4.5 ns, so the fourth evaluation sees
+# 1 % of the move.
 proc decide_on {parity source node v} {
     ngspipe::alter $bench::session $source $v
     incr bench::probes
-    bench::advance 2
+    bench::advance 4
     if {($bench::cycle - 1) % 2 != $parity} {
         bench::advance 1
     }
@@ -42,7 +44,7 @@ foreach code {31 -31} {
     bench::set_code $code
     ngspipe::command $bench::session "alter erip gain=0"
     bench::advance 10
-    set flat [measure::threshold {bench::decide vin q} \
+    set flat [measure::threshold {bench::decide_count 4 vin q} \
         [expr {$volts - 0.06}] [expr {$volts + 0.06}] 0.05e-3 40]
     puts [format "tap %d, code %+d, quiet supply: threshold %.4f V" $tap $code $flat]
 
