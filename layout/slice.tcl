@@ -157,7 +157,9 @@ proc poly_contact {x y} {
     rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
 }
 
-# Net label on metal, in the top cell
+# Net label on metal, in the top cell. Inner nets get one as well, named
+# as in the flattened schematic, so that the project's own extraction
+# keeps the names that the benches probe.
 proc pin {name layer x y} {
     global S DX
     set x [expr {$x + $DX}]
@@ -1122,6 +1124,8 @@ proc inputs {level_end} {
     }
     lappend pins vin m2 [lindex $xn 2] 0.4
     lappend pins tap m2 [lindex $xn 0] 1.2
+    lappend pins inps m2 -19.75 -0.4
+    lappend pins inns m2 -23.6 -1.2
     via2 $x_tap 1.2 h
     vwire m3 $x_tap [lindex [contact $mi bottom 0] 1] 1.2 0.3
 
@@ -1234,6 +1238,9 @@ proc crossings {sides} {
         via2 $x $y1
         vwire m3 $x $y1 $y0 0.3
     }
+    foreach net {p q s} {
+        pin xsa_$net m3 [dict get $core ${net}_x] 0
+    }
 
     vwire m2 $x_inp [expr {-[dict get $core y_inner]}] $y_link 0.26
     vwire m2 $x_inn [expr {-$y_link}] [dict get $core y_inner] 0.26
@@ -1248,6 +1255,10 @@ proc crossings {sides} {
     }
     stack $x_level 0 3
     pin clk m3 $x_clk 0
+    pin level m3 $x_level 0
+    pin xsa_t m3 $x_t 0
+    pin inp m2 $x_inp 0
+    pin inn m2 $x_inn 0
 
     # clock on to the precharge devices
     foreach side {1 -1} {
@@ -1301,6 +1312,7 @@ proc bank {regen lt} {
         hwire m1 [expr {$start - 0.07}] [expr {$x_step + 0.13}] $y_spine 0.14
         foreach x [list $x_step $xl $end] { via1 $x $y_spine h h }
         hwire m2 [expr {$x_step - 0.16}] [expr {$end + 0.16}] $y_spine 0.14
+        pin [expr {$side > 0 ? "x" : "y"}] m2 $xl $y_spine
     }
     set S 1
 
@@ -1357,6 +1369,7 @@ proc lines {quadrants x_stack} {
         set S 1
         mcon $x $y
         hwire m1 [expr {min($x, $column) - 0.145}] [expr {max($x, $column) + 0.145}] $y 0.23
+        pin $line m1 $x $y
         via1 $column $y h v
         foreach side {1 -1} {
             if {![dict exists $tracks $side $line]} continue
