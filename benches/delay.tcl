@@ -18,7 +18,7 @@ set worst  {}
 # headroom.
 foreach {code toggle direction} {0 -2 fall 0 2 rise 31 29 fall -31 -29 rise} {
     set overdrive [expr {$direction eq "rise" ? 1e-3 : -1e-3}]
-    set deck [bench::write_deck delay {slice} [bench::slice_fixture $tap]]
+    set deck [bench::write_deck delay {} [bench::slice_fixture $tap]]
     bench::start $deck 3u {v(q) v(clkin)} 20p
     bench::set_code $code
     bench::advance 12

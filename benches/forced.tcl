@@ -19,7 +19,7 @@ foreach node [concat [bench::names tx 5] [bench::names ty 5]] {
 set residuals {}
 set memories {}
 foreach forced {0.030 -0.030} {
-    set deck [bench::write_deck forced {slice} [bench::slice_fixture 4 "Vdd vdd 0 {vdd}" 1]]
+    set deck [bench::write_deck forced {} [bench::slice_fixture 4 "Vdd vdd 0 {vdd}" 1]]
     bench::start $deck 4u $saves
     set session $bench::session
     foreach device $devices {

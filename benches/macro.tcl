@@ -51,7 +51,7 @@ set body [bench::macro_fixture \
     "Vdd vdd 0 pwl(0 0 20n {vdd})" \
     "Vresetn resetn 0 0" \
     "Vin vins 0 $first_vin"]
-set deck [bench::write_deck macro {slice core registers} $body]
+set deck [bench::write_deck macro {core registers} $body]
 bench::start $deck 2u $saves 0.1n
 set session $bench::session
 ngspipe::command $session "option klu"

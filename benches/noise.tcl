@@ -49,7 +49,7 @@ print onoise_total
 .endc
 } $tap $tap $tap [expr {$tap + 2e-3}] $probe_clock $probe_x]
 
-set deck [bench::write_deck noise {slice} $body]
+set deck [bench::write_deck noise {} $body]
 set values [bench::run_batch $deck {tint gain onoise_total}]
 set tint [dict get $values tint]
 if {$tint <= 0} {

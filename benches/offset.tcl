@@ -4,7 +4,7 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-set deck [bench::write_deck offset {slice} [bench::slice_fixture 4]]
+set deck [bench::write_deck offset {} [bench::slice_fixture 4]]
 bench::start $deck 5u {v(q)}
 bench::advance 20
 bench::set_code 0

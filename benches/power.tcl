@@ -30,7 +30,7 @@ meas tran ladder_w avg ladder from=%g to=%g
 .endc
 } $stop $start $start $stop $start $stop]
 
-set deck [bench::write_deck power {slice core registers} $body]
+set deck [bench::write_deck power {core registers} $body]
 set values [bench::run_batch $deck {done supply_w ladder_w}]
 if {[dict get $values done] < 0.8 * [bench::vdd]} {
     error "CAL_DONE is not high when the average starts"

@@ -34,7 +34,7 @@ set supply [format "Vdd vdds 0 {vdd}\nVrip rip 0 sin(0 %g %g 0 0 %g)\nErip vddr 
 # Tap 1 has the least headroom at 0.74 V
 set tap 1
 set volts 0.74
-set deck [bench::write_deck ripple [list slice] [bench::slice_fixture $tap $supply]]
+set deck [bench::write_deck ripple {} [bench::slice_fixture $tap $supply]]
 bench::start $deck 10u {v(q)}
 
 set shifts {}

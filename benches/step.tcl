@@ -24,7 +24,7 @@ set ranges {}
 set monotonic_errors 0
 
 foreach {tap volts} $tap_volts {
-    set deck [bench::write_deck step_tap$tap {slice} [bench::slice_fixture $tap]]
+    set deck [bench::write_deck step_tap$tap {} [bench::slice_fixture $tap]]
     bench::start $deck 20u {v(q)}
     bench::advance 20
 

@@ -40,7 +40,7 @@ set body [bench::macro_fixture \
     "Vdd vdd 0 {vdd}" \
     "Vresetn resetn 0 pwl(0 0 34n 0 34.05n {vdd})" \
     "Vin vins 0 0.80"]
-set deck [bench::write_deck threshold {slice core registers} $body]
+set deck [bench::write_deck threshold {core registers} $body]
 
 set decisions {}
 for {set k 0} {$k < 7} {incr k} {
@@ -112,7 +112,7 @@ bench::finish
 # must draw the same devices as the first deck, which its input fingers
 # show.
 set body [bench::frozen_fixture "Vdd vdd 0 {vdd}" "Vin vins 0 0.80" $frozen]
-set deck [bench::write_deck threshold_frozen {slice core registers} $body]
+set deck [bench::write_deck threshold_frozen {core registers} $body]
 set session [ngspipe::open $deck {0.1n 18.6n}]
 set bench::session $session
 ngspipe::command $session "option klu"
