@@ -96,6 +96,16 @@ proc netlist::parameters {fields line} {
     return $found
 }
 
+# A renamed net must stay apart from every other, in ngspice's one case
+proc netlist::remember {variable net} {
+    upvar 1 $variable names
+    set lower [string tolower $net]
+    if {[dict exists $names $lower] && [dict get $names $lower] ne $net} {
+        error "nets $net and [dict get $names $lower] fall together"
+    }
+    dict set names $lower $net
+}
+
 # Transistors with the same model, size, gate and bulk whose channels join
 # the same two nets become one instance with m = mult = the count. Drain
 # and source are put in one order first, and the junction areas and
@@ -122,8 +132,8 @@ proc netlist::merge {body} {
                 value $number "capacitance in \"$line\""
                 set a [net_name $a]
                 set b [net_name $b]
-                dict set names [string tolower $a] $a
-                dict set names [string tolower $b] $b
+                remember names $a
+                remember names $b
                 lappend capacitors [list $name $a $b $text]
             }
             x {
@@ -134,7 +144,7 @@ proc netlist::merge {body} {
                 set model [lindex $fields $at-1]
                 set nets [lmap net [lrange $fields 1 $at-2] {net_name $net}]
                 foreach net $nets {
-                    dict set names [string tolower $net] $net
+                    remember names $net
                 }
                 if {![string match -nocase *fet* $model]} {
                     lappend others [list [lindex $fields 0] $nets $model [lrange $fields $at end]]
@@ -186,15 +196,6 @@ proc netlist::merge {body} {
                 error "unparsed statement: $line"
             }
         }
-    }
-
-    # a renamed net must stay apart from every other in ngspice's one case
-    set seen [dict create]
-    dict for {lower name} $names {
-        if {[dict exists $seen $lower] && [dict get $seen $lower] ne $name} {
-            error "nets $name and [dict get $seen $lower] fall together"
-        }
-        dict set seen $lower $name
     }
 
     set devices {}
