@@ -9,18 +9,39 @@ set resolution 0.05e-3
 set nominal    1.6e-3
 set tap_volts  {1 0.74 7 0.86}
 
-# Lower edge of the band in which the comparator alternates, entered
-# from below, as in the step bench: a probe votes on its second and
-# third evaluations, and any high decision counts.
-proc track {guess} {
+# Lower edge of the band in which the comparator alternates, always
+# entered from below in fine steps after low decisions: a probe votes on
+# its second and third evaluations, and any high decision counts.
+# A high decision kicks the filtered inputs up by up to 7 mV (tt, 0.74 V
+# tap), which takes several cycles to decay, and at ss_cold on the 0.86 V
+# tap it holds the comparator high about 1.5 mV below its threshold. Each
+# search therefore starts 2 mV below its first probe, where it waits for
+# two low decisions in a row, and then rises 0.6 mV or more in fine steps
+# so that the slow input network has settled when the decision turns.
+proc probe {v} {
+    return [bench::decide_vote any 3 vin q $v]
+}
+
+proc preset {v} {
+    for {set i 0} {$i < 6} {incr i} {
+        if {![bench::decide_vote any 3 vin q [expr {$v - 2e-3}]]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc edge {guess} {
     global resolution
-    return [measure::track {bench::decide_vote any 3 vin q} $guess $resolution 40 below]
+    return [trim::rising_edge probe preset [expr {$guess - 0.6e-3}] $resolution 60]
 }
 
 # A threshold far from the last one is first bisected to 1 mV on the
-# third evaluation, then tracked
+# third evaluation, then found in 0.5 mV steps and then in fine ones
 proc locate {low high} {
-    return [track [measure::threshold {bench::decide_count 3 vin q} $low $high 1e-3 40]]
+    set middle [measure::threshold {bench::decide_count 3 vin q} $low $high 1e-3 40]
+    set coarse [trim::rising_edge probe preset [expr {$middle - 3e-3}] 0.5e-3 30]
+    return [edge $coarse]
 }
 
 set figures {}
@@ -37,7 +58,7 @@ foreach {tap volts} $tap_volts {
     # straight line through the first step, then one step more
     foreach sign {1 -1} {
         bench::set_code $sign
-        set first [track [expr {[dict get $found 0] + $sign * $nominal}]]
+        set first [edge [expr {[dict get $found 0] + $sign * $nominal}]]
         dict set found $sign $first
         set step [expr {$first - [dict get $found 0]}]
         if {$sign * $step <= 0} {
@@ -47,7 +68,7 @@ foreach {tap volts} $tap_volts {
         bench::set_code [expr {30 * $sign}]
         dict set found [expr {30 * $sign}] [locate [expr {$centre - 0.012}] [expr {$centre + 0.012}]]
         bench::set_code [expr {31 * $sign}]
-        dict set found [expr {31 * $sign}] [track [expr {[dict get $found [expr {30 * $sign}]] + $step}]]
+        dict set found [expr {31 * $sign}] [edge [expr {[dict get $found [expr {30 * $sign}]] + $step}]]
     }
     bench::finish
 

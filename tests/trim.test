@@ -94,4 +94,58 @@ test summary-4 {no slices, a missing figure or a garbled one fails} -body {
         [catch {trim::summary [list [dict replace $high step_0_1 fast]]} message] $message
 } -result {1 1 {figures lack span} 1 {step_0_1 is not a number: "fast"}}
 
+# ============================================================================
+#  Threshold from below
+# ============================================================================
+
+# Comparator that decides high at or above its threshold after a low
+# decision, and holds a high decision down to threshold - memory
+set last 0
+set probes 0
+
+proc holding {threshold memory v} {
+    incr ::probes
+    set edge [expr {$::last ? $threshold - $memory : $threshold}]
+    set ::last [expr {$v >= $edge}]
+    return $::last
+}
+
+proc preset_low {threshold memory v} {
+    return [holding $threshold $memory [expr {$v - 5e-3}]]
+}
+
+proc edge_of {threshold memory start} {
+    set ::last 0
+    trim::rising_edge [list holding $threshold $memory] [list preset_low $threshold $memory] \
+        $start 0.05e-3 40
+}
+
+test edge-1 {threshold from a start below it, within half a step} -body {
+    near [edge_of 0.8123 0 0.8110] 0.8123 0.025e-3
+} -result ok
+
+test edge-2 {held decisions give the threshold after a low one, from either start} -body {
+    list [near [edge_of 0.8123 1.5e-3 0.8110] 0.8123 0.025e-3] \
+        [near [edge_of 0.8123 1.5e-3 0.8127] 0.8123 0.025e-3]
+} -result {ok ok}
+
+test edge-3 {a start above the threshold is moved down and still counts steps} -body {
+    set ::probes 0
+    set found [edge_of 0.8000 0 0.8007]
+    list [near $found 0.8000 0.025e-3] [expr {$::probes < 30}]
+} -result {ok 1}
+
+test edge-4 {no high decision within the steps fails} -body {
+    edge_of 0.9000 0 0.8000
+} -returnCodes error -match glob -result {no high decision within 40 steps*}
+
+test edge-5 {a preset that leaves a high decision, or a garbled decision, fails} -body {
+    list [catch {trim::rising_edge {holding 0.8 0} {holding 0.7 0} 0.79 1e-4 10} message] $message \
+        [catch {trim::rising_edge {apply {v {return maybe}}} {apply {v {return 0}}} 0.79 1e-4 10} message] $message
+} -result {1 {preset below 0.79 left a high decision} 1 {decision at 0.79 is not 0 or 1: "maybe"}}
+
+test edge-6 {a start far above the threshold fails after three moves} -body {
+    edge_of 0.7970 0 0.8000
+} -returnCodes error -match glob -result {high decision at every start down to *}
+
 cleanupTests

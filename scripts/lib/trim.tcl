@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval trim {
-    namespace export end_codes end_figures summary
+    namespace export end_codes end_figures summary rising_edge
     variable end_codes {0 1 30 31 -1 -30 -31}
 }
 
@@ -71,4 +71,53 @@ proc trim::summary {figures} {
         range    [tcl::mathfunc::min {*}$ranges] \
         span     [tcl::mathfunc::min {*}$spans] \
         offset   $offset]
+}
+
+# ============================================================================
+#  Threshold from below
+# ============================================================================
+
+# Input at which the decision turns high as the input rises from start in
+# steps, each run begun by preset, a command that must leave a low
+# decision below its input. A comparator whose last decision was high
+# holds it well below its threshold, so a start that already decides
+# high is moved down by ten steps and tried again, three times at most.
+# Returns the midpoint of the last low and the first high input.
+proc trim::rising_edge {decide preset start step steps} {
+    set v [number $start start]
+    set step [number $step step]
+    if {$step <= 0} {
+        error "step must be positive: $step"
+    }
+    if {![string is integer -strict $steps] || $steps < 1} {
+        error "step limit must be a positive integer: \"$steps\""
+    }
+    for {set attempt 0} {1} {incr attempt} {
+        if {[decision $preset $v] != 0} {
+            error "preset below $v left a high decision"
+        }
+        if {[decision $decide $v] == 0} {
+            break
+        }
+        if {$attempt == 2} {
+            error "high decision at every start down to $v"
+        }
+        set v [expr {$v - 10 * $step}]
+    }
+    for {set used 0} {$used < $steps} {incr used} {
+        set next [expr {$v + $step}]
+        if {[decision $decide $next]} {
+            return [expr {($v + $next) / 2.0}]
+        }
+        set v $next
+    }
+    error "no high decision within $steps steps of $step above $start"
+}
+
+proc trim::decision {command v} {
+    set answer [{*}$command $v]
+    if {$answer ne "0" && $answer ne "1"} {
+        error "decision at $v is not 0 or 1: \"$answer\""
+    }
+    return $answer
 }
