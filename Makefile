@@ -19,10 +19,11 @@ test: rtl
 main: rtl
 	tclsh scripts/main.tcl
 
-sim: rtl
+sim: rtl layout
 	tclsh scripts/sim.tcl $(CONFIG) $(BENCH) $(CORNER)
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/ravtrimflash_slice.toml
 	signoff run $(CONFIG)
 
 crossings: rtl

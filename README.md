@@ -4,41 +4,48 @@ ravtrimflash is a 3-bit flash droop detector for a processor's core supply
 in SKY130 (sky130A). Seven StrongARM comparators compare the sensed core
 voltage VIN with the inner taps of a 20 mV res_high_po ladder between VREFL
 (0.72 V) and VREFH (0.88 V). At power-up each comparator cancels its own
-offset. Its inputs are tied to its tap, and the calibration logic trims a
-binary-weighted MOSCap bank on one of its regeneration nodes by a majority
-of seven decisions for the sign and for each of five SAR bits. The words
-then freeze, and the macro converts on every cycle of its 200 MHz clock
-into a registered seven-bit thermometer code.
+offset. Its inputs are tied to its tap, and the calibration logic sets a
+sign and a five-bit word by a majority of seven decisions for the sign and
+for each SAR bit. The word moves binary-weighted MOSCap groups from one
+regeneration node to the other, so the sum of the two nodes' loads stays
+constant and the step does not fall with the code. The words then freeze,
+and the macro converts on every cycle of its 200 MHz clock into a
+registered seven-bit thermometer code.
 
 ## 1 Block diagram
 
 ```
-              VREFH                                            VDD
-                |                                               |
-             ladder ----- tap k ------------------+         tail_bias
-   (8 x res_high_po,                              |             | vbias
-    MIM on each tap)                              |             |
-                |                 +---------------|-------------|----------+
-              VREFL               |  slice k (one of seven)     |          |
-                                  |                             v          |
-  VIN --1k-- vin node --+-------> | input_switch -- input_filter -- INP    |
-  (shared by 7 slices)  |         |  (VIN in operation, tap in CAL)        |
-                        |         | tap --- input_switch -- input_filter -- INN
-                        |         |                                        |
-                        |         |   strongarm --- x, y --- sr_latch -- q |
-                        |         |   trim_bank on x, trim_bank on y       |
-                        |         |   (5 bits, driven by kit inverters)    |
-                        |         +--------------------|-------------------+
-                        |                              | q(k)
-                        |             decision register (dfrtp) --> logic
-                        |             CODE register (dfrtp)     --> CODE[k]
+              VREFH                                             VDD
+                |                                                |
+             ladder ---- tap k --- 7 kOhm ---+               tail_bias
+   (8 x res_high_po,                         |                   | pbias
+    3.6 pF MIM a tap)                        |                   |
+                |               +------------|-------------------|--------+
+              VREFL             |  slice k (one of seven)        v        |
+                                |                          tail_replica   |
+  VIN --1k-- vin node --+-----> | input_switch -- input_filter -- INP     |
+  (shared by 7 slices)  |       |  (VIN in operation, tap in CAL)         |
+                        |       | tap --- input_switch -- input_filter -- INN
+                        |       |                                         |
+                        |       |   strongarm --- x, y --- sr_latch --- q |
+                        |       |   constant-sum trim_bank on x and on y  |
+                        |       |   (5 bits and a centring unit, driven   |
+                        |       |    by kit inverters and buffers)        |
+                        |       +--------------------|--------------------+
+                        |                            | q(k)
+                        |           decision register (dfrtp) --> logic
+                        |           CODE register (dfrtp)     --> CODE[k]
                         |
   CLK -- clkbuf_8 --> slices and registers          rtl/calibration.sv
   RESETN ------------------------------------------> CAL, trim words, CAL_DONE
 ```
 
-The analog blocks are hand-written SPICE subcircuits in `spice/`, one block
-a file, with the reason for each size beside the device. The calibration
+The analog blocks are SPICE subcircuits in `spice/`, one block a file, with
+the reason for each size beside the device. The comparator, trim bank,
+tail replica and line driver netlists are typed out by the scripts in
+`scripts/gen/` from `scripts/gen/sizes.tcl`; the others are hand-written.
+The comparator slice is drawn in Magic by `layout/slice.tcl` (`make
+layout`), and every bench simulates its extracted netlist. The calibration
 logic is `rtl/calibration.sv`, co-simulated in ngspice through d_cosim
 (Icarus Verilog). Its OpenROAD flow is not built yet.
 
