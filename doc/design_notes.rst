@@ -15,8 +15,8 @@ only about 40 mV above VSS. The cross-coupled pairs (NMOS 2/0.35 um, PMOS
 standard threshold voltages of the NMOS and PMOS together nearly fill
 1.62 V at ss_cold.
 
-The tail is a stack of 20 fingers: a clock switch of 0.42/0.15 um on top
-of a current device of 0.84/0.15 um whose gate sits at the slice's level.
+The tail is a stack of 20 fingers: a clock switch of 0.63/0.15 um on top
+of a current device of 1.26/0.15 um whose gate sits at the slice's level.
 The level comes from tail_replica, one finger each of the input device,
 the switch and the current device, fed from a pfet mirror on the shared
 pbias. The replica's input finger sits on the slice's own tap, so each

@@ -333,7 +333,7 @@ proc fingers_on {placed side} {
 # bus to an s track between the pair and its switch row.
 
 set y_pair    [expr {0.45 + [reach $pair]}]
-set y_switch  [expr {$y_pair + [reach $pair] + 1.1}]
+set y_switch  [expr {$y_pair + [reach $pair] + 0.615 + [reach $switch]}]
 set y_current [expr {$y_switch + [reach $switch] + 0.9 + [reach $current]}]
 set y_tail_t  [expr {($y_switch + [reach $switch] + $y_current - [reach $current]) / 2.0}]
 set y_core_vss [expr {$y_current + [reach $current] + 0.7}]
@@ -1206,7 +1206,8 @@ proc inputs {level_end} {
 set y_channel  6.0
 set channel_pitch 0.34
 set y_vss_strap $y_core_vss
-set y_vdd_strap 8.5
+# vdd strap one m4 pitch clear of the vss strap, which moves with the tail
+set y_vdd_strap [expr {$y_core_vss + 0.9}]
 set y_link      6.75
 
 # Crossings of the axis: q and qb on m3 over q strips of the pull-ups;
@@ -1214,7 +1215,7 @@ set y_link      6.75
 # level and clock left of the core
 proc crossings {sides} {
     global S y_q y_qb y_pair track_a track_b track_s y_link y_tail_t y_current y_switch y_clk
-    global x_inp x_inn x_t x_level x_clk
+    global x_inp x_inn x_t x_level x_clk current
     set lt [dict get $sides 1 latch]
     set x_q [dict get $lt cross_q]
     set x_qb [dict get $lt cross_qb]
@@ -1245,7 +1246,12 @@ proc crossings {sides} {
     vwire m2 $x_inp [expr {-[dict get $core y_inner]}] $y_link 0.26
     vwire m2 $x_inn [expr {-$y_link}] [dict get $core y_inner] 0.26
     vwire m3 $x_t [expr {-$y_tail_t - 0.15}] [expr {$y_tail_t + 0.15}] 0.3
-    foreach x [list $x_level $x_clk] y [list $y_current $y_switch] {
+
+    # Level takes its via stack at the current row's inner gate bus,
+    # because at the row's centre its m2 pads would meet the inp and inn
+    # wires on y_link.
+    set y_level [expr {$y_current - [reach $current]}]
+    foreach x [list $x_level $x_clk] y [list $y_level $y_switch] {
         foreach side {1 -1} {
             set S $side
             stack $x $y 3

@@ -13,13 +13,13 @@ XM2     q    inn   s    vss sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.35 ad=0.29 a
 
 * tail switch
 * full clock swing on the gate, so the level is never switched
-XMsw    s    clk   t    vss sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=20 mult=20
+XMsw    s    clk   t    vss sky130_fd_pr__nfet_01v8      w=0.63 l=0.15 ad=0.09135 as=0.09135 pd=0.92 ps=0.92 m=20 mult=20
 
 * tail current device
 * Gate held at the level of this slice's tail_replica, which is one finger
 * of the pair, the switch and this device. Each pair side carries
 * 10 times the replica current whatever headroom the tap leaves.
-XMcs    t    level vss  vss sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=20 mult=20
+XMcs    t    level vss  vss sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.1827 as=0.1827 pd=1.55 ps=1.55 m=20 mult=20
 
 * cross-coupled nmos
 * lvt, because Vthn plus |Vthp| nearly fills 1.62 V at ss_cold; about 1 um2

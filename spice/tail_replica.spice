@@ -18,8 +18,8 @@ XMp_3   level pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt  w=4    l=1    ad=1.16 
 * current with the input finger on this tap, so each of the slice's
 * 20 tail fingers and each of its 20 pair fingers carries as much.
 XMin    level tap   sr   vss sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsw    sr    vdd   mr   vss sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMcs    mr    level vss  vss sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsw    sr    vdd   mr   vss sky130_fd_pr__nfet_01v8      w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XMcs    mr    level vss  vss sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * decoupling
 * holds the level against the coupling of the tail's drain at each clock edge

@@ -10,8 +10,8 @@ namespace eval sizes {
 
     # tail, both sides
     variable tail_fingers    20
-    variable switch_w        0.42
-    variable current_w       0.84
+    variable switch_w        0.63
+    variable current_w       1.26
 
     # regeneration
     variable cross_n_w       2
