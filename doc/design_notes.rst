@@ -193,7 +193,23 @@ holds the pair's drains still during regeneration, is the next step.
 6. Records outside CI
 =====================
 
-@RECORDS@
+The raw offset at the extreme corners was run once outside CI, 30
+fixed-seed samples each, with ``signoff sim signoff/ravtrimflash.toml
+offset --corner CORNER --samples 30`` on the schematic slice (before the
+slice's layout key was set). The figures are given beside the hand budget
+of section 3 in the following table.
+
+=========  ===================  =====================  ==============
+Corner     Sigma (mV)           Range of samples (mV)  Hand budget
+=========  ===================  =====================  ==============
+ss_cold    2.53                 -5.05 to +5.29         4.38
+ff_hot     3.04                 -5.90 to +3.79         4.38
+=========  ===================  =====================  ==============
+
+Both measured sigmas lie below the hand budget, which takes the
+smallest gain from each regeneration pair to the input.
+
+@CROSSINGS@
 
 7. CPU budget
 =============
