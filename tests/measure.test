@@ -47,6 +47,11 @@ proc hysteresis {threshold offset v} {
     return $::previous
 }
 
+proc counted_hysteresis {threshold offset v} {
+    incr ::probes
+    return [hysteresis $threshold $offset $v]
+}
+
 proc hysteresis_after {threshold offset preset v} {
     hysteresis $threshold $offset $preset
     return [hysteresis $threshold $offset $v]
@@ -102,6 +107,37 @@ test vote-4 {a garbled decision fails} -body {
 test vote-5 {no decisions and an unknown rule fail} -body {
     list [catch {measure::vote any {}}] [catch {measure::vote most {1 1}}]
 } -result {1 1}
+
+test outcome-1 {a high reading fixes any, a low one fixes all} -body {
+    list [measure::vote_outcome any {1} 2] [measure::vote_outcome any {0} 2] \
+        [measure::vote_outcome all {0} 2] [measure::vote_outcome all {1} 2]
+} -result {1 {} 0 {}}
+
+test outcome-2 {a complete vote agrees with vote, in either order} -body {
+    set differ {}
+    foreach rule {any all majority} {
+        foreach decisions {{0 0 0} {0 0 1} {1 0 0} {0 1 1} {1 1 0} {1 1 1}} {
+            if {[measure::vote_outcome $rule $decisions 3]
+                    != [measure::vote $rule $decisions]} {
+                lappend differ "$rule $decisions"
+            }
+        }
+    }
+    set differ
+} -result {}
+
+test outcome-3 {a majority is fixed once more than half agree} -body {
+    list [measure::vote_outcome majority {1 1} 3] [measure::vote_outcome majority {0 1} 3] \
+        [measure::vote_outcome majority {0 0} 3] [measure::vote_outcome majority {} 3]
+} -result {1 {} 0 {}}
+
+test outcome-4 {garbled, surplus or tied decisions and a bad size fail} -body {
+    list [catch {measure::vote_outcome any {0 x} 2}] \
+        [catch {measure::vote_outcome any {0 0 0} 2}] \
+        [catch {measure::vote_outcome majority {0 1} 2}] \
+        [catch {measure::vote_outcome any {0} 0}] \
+        [catch {measure::vote_outcome most {1} 2}]
+} -result {1 1 1 1 1}
 
 # ============================================================================
 #  Threshold bisection
@@ -203,6 +239,30 @@ test track-10 {from below fails when it never decides low} -body {
 test track-11 {an unknown approach fails} -body {
     measure::track {comparator 0.8} 0.80 1e-3 10 above
 } -returnCodes error -match glob -result {approach must be*}
+
+test track-12 {a drop crosses the band of a comparator with memory in fewer probes} -body {
+    set counts {}
+    set found {}
+    foreach drop {1e-4 1e-3} {
+        set ::previous 0
+        set ::probes 0
+        lappend found [near [measure::track {counted_hysteresis 0.8 0.002} \
+            0.8100 1e-4 400 below $drop] 0.802 0.6e-4]
+        lappend counts $::probes
+    }
+    list {*}$found [expr {[lindex $counts 1] < [lindex $counts 0] / 2}]
+} -result {ok ok 1}
+
+test track-13 {a drop above the threshold climbs back at the resolution} -body {
+    set ::probes 0
+    set found [measure::track {comparator 0.81234} 0.8150 1e-4 40 below 1e-3]
+    list [near $found 0.81234 0.5e-4] $::probes
+} -result {ok 8}
+
+test track-14 {a drop finer than the resolution or garbled fails} -body {
+    list [catch {measure::track {comparator 0.8} 0.80 1e-3 10 below 1e-4}] \
+        [catch {measure::track {comparator 0.8} 0.80 1e-3 10 below 1e-3x}]
+} -result {1 1}
 
 # ============================================================================
 #  Comparator with memory
@@ -493,6 +553,64 @@ test decay-3 {missing or garbled samples fail} -body {
         [catch {measure::decay_time {0.0 x 1.5} 5e-9}] \
         [catch {measure::decay_time {0.0 1.0 1.5} 0}]
 } -result {1 1 1}
+
+test settle-count-1 {1 mV to 10 uV on 5.5 ns: six evaluations, either sign} -body {
+    list [measure::settle_count 1e-3 10e-6 5.5e-9 5e-9 2.4e-9] \
+        [measure::settle_count -1e-3 10e-6 5.5e-9 5e-9 2.4e-9]
+} -result {6 6}
+
+test settle-count-2 {the last evaluation is the first one settled} -body {
+    set count [measure::settle_count 7e-3 25e-6 4.2e-9 5e-9 2.4e-9]
+    set last [expr {7e-3 * exp(-(2.4e-9 + ($count - 1) * 5e-9) / 4.2e-9)}]
+    set before [expr {7e-3 * exp(-(2.4e-9 + ($count - 2) * 5e-9) / 4.2e-9)}]
+    list $count [expr {$last <= 25e-6}] [expr {$before > 25e-6}]
+} -result {6 1 1}
+
+test settle-count-3 {twice the time constant, half the tolerance margin, no lead} -body {
+    list [measure::settle_count 1e-3 10e-6 11e-9 5e-9 2.4e-9] \
+        [measure::settle_count 1e-3 20e-6 5.5e-9 5e-9 2.4e-9] \
+        [measure::settle_count 1e-3 10e-6 5.5e-9 5e-9 0]
+} -result {11 5 7}
+
+test settle-count-4 {a move within the tolerance still takes two evaluations} -body {
+    list [measure::settle_count 0 10e-6 5e-9 5e-9 2.4e-9] \
+        [measure::settle_count 20e-6 10e-6 5e-9 5e-9 2.4e-9]
+} -result {2 2}
+
+test settle-count-5 {missing or garbled input fails} -body {
+    list [catch {measure::settle_count {} 10e-6 5e-9 5e-9 2.4e-9}] \
+        [catch {measure::settle_count 1e-3 x 5e-9 5e-9 2.4e-9}] \
+        [catch {measure::settle_count 1e-3 10e-6 0 5e-9 2.4e-9}] \
+        [catch {measure::settle_count 1e-3 10e-6 5e-9 -5e-9 2.4e-9}] \
+        [catch {measure::settle_count 1e-3 0 5e-9 5e-9 2.4e-9}] \
+        [catch {measure::settle_count 1e-3 10e-6 5e-9 5e-9 nan}]
+} -result {1 1 1 1 1 1}
+
+test expected-1 {a reference scaled by the mean ratio of the recent steps} -body {
+    near [measure::expected_step {{1.1e-3 1e-3} {1.3e-3 1e-3}} 2e-3 1e-4 1.6e-3] 2.4e-3 1e-12
+} -result ok
+
+test expected-2 {falling steps against falling references keep their sign} -body {
+    near [measure::expected_step {{-1.65e-3 -1.5e-3} {-1.65e-3 -1.5e-3}} -2e-3 1e-4 -1.6e-3] -2.2e-3 1e-12
+} -result ok
+
+test expected-3 {without a reference the mean of the recent steps, in either order} -body {
+    list [near [measure::expected_step {{1.4e-3 {}} {1.9e-3 {}}} {} 1e-4 1.6e-3] 1.65e-3 1e-12] \
+        [near [measure::expected_step {{1.9e-3 {}} {1.4e-3 {}}} {} 1e-4 1.6e-3] 1.65e-3 1e-12]
+} -result {ok ok}
+
+test expected-4 {nothing known gives the fallback, small references are left out} -body {
+    list [measure::expected_step {} {} 1e-4 1.6e-3] \
+        [measure::expected_step {{1.2e-3 0} {1.3e-3 0.5e-4}} 2e-3 1e-4 1.6e-3] \
+        [measure::expected_step {} 1.8e-3 1e-4 1.6e-3]
+} -result {0.0016 0.002 0.0018}
+
+test expected-5 {missing or garbled input fails} -body {
+    list [catch {measure::expected_step {{1.2e-3}} {} 1e-4 1.6e-3}] \
+        [catch {measure::expected_step {{1.2e-3 x}} {} 1e-4 1.6e-3}] \
+        [catch {measure::expected_step {} 2e-3x 1e-4 1.6e-3}] \
+        [catch {measure::expected_step {} {} 1e-4 {}}]
+} -result {1 1 1 1}
 
 # ============================================================================
 #  Simulator text output

@@ -5,7 +5,7 @@
 namespace eval measure {
     namespace export number decision vote bracket threshold track both_sides farthest \
         worst_magnitude largest read_wrdata crossing clock_to_output \
-        parse_values
+        parse_values settle_count vote_outcome expected_step
 }
 
 # ============================================================================
@@ -54,6 +54,41 @@ proc measure::vote {rule decisions} {
         }
         default  { error "rule must be any, all or majority: \"$rule\"" }
     }
+}
+
+# The outcome of a vote of count decisions once the decisions read so far
+# fix it, or an empty string while the rest could still change it.
+proc measure::vote_outcome {rule decisions count} {
+    positive_count $count "vote size"
+    if {[llength $decisions] > $count} {
+        error "[llength $decisions] decisions for a vote of $count"
+    }
+    set ones 0
+    foreach decision $decisions {
+        if {$decision ne "0" && $decision ne "1"} {
+            error "decision is not 0 or 1: \"$decision\""
+        }
+        incr ones $decision
+    }
+    set zeros [expr {[llength $decisions] - $ones}]
+    set complete [expr {[llength $decisions] == $count}]
+    switch -- $rule {
+        any {
+            if {$ones > 0} { return 1 }
+            if {$complete} { return 0 }
+        }
+        all {
+            if {$zeros > 0} { return 0 }
+            if {$complete} { return 1 }
+        }
+        majority {
+            if {2 * $ones > $count} { return 1 }
+            if {2 * $zeros > $count} { return 0 }
+            if {$complete} { error "tie in [join $decisions {}]" }
+        }
+        default { error "rule must be any, all or majority: \"$rule\"" }
+    }
+    return {}
 }
 
 proc measure::positive_count {count what} {
@@ -130,8 +165,10 @@ proc measure::threshold {decide lo hi resolution steps} {
 # the last two probes is returned. With from = below the change is always
 # taken from a low decision to a high one, stepping down first where the
 # guess decides high, so a comparator with memory is met from the same
-# side at every call. Every call of decide counts against the step limit.
-proc measure::track {decide guess resolution steps {from either}} {
+# side at every call. A drop larger than the resolution steps down that
+# far at a time, which crosses the band of a comparator with memory in
+# fewer probes. Every call of decide counts against the step limit.
+proc measure::track {decide guess resolution steps {from either} {drop {}}} {
     set guess [number $guess guess]
     set resolution [number $resolution resolution]
     positive_count $steps "step limit"
@@ -141,6 +178,13 @@ proc measure::track {decide guess resolution steps {from either}} {
     if {$from ni {either below}} {
         error "approach must be either or below: \"$from\""
     }
+    if {$drop eq {}} {
+        set drop $resolution
+    }
+    set drop [number $drop drop]
+    if {$drop < $resolution} {
+        error "drop $drop is finer than the resolution $resolution"
+    }
 
     set v $guess
     set answer [decision $decide $v]
@@ -148,9 +192,9 @@ proc measure::track {decide guess resolution steps {from either}} {
     if {$from eq "below"} {
         while {$answer} {
             if {$used >= $steps} {
-                error "no low decision within $steps steps of $resolution below $guess"
+                error "no low decision within $steps steps of $drop below $guess"
             }
-            set v [expr {$v - $resolution}]
+            set v [expr {$v - $drop}]
             set answer [decision $decide $v]
             incr used
         }
@@ -597,4 +641,64 @@ proc measure::decay_time {samples period} {
         error "samples $samples do not settle"
     }
     return [expr {-$period / log($late / $early)}]
+}
+
+# Evaluations to hold an input after a move, so that a single-pole input
+# of time constant tau has settled to the tolerance by the rising edge of
+# the last one. The move is made lead before the first rising edge, and
+# every decision reads at least two evaluations.
+proc measure::settle_count {move tolerance tau period lead} {
+    set move [number $move move]
+    set tolerance [number $tolerance tolerance]
+    set tau [number $tau "time constant"]
+    set period [number $period period]
+    set lead [number $lead lead]
+    if {$tolerance <= 0 || $tau <= 0 || $period <= 0 || $lead < 0} {
+        error "tolerance, time constant and period must be positive and\
+            lead not negative: $tolerance $tau $period $lead"
+    }
+    set wait [expr {$tau * log(max(abs($move), $tolerance) / $tolerance)}]
+    return [expr {max(2, 1 + int(ceil(($wait - $lead) / $period)))}]
+}
+
+# ============================================================================
+#  Search guesses
+# ============================================================================
+
+# Next step of a stepped threshold, for placing the first probe. recent
+# holds {measured reference} pairs of the last steps, where reference is
+# the matching step of a known sequence or empty. With a reference for the
+# next step, that reference is scaled by the mean ratio of the recent
+# steps to theirs, leaving out references smaller than floor. Without one,
+# the mean of the recent steps is used, and without any, the fallback.
+proc measure::expected_step {recent reference floor fallback} {
+    set floor [number $floor floor]
+    set fallback [number $fallback fallback]
+    set measured {}
+    set ratios {}
+    foreach pair $recent {
+        if {[llength $pair] != 2} {
+            error "recent step is not a measured and reference pair: \"$pair\""
+        }
+        lassign $pair value other
+        set value [number $value "recent step"]
+        lappend measured $value
+        if {$other ne {}} {
+            set other [number $other "reference step"]
+            if {abs($other) >= $floor && $other != 0} {
+                lappend ratios [expr {$value / $other}]
+            }
+        }
+    }
+    if {$reference ne {}} {
+        set reference [number $reference "reference step"]
+        if {[llength $ratios] == 0} {
+            return $reference
+        }
+        return [expr {$reference * [tcl::mathop::+ {*}$ratios] / [llength $ratios]}]
+    }
+    if {[llength $measured] > 0} {
+        return [expr {[tcl::mathop::+ {*}$measured] / [llength $measured]}]
+    }
+    return $fallback
 }
