@@ -5,39 +5,52 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set period $bench::period
-
-# Calibration ends by cycle 64 after RESETN rises at 34 ns, so the average
-# is taken over 20 whole cycles from cycle 70 on, with VIN between taps 4
-# and 5. The ladder's power is counted and the reference sources' is not.
-set start [expr {34e-9 + 70 * $period + $bench::first_edge}]
-set stop  [expr {$start + 20 * $period}]
+set settle 3
+set window 4
 
 set body [bench::macro_fixture \
     "Vdd vdd 0 {vdd}" \
     "Vresetn resetn 0 pwl(0 0 34n 0 34.05n {vdd})" \
     "Vin vins 0 0.81"]
-append body [format {
-.control
-set num_threads=1
-option interp
-save v(cal_done) v(vdd) v(vrefh) v(vrefl) i(vdd) i(vrefh) i(vrefl)
-tran 0.1n %g
-let supply = -v(vdd) * i(vdd)
-let ladder = -v(vrefh) * i(vrefh) - v(vrefl) * i(vrefl)
-meas tran done find v(cal_done) at=%g
-meas tran supply_w avg supply from=%g to=%g
-meas tran ladder_w avg ladder from=%g to=%g
-.endc
-} $stop $start $start $stop $start $stop]
-
 set deck [bench::write_deck power {slice core registers} $body]
-set values [bench::run_batch $deck {done supply_w ladder_w}]
-if {[dict get $values done] < 0.8 * [bench::vdd]} {
-    error "CAL_DONE is not high when the average starts"
-}
+bench::start $deck 1u {v(cal_done) v(vdd) v(vrefh) v(vrefl) i(vdd) i(vrefh) i(vrefl)} 0.1n
+ngspipe::command $bench::session "option klu"
 
-set supply [expr {[dict get $values supply_w] * 1e3}]
-set ladder [expr {[dict get $values ladder_w] * 1e3}]
-puts [format "supply %.4f mW, ladder %.4f mW" $supply $ladder]
+# calibration, RESETN rising at 34 ns, checked up to the 64-cycle limit
+bench::await_cal_done 60 72
+bench::progress "calibration done"
+
+# With VIN held between taps 4 and 5 every cycle repeats exactly from the
+# second cycle after CAL_DONE on, so a few whole cycles give the average.
+# The window starts 1 ns before a rising edge, where every comparator is
+# reset and the supply current is quiet. Its two halves must agree, or the
+# macro has not settled. The ladder's power is counted and the reference
+# sources' is not.
+bench::advance $settle
+set start [expr {[bench::rising_edge $bench::cycle] - 1e-9}]
+set middle [expr {$start + $window / 2 * $period}]
+set stop [expr {$start + $window * $period}]
+bench::advance [expr {$window + 1}]
+
+set session $bench::session
+ngspipe::command $session "let supply = -v(vdd) * i(vdd)"
+ngspipe::command $session "let ladder = -v(vrefh) * i(vrefh) - v(vrefl) * i(vrefl)"
+set file [file join [bench::setting SIGNOFF_DIR] power.txt]
+ngspipe::command $session "wrdata $file supply ladder"
+lassign [measure::read_wrdata $file] time supply_w ladder_w
+set supply [measure::average $time $supply_w $start $stop]
+set ladder [measure::average $time $ladder_w $start $stop]
+set early [measure::average $time $supply_w $start $middle]
+set late [measure::average $time $supply_w $middle $stop]
+bench::finish
+
+if {abs($late - $early) > 0.005 * abs($supply)} {
+    error [format "supply power moves from %.4f to %.4f mW within the window" \
+        [expr {$early * 1e3}] [expr {$late * 1e3}]]
+}
+set supply [expr {$supply * 1e3}]
+set ladder [expr {$ladder * 1e3}]
+puts [format "supply %.4f mW (halves %.4f and %.4f), ladder %.4f mW, over %d cycles from %.1f ns" \
+    $supply [expr {$early * 1e3}] [expr {$late * 1e3}] $ladder $window [expr {$start * 1e9}]]
 bench::report total_mw [expr {$supply + $ladder}]
 bench::report_cpu

@@ -612,6 +612,49 @@ test expected-5 {missing or garbled input fails} -body {
         [catch {measure::expected_step {} {} 1e-4 {}}]
 } -result {1 1 1 1}
 
+# A 1 A spike 0.1 s wide each second, sampled densely on the spike
+set spike_time {}
+set spike_values {}
+for {set k 0} {$k < 4} {incr k} {
+    foreach {dt v} {0 0 0.45 0 0.5 1 0.55 0} {
+        lappend spike_time [expr {$k + $dt}]
+        lappend spike_values $v
+    }
+    for {set j 1} {$j <= 9} {incr j} {
+        lappend spike_time [expr {$k + 0.55 + $j * 0.001}]
+        lappend spike_values 0
+    }
+}
+lappend spike_time 4.0
+lappend spike_values 0
+
+test average-1 {a spike sampled densely weighs by its width, not its samples} -body {
+    list [near [measure::average $spike_time $spike_values 0 4] 0.05 1e-12] \
+        [near [measure::average $spike_time $spike_values 0.2 3.2] 0.05 1e-12]
+} -result {ok ok}
+
+test average-2 {a ramp averages to its middle, ends interpolated} -body {
+    near [measure::average {0 1 2} {0 2 4} 0.5 1.5] 2.0 1e-12
+} -result ok
+
+test average-3 {a repeated time is a step, whichever level comes first} -body {
+    list [near [measure::average {0 1 1 2} {0 0 1 1} 0 2] 0.5 1e-12] \
+        [near [measure::average {0 1 1 2} {1 1 0 0} 0 2] 0.5 1e-12]
+} -result {ok ok}
+
+test average-4 {a window outside the record or empty fails} -body {
+    list [catch {measure::average {0 1 2} {0 1 2} -1 1}] \
+        [catch {measure::average {0 1 2} {0 1 2} 1 3}] \
+        [catch {measure::average {0 1 2} {0 1 2} 1 1}]
+} -result {1 1 1}
+
+test average-5 {missing, garbled or falling samples fail} -body {
+    list [catch {measure::average {} {} 0 1}] \
+        [catch {measure::average {0 1} {0} 0 1}] \
+        [catch {measure::average {0 x 2} {0 1 2} 0 1}] \
+        [catch {measure::average {0 2 1} {0 1 2} 0 1}]
+} -result {1 1 1 1}
+
 # ============================================================================
 #  Simulator text output
 # ============================================================================

@@ -5,7 +5,7 @@
 namespace eval measure {
     namespace export number decision vote bracket threshold track both_sides farthest \
         worst_magnitude largest read_wrdata crossing clock_to_output \
-        parse_values settle_count vote_outcome expected_step
+        parse_values settle_count vote_outcome expected_step average
 }
 
 # ============================================================================
@@ -374,6 +374,49 @@ proc measure::clock_to_output {time clock output vdd direction t0} {
     }
     set change [crossing $time $output $half $direction $edge]
     return [expr {$change - $edge}]
+}
+
+# Time average over from..to of a sampled signal, by the trapezoid rule on
+# the samples as they lie, with the ends interpolated. Simulator time steps
+# crowd around fast edges, so a plain mean of the samples would weigh the
+# edges too much. Samples at a repeated time are taken in their order.
+proc measure::average {time values from to} {
+    set from [number $from "window start"]
+    set to [number $to "window end"]
+    if {$to <= $from} {
+        error "empty window $from..$to"
+    }
+    if {[llength $time] != [llength $values]} {
+        error "time and values differ in length"
+    }
+    if {[llength $time] < 2} {
+        error "record holds fewer than two samples"
+    }
+    set area 0.0
+    set previous_t {}
+    foreach t $time v $values {
+        set t [number $t "sample time"]
+        set v [number $v "sample value"]
+        if {$previous_t ne {}} {
+            if {$t < $previous_t} {
+                error "sample times fall at $t"
+            }
+            set lo [expr {max($previous_t, $from)}]
+            set hi [expr {min($t, $to)}]
+            if {$hi > $lo} {
+                set slope [expr {($v - $previous_v) / ($t - $previous_t)}]
+                set v_lo [expr {$previous_v + $slope * ($lo - $previous_t)}]
+                set v_hi [expr {$previous_v + $slope * ($hi - $previous_t)}]
+                set area [expr {$area + 0.5 * ($v_lo + $v_hi) * ($hi - $lo)}]
+            }
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    if {$from < [lindex $time 0] || $to > $previous_t} {
+        error "window $from..$to lies outside the record"
+    }
+    return [expr {$area / ($to - $from)}]
 }
 
 # ============================================================================
