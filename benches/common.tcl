@@ -523,6 +523,19 @@ proc bench::last_rising_before {t} {
     return [rising_edge [expr {int(floor(($t - $first_edge - 25e-12) / $period))}]]
 }
 
+# Time constant of the slow mode by which vin reaches one saved gate, from
+# the gate at the last three rising edges
+proc bench::gate_mode {vector} {
+    variable session
+    variable period
+    set last [last_rising_before [ngspipe::last $session time]]
+    set samples {}
+    foreach n {2 1 0} {
+        lappend samples [ngspipe::value_at $session $vector [expr {$last - $n * $period}]]
+    }
+    return [measure::decay_time $samples $period]
+}
+
 # Time constant of the slow mode by which VIN reaches the seven inp gates of
 # the macro, from their mean at the last three rising edges. VIN must have
 # moved in the low phase three cycles or more before, and the gates must

@@ -66,13 +66,7 @@ proc probe {v} {
 # 40 mV move that keeps every decision high
 move_input [expr {$volts + 0.02}]
 bench::advance 4
-set last [bench::last_rising_before [ngspipe::last $bench::session time]]
-set samples {}
-foreach n {2 1 0} {
-    lappend samples [ngspipe::value_at $bench::session v(xdut.inp) \
-        [expr {$last - $n * $period}]]
-}
-set tau [measure::decay_time $samples $period]
+set tau [bench::gate_mode v(xdut.inp)]
 puts [format "input mode time constant %.2f ns" [expr {$tau * 1e9}]]
 
 # ======================================================================
