@@ -5,65 +5,191 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set resolution 0.1e-3
+set drop       0.3e-3
 set nominal    1.6e-3
+set period     $bench::period
+set lead       [expr {$period / 2 - 0.1e-9}]
 set tap_volts  {1 0.74 7 0.86}
 
-# Threshold at the running code, tracked from a prediction one step on
-# from the last code: the lower edge of the band in which the comparator
-# alternates, always entered from below. The band keeps its width from
-# code to code, so the edge steps as the threshold does. A probe votes on
-# its second and third evaluations, so the one-step move of the first
-# probe of a code has settled.
-proc search {center} {
+# ======================================================================
+#  Decisions
+# ======================================================================
+
+# vin reaches the gates on a slow mode of 5 to 7 ns, longer than a cycle,
+# so a probe first holds its input until the move has settled to the
+# resolution on the measured mode. That is one evaluation after a step of
+# the resolution and three or four after a move to the next code.
+proc hold {v tolerance} {
+    global input tau period lead
+    set count [measure::settle_count [expr {$v - $input}] $tolerance $tau $period $lead]
+    ngspipe::alter $bench::session vin $v
+    set input $v
+    incr bench::probes
+    bench::advance [expr {$count - 1}]
+}
+
+# Near its threshold the comparator alternates, because each decision's
+# kick on the input filters favours the other one next time. A vote of
+# any of two settled evaluations finds the lower edge of that band, and
+# stops at the first high reading.
+proc vote {v} {
     global resolution
-    return [measure::track {bench::decide_vote any 3 vin q} $center $resolution 30 below]
+    hold $v $resolution
+    set decisions {}
+    set outcome {}
+    while {$outcome eq {}} {
+        bench::advance 1
+        lappend decisions [bench::level q]
+        set outcome [measure::vote_outcome any $decisions 2]
+    }
+    return $outcome
+}
+
+# One settled evaluation, for a coarse bracket
+proc decide {v} {
+    hold $v 0.1e-3
+    bench::advance 1
+    return [bench::level q]
+}
+
+# Threshold at the running code: the lower edge of the band, always
+# entered from below. From above the band reaches lower than from below,
+# so codes are walked upwards from -31 to +31, where every code's first
+# probe rises from the last one, and a probe that decides high is left by
+# drops of three resolution steps. A threshold out of the tracking range,
+# such as a carry that steps back, is bracketed in a wide window first.
+proc search {guess} {
+    global resolution drop
+    if {![catch {measure::track ::vote $guess $resolution 10 below $drop} found]} {
+        return $found
+    }
+    if {![string match "no * within *" $found]} {
+        error $found $::errorInfo
+    }
+    puts [format "no threshold near %.4f V, bracketed in a wide window" $guess]
+    lassign [measure::bracket ::decide [expr {$guess - 8e-3}] [expr {$guess + 8e-3}] \
+        0.4e-3 40] low high
+    return [measure::track ::vote $high $resolution 30 below $drop]
+}
+
+# ======================================================================
+#  Guesses
+# ======================================================================
+
+# Step expected at a code, from code - 1. Tap 1's positive codes follow
+# its negative codes of the same magnitude, which switch the same groups
+# on the other node, and tap 7 follows tap 1.
+proc reference_step {tap code} {
+    global measured_step
+    if {$tap == 1 && $code > 0 && [info exists measured_step(1,[expr {1 - $code}])]} {
+        return $measured_step(1,[expr {1 - $code}])
+    }
+    if {$tap != 1 && [info exists measured_step(1,$code)]} {
+        return $measured_step(1,$code)
+    }
+    return {}
+}
+
+proc expected_step {tap code} {
+    global measured_step nominal resolution
+    set recent {}
+    foreach earlier [list [expr {$code - 1}] [expr {$code - 2}]] {
+        if {[info exists measured_step($tap,$earlier)]} {
+            lappend recent [list $measured_step($tap,$earlier) [reference_step $tap $earlier]]
+        }
+    }
+    return [measure::expected_step $recent [reference_step $tap $code] $resolution $nominal]
+}
+
+# ======================================================================
+#  Walk over the codes
+# ======================================================================
+
+# Thresholds of codes -31 to +31 of the slice on tap k, in one transient
+proc walk {tap volts} {
+    global input tau measured_step resolution nominal
+    set deck [bench::write_deck step_tap$tap {slice} [bench::slice_fixture $tap]]
+    bench::start $deck 20u {v(q) v(xdut.inp)}
+    ngspipe::command $bench::session "option klu"
+    set input 0.8
+    bench::set_code 0
+    bench::advance 20
+
+    # input time constant from a 40 mV move that keeps every decision
+    set away [expr {$volts + ($input > $volts ? 0.02 : -0.02)}]
+    ngspipe::alter $bench::session vin $away
+    set input $away
+    bench::advance 4
+    set tau [bench::gate_mode v(xdut.inp)]
+
+    # full negative code, bracketed in a wide window
+    bench::set_code -31
+    set center [expr {$volts - 31 * $nominal}]
+    lassign [measure::bracket ::decide [expr {$center - 0.015}] [expr {$center + 0.015}] \
+        0.4e-3 40] low high
+    set found(-31) [search $high]
+
+    for {set code -30} {$code <= 31} {incr code} {
+        set previous [expr {$code - 1}]
+        set guess [expr {$found($previous) + [expected_step $tap $code]}]
+        bench::set_code $code
+        set found($code) [search [expr {$guess - $resolution}]]
+        set measured_step($tap,$code) [expr {$found($code) - $found($previous)}]
+    }
+    bench::finish
+
+    set thresholds {}
+    for {set code -31} {$code <= 31} {incr code} {
+        lappend thresholds $found($code)
+    }
+    return $thresholds
+}
+
+# Steps in mV, falling steps, and the range up and down from code 0, of
+# the 63 thresholds from code -31 on
+proc summary {thresholds} {
+    if {[llength $thresholds] != 63} {
+        error "[llength $thresholds] thresholds, not 63"
+    }
+    set steps {}
+    set falls 0
+    foreach low [lrange $thresholds 0 end-1] high [lrange $thresholds 1 end] {
+        set difference [expr {[measure::number $high threshold] - [measure::number $low threshold]}]
+        if {$difference <= 0} {
+            incr falls
+        }
+        lappend steps [expr {$difference * 1e3}]
+    }
+    set up [expr {([lindex $thresholds end] - [lindex $thresholds 31]) * 1e3}]
+    set down [expr {([lindex $thresholds 31] - [lindex $thresholds 0]) * 1e3}]
+    return [list $steps $falls $up $down]
+}
+
+# ======================================================================
+#  Bench
+# ======================================================================
+
+if {[info script] ne $::argv0} {
+    return
 }
 
 set steps {}
 set ranges {}
 set monotonic_errors 0
-
 foreach {tap volts} $tap_volts {
-    set deck [bench::write_deck step_tap$tap {slice} [bench::slice_fixture $tap]]
-    bench::start $deck 20u {v(q)}
-    bench::advance 20
-
-    # untrimmed threshold, found in a wide window
-    bench::set_code 0
-    set found(0) [search [measure::threshold {bench::decide_count 3 vin q} \
-        [expr {$volts - 0.01}] [expr {$volts + 0.01}] 1e-3 40]]
-
-    # walk out along each sign, predicting from the last step
-    foreach direction {1 -1} {
-        set last_step [expr {$direction * $nominal}]
-        for {set code $direction} {abs($code) <= 31} {incr code $direction} {
-            set previous [expr {$code - $direction}]
-            bench::set_code $code
-            set found($code) [search [expr {$found($previous) + $last_step}]]
-            set last_step [expr {$found($code) - $found($previous)}]
-        }
-    }
-    bench::finish
-
-    set tap_steps {}
-    for {set code -31} {$code < 31} {incr code} {
-        set step [expr {$found([expr {$code + 1}]) - $found($code)}]
-        if {$step <= 0} {
-            incr monotonic_errors
-        }
-        lappend tap_steps [expr {$step * 1e3}]
-    }
+    set thresholds [walk $tap $volts]
+    lassign [summary $thresholds] tap_steps falls up down
     lappend steps {*}$tap_steps
+    lappend ranges $up $down
+    incr monotonic_errors $falls
     set line {}
-    foreach step $tap_steps {
-        lappend line [format %.2f $step]
+    foreach difference $tap_steps {
+        lappend line [format %.2f $difference]
     }
     puts "tap $tap: steps from code -31 to +31 (mV): [join $line]"
-    set up   [expr {($found(31) - $found(0)) * 1e3}]
-    set down [expr {($found(0) - $found(-31)) * 1e3}]
-    lappend ranges $up $down
-    puts [format "tap %d: untrimmed %.3f mV from tap, range +%.2f / -%.2f mV" \
-        $tap [expr {($found(0) - $volts) * 1e3}] $up $down]
+    puts [format "tap %d: input time constant %.2f ns, untrimmed %.3f mV from tap,\
+        range +%.2f / -%.2f mV, %d probes so far" $tap [expr {$tau * 1e9}] \
+        [expr {([lindex $thresholds 31] - $volts) * 1e3}] $up $down $bench::probes]
 }
 
 bench::report min_mv [tcl::mathfunc::min {*}$steps]
