@@ -9,16 +9,16 @@ set drop       0.3e-3
 set nominal    1.6e-3
 set period     $bench::period
 set lead       [expr {$period / 2 - 0.1e-9}]
-set tap_volts  {1 0.74 7 0.86}
 
 # ======================================================================
 #  Decisions
 # ======================================================================
 
 # vin reaches the gates on a slow mode of 5 to 7 ns, longer than a cycle,
-# so a probe first holds its input until the move has settled to the
-# resolution on the measured mode. That is one evaluation after a step of
-# the resolution and three or four after a move to the next code.
+# so a probe first holds its input until the move has settled to twice the
+# resolution on the measured mode, and the vote's second reading to under
+# the resolution. That is one evaluation after a step of the resolution
+# and two or three after a move to the next code.
 proc hold {v tolerance} {
     global input tau period lead
     set count [measure::settle_count [expr {$v - $input}] $tolerance $tau $period $lead]
@@ -34,7 +34,7 @@ proc hold {v tolerance} {
 # stops at the first high reading.
 proc vote {v} {
     global resolution
-    hold $v $resolution
+    hold $v [expr {2 * $resolution}]
     set decisions {}
     set outcome {}
     while {$outcome eq {}} {
@@ -76,16 +76,13 @@ proc search {guess} {
 #  Guesses
 # ======================================================================
 
-# Step expected at a code, from code - 1. Tap 1's positive codes follow
-# its negative codes of the same magnitude, which switch the same groups
-# on the other node, and tap 7 follows tap 1.
+# Step expected at a code, from code - 1. Positive codes follow the
+# negative codes of the same magnitude, which switch the same groups on
+# the other node.
 proc reference_step {tap code} {
     global measured_step
-    if {$tap == 1 && $code > 0 && [info exists measured_step(1,[expr {1 - $code}])]} {
-        return $measured_step(1,[expr {1 - $code}])
-    }
-    if {$tap != 1 && [info exists measured_step(1,$code)]} {
-        return $measured_step(1,$code)
+    if {$code > 0 && [info exists measured_step($tap,[expr {1 - $code}])]} {
+        return $measured_step($tap,[expr {1 - $code}])
     }
     return {}
 }
@@ -173,28 +170,28 @@ if {[info script] ne $::argv0} {
     return
 }
 
-set steps {}
-set ranges {}
-set monotonic_errors 0
-foreach {tap volts} $tap_volts {
-    set thresholds [walk $tap $volts]
-    lassign [summary $thresholds] tap_steps falls up down
-    lappend steps {*}$tap_steps
-    lappend ranges $up $down
-    incr monotonic_errors $falls
-    set line {}
-    foreach difference $tap_steps {
-        lappend line [format %.2f $difference]
-    }
-    puts "tap $tap: steps from code -31 to +31 (mV): [join $line]"
-    puts [format "tap %d: input time constant %.2f ns, untrimmed %.3f mV from tap,\
-        range +%.2f / -%.2f mV, %d probes so far" $tap [expr {$tau * 1e9}] \
-        [expr {([lindex $thresholds 31] - $volts) * 1e3}] $up $down $bench::probes]
+# The two end taps are two benches, step on tap 1 and step_tap7 on tap 7
+set taps {1 0.74 7 0.86}
+if {[llength $argv] != 1 || ![dict exists $taps [lindex $argv 0]]} {
+    error "usage: tclsh benches/step.tcl TAP, with TAP 1 or 7"
 }
+set tap [lindex $argv 0]
+set volts [dict get $taps $tap]
+
+set thresholds [walk $tap $volts]
+lassign [summary $thresholds] steps falls up down
+set line {}
+foreach difference $steps {
+    lappend line [format %.2f $difference]
+}
+puts "tap $tap: steps from code -31 to +31 (mV): [join $line]"
+puts [format "tap %d: input time constant %.2f ns, untrimmed %.3f mV from tap,\
+    range +%.2f / -%.2f mV" $tap [expr {$tau * 1e9}] \
+    [expr {([lindex $thresholds 31] - $volts) * 1e3}] $up $down]
 
 bench::report min_mv [tcl::mathfunc::min {*}$steps]
 bench::report max_mv [tcl::mathfunc::max {*}$steps]
-bench::report range_mv [tcl::mathfunc::min {*}$ranges]
-bench::report monotonic_errors $monotonic_errors
+bench::report range_mv [expr {min($up, $down)}]
+bench::report monotonic_errors $falls
 bench::report probes $bench::probes
 bench::report_cpu
