@@ -48,9 +48,13 @@ proc move_input {v} {
     set input $v
 }
 
+# Counts are rounded up to even. Inside the band where the comparator
+# alternates, the even evaluations after a move agree with each other, so
+# the search and the rest at the overdrive read the same phase.
 proc hold_for {v tolerance} {
     global input tau period lead
-    return [measure::settle_count [expr {$v - $input}] $tolerance $tau $period $lead]
+    set count [measure::settle_count [expr {$v - $input}] $tolerance $tau $period $lead]
+    return [expr {$count + $count % 2}]
 }
 
 proc probe {v} {
