@@ -436,3 +436,66 @@ against 60 ns). The cause and the fix are in section 4.
 The first macro run of this revision took 1329 s of CPU at tt, over the
 10 minutes of one run. The kit's driver cells held most of the devices.
 Section 7 gives the fix.
+
+8.21 Clock to output on the extracted slice
+-------------------------------------------
+
+clock_to_output was met on the schematic at ss_cold (1.94 ns, delay bench)
+but the extracted slice gave 2.37 ns against 2.3 ns (``signoff sim
+signoff/ravtrimflash.toml delay --corner ss_cold``), 0.43 ns more from the
+drawn wiring. At ss_cold on the 0.74 V tap the replica ran out of headroom
+(section 2), so the tail ran at the current that its 0.42/0.15 um switch
+and 0.84/0.15 um current fingers allow. The attempts are listed below.
+
+1. Resized comparator of this revision (stacked tail, lvt regeneration
+   and latch): 1.94 ns on the schematic and 2.37 ns extracted at ss_cold.
+2. A replica mirror of three pfet fingers in place of four, which brings
+   the replica back into regulation at ss_cold: 1.94 ns on the schematic
+   at ss_cold (scratch run), no gain, and less current at tt. Not kept.
+3. Tail fingers of 0.63/0.15 um (switch) and 1.26/0.15 um (current), with
+   the tail row of the layout re-placed for them: 1.68 ns on the schematic
+   and 2.22 ns extracted at ss_cold. Kept. The level then regulates at
+   ss_cold (1.114 V), and the startup bench gave 41.4 ns on the schematic
+   at ss_cold against 37.6 ns before.
+
+8.22 Operating threshold against the calibrated one
+---------------------------------------------------
+
+The threshold bench at tt gave operating thresholds 1.1 mV to 2.0 mV below
+the taps on the nominal devices, and the operating threshold minus the
+calibrated residual was -0.7 mV to -2.4 mV (``signoff sim ... threshold
+--corner tt --samples 0``, schematic slice). Every comparator's gates
+take a common-mode kick at every evaluation and give it back through the
+filter resistors. inp gives it to the shared vin node, where seven kicks
+meet the 1 kOhm source, and inn to its tap, which the ladder's capacitor
+holds still, so at the next evaluation inp still holds more of the kick
+than inn. A 7 kOhm res_high_po in each tap line, ahead of the slice,
+makes the two paths alike. In a scratch run with the resistor in the
+slice's tap switches the errors were all +0.23 mV and the difference at
+most 0.80 mV. With the resistor in the core, ahead of the replica too,
+and the extracted slice, the same bench gave errors of -0.33 mV to
+-0.98 mV and a difference of at most 0.52 mV. The difference stays above
+the 0.4 mV target and is listed.
+
+8.23 Ripple bench read unsettled probes
+---------------------------------------
+
+The ripple bench at ss_cold gave shifts of 5.0 mV to 5.5 mV against 3 mV
+(``signoff sim ... ripple --corner ss_cold``). Each probe was read at the
+second evaluation after the input moved, while the slice's input settles
+with about 4.5 ns, so the quiet threshold, searched over 120 mV, was off
+by up to several mV. Each probe is now read at the fourth evaluation, and
+the same runs gave 1.48 mV at ss_cold, 1.90 mV at tt and 2.98 mV at ff_hot
+(phase 0 deg). A mirror of three fingers had given 1.24 mV with the old
+reading. It was not kept, because with settled probes it gave 2.65 mV at
+tt and 3.02 mV at ff_hot.
+
+8.24 Planted circuit fault behind the drawn slice
+-------------------------------------------------
+
+The first planted circuit fault turned one complement-line buffer into an
+inverter in the slice's schematic. Once the benches simulate the
+extracted slice, a schematic change inside the slice no longer reaches
+the rows, and the same change drawn in the layout broke its routing. The
+circuit fault is therefore planted in tail_bias, which is not drawn: a
+reference resistor of twice its length.
