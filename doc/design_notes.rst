@@ -496,6 +496,12 @@ tt and 3.02 mV at ff_hot.
 The first planted circuit fault turned one complement-line buffer into an
 inverter in the slice's schematic. Once the benches simulate the
 extracted slice, a schematic change inside the slice no longer reaches
-the rows, and the same change drawn in the layout broke its routing. The
-circuit fault is therefore planted in tail_bias, which is not drawn: a
-reference resistor of twice its length.
+the rows, and the same change drawn in the layout broke its routing.
+Faults in blocks that are not drawn were tried next. A reference resistor
+of twice its length left bias_startup met at ss_cold (38.3 ns) and made
+the delay bench stop without a figure, because the comparator no longer
+reversed its decision within one evaluation. A ladder unit 1.5 times its
+length made the forced bench stop when its search window grew past its
+preset level. Neither counts as a catch. The planted circuit fault is
+therefore CODE bit 5 registered from comparator 4, which the macro bench
+counts as wrong codes between tap 5 and tap 6.
