@@ -124,7 +124,7 @@ Term                                                   Size (mV)     Source
 residual after the search, half a step with centring   up to 1.0     step bench, largest step / 2
 input noise, 3 sigma of the .noise estimate            about 0.7     noise bench, 0.22 mV rms at tt
 ladder mismatch                                        0.35          res_high_po body matching
-operating minus calibrated threshold                   @DELTA@       threshold bench print
+operating minus calibrated threshold                   up to 0.52    threshold bench print at tt
 =====================================================  ============  =======================================
 
 The noise line is an estimate, because ngspice's devices are silent in a
@@ -155,7 +155,9 @@ over a cycle, so the ff_hot level stays within 1 % of its mean.
 
 VIN reaches the seven gates on a slow mode of 8.1 ns at tt and 9.9 ns at
 ss_cold (macro bench), and every gate is within 1 mV of a 100 mV step
-@SETTLE@. The plan asks for 1.5 ns. The mode is set by the filter
+36.7 ns (ff_hot), 38.9 ns (tt) and 50.1 ns (ss_cold) after it (``signoff
+sim ... macro --corner CORNER``, extracted slice at ff_hot, schematic at
+tt and ss_cold). The plan asks for 1.5 ns. The mode is set by the filter
 (9 kOhm and 0.39 pF, 3.7 ns) together with the 1 kOhm source and the
 seven filter capacitors on the shared VIN node.
 
@@ -209,7 +211,8 @@ ff_hot     3.04                 -5.90 to +3.79         4.38
 Both measured sigmas lie below the hand budget, which takes the
 smallest gain from each regeneration pair to the input.
 
-@CROSSINGS@
+The corner crossings (``make crossings``) were not run on this revision
+and are listed in signoff/pending.
 
 7. CPU budget
 =============

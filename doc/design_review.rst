@@ -8,9 +8,10 @@ ravtrimflash design review findings
 The plan was reviewed before any circuit existed, by working concrete
 cases through it. Each finding below names the failing case, its
 severity, the fix taken and the test or run that covers it. The state
-column says what the current schematic shows. Every figure here comes
-from the schematic, in the whole ``signoff run`` of 2026-12-25 that the
-README's results table also reports.
+column says what the current circuit shows, on the extracted slice
+unless it says otherwise, from single-bench runs (``signoff sim
+signoff/ravtrimflash.toml BENCH --corner CORNER``) of this revision. The
+README gives the figures of the CI run.
 
 The findings of the first review are listed in the following table.
 
@@ -32,8 +33,9 @@ The findings of the first review are listed in the following table.
      - Tail gate driven from a threshold-referenced bias, hand table of
        Id/gm and node capacitances before sizing (design notes, section 2).
      - step bench, both end taps, three corners
-     - open: 0.84 to 1.94 mV at tt and 1.12 to 2.22 mV at ff_hot, no
-       value at ss_cold, listed in signoff/pending
+     - open: the threshold-referenced bias holds, but on the extracted
+       slice the steps on tap 1 run from 0.90 to 1.87 mV at tt, 0.94 to
+       1.44 mV at ss_cold and 1.08 to 2.42 mV at ff_hot, listed
    * - DR2
      - Raw offset sigma about 8.5 mV with a 1 um2 input pair.
      - high
@@ -48,9 +50,10 @@ The findings of the first review are listed in the following table.
      - Identical input_filter on INP and INN of every slice, 9.5 kOhm and
        0.39 pF, sized from the kick charge.
      - threshold bench with all seven comparators on the shared VIN
-     - partly covered: 2.30 mV at tt and 2.48 mV at ff_hot, no value at
-       ss_cold; the print of the operating threshold minus the calibrated
-       residual is not built and is listed
+     - partly covered: 0.98 mV of threshold error at tt on the nominal
+       devices; the operating threshold minus the calibrated residual is
+       printed, 0.52 mV at tt against 0.4 mV after 7 kOhm tap resistors
+       (design notes, section 8.22), listed
    * - DR4
      - First CODE word after CAL_DONE came from the calibration
        configuration.
@@ -68,8 +71,8 @@ The findings of the first review are listed in the following table.
        co-simulated through d_cosim, and the macro bench places VIN at
        every tap plus and minus 3 mV.
      - threshold and macro benches; planted pipeline slip
-     - covered by the benches; the planted fault is not built and is
-       listed
+     - covered by the benches; the planted logic fault is not built and
+       is listed
    * - DR6
      - Benches read the first evaluation after an operating point.
      - medium
@@ -83,15 +86,15 @@ The findings of the first review are listed in the following table.
      - Narrow search windows, continuous transients, one ngspice process
        per search.
      - CPU per bench from the sign-off run, in the README
-     - open: 166 core-minutes in all, but three benches take over 10
-       minutes a run when run side by side, listed
+     - partly: see DR18
    * - DR8
      - Alternate cycles see opposite ripple phases.
      - medium
      - The ripple bench reads the threshold on both alternate cycles and
        reports the larger shift.
      - ripple bench, four phases, three corners
-     - covered: 0.73 mV at tt and 1.05 mV at ff_hot, no value at ss_cold
+     - covered: 1.71 mV at ss_cold, 1.85 mV at tt and 2.27 mV at ff_hot
+       (phases 0 and 180 deg)
    * - DR9
      - A filtered trim rail could still be settling when the MSB is judged.
      - medium
@@ -186,7 +189,7 @@ revision, and the README gives the figures of the CI run.
        cross-coupled pairs, precharge and latch, 2/0.35 um pair fingers;
        the schematic is sized for 1.8 ns at ss_cold.
      - delay bench at codes 0 and +-31, three corners
-     - @DR14@
+     - met on the extracted slice at ss_cold, 2.22 ns (1.68 ns on the schematic); section 8.21 of the design notes
    * - DR15
      - The step-spread budget left out the node capacitance, and the
        product of its terms exceeded the window.
@@ -195,7 +198,7 @@ revision, and the README gives the figures of the CI run.
        input-device currents and the node capacitance (design notes,
        section 2).
      - hand table; step bench on both end taps at three corners
-     - @DR15@
+     - open: the hand table gives a corner and tap product of 1.53, and the extracted slice misses the step rows (listed)
    * - DR16
      - Switched tail gates pull a shared bias down at every clock edge.
      - high
@@ -203,7 +206,7 @@ revision, and the README gives the figures of the CI run.
        replica and a 5 x 5 um MIM, and only the pfet mirror gate (pbias)
        is shared, decoupled to vdd.
      - startup bench with a clocked comparator on the replica level
-     - @DR16@
+     - covered: the level moves by at most 1.61 % peak to peak over a cycle at ff_hot, bias_startup met
    * - DR17
      - The first CODE word is wrong when VIN sits near an end tap
        through calibration.
@@ -214,7 +217,7 @@ revision, and the README gives the figures of the CI run.
      - macro bench (calibration at tap 7 + 3 mV) and macro_low bench
        (calibration restarted by a RESETN pulse at tap 1 - 3 mV), first
        word and CAL_DONE cycle at three corners
-     - @DR17@
+     - fixed: first word right and CAL_DONE on cycle 60 at every corner run (README)
    * - DR18
      - The CI budget exceeded its cap and the measured run times.
      - medium
@@ -222,28 +225,28 @@ revision, and the README gives the figures of the CI run.
        simulated as one device; the macro run is split into an upper and
        a lower run.
      - CPU table of the CI run in the README
-     - @DR18@
+     - partly: the macro runs take 7 to 9 CPU-minutes, but the threshold bench takes about 17 (listed)
    * - DR19
      - Tail current read per device, so the target had no bias point.
      - medium
      - At least 120 uA of tail current (60 uA a device) on every tap at
        ss_cold; the hand table prints both currents.
      - hand table, both end taps, three corners
-     - @DR19@
+     - met: at least 197 uA of tail current at ss_cold (hand table)
    * - DR20
      - Seven full-size replicas would take 0.72 mW.
      - medium
      - Replicas of one finger each, carrying twice the reference
        current.
      - power bench
-     - @DR20@
+     - open: the seven replicas take 0.34 mW at tt, and power is listed
    * - DR21
      - The replica's decoupling charges too slowly for bias_startup.
      - high
      - Level capacitor cut from 7 x 7 um to 5 x 5 um, with one clocked
        comparator on the replica in the start-up bench.
      - startup bench with 20 ns and 10 us ramps at three corners
-     - @DR21@
+     - met: 22.3 ns (tt), 41.4 ns (ss_cold) and 47.1 ns (ff_hot) against 60 ns
 
 4. Cases of the second review
 =============================
@@ -264,18 +267,18 @@ Their state on this revision is given in the following table.
        sign's bank holds the residual within half a step during the
        search. The threshold budget in the design notes has a noise
        line from the noise bench's .noise estimate.
-     - @DR10@
+     - fixed: majority of seven and centring unit in the logic, noise line in the budget (design notes, section 3)
    * - DR11
      - Threshold-referenced bias (Vgs/R with an lvt reference device),
        whose current rises about 1.4 times from ss_cold to ff_hot, with
        its start-up row bias_startup.
-     - @DR11@
+     - fixed for the bias (bias_startup met at every corner); the step rows it feeds are still open and listed
    * - DR12
      - The drawn slice's extracted netlist is simulated at codes 0, 1,
        30 and 31 of both signs at every corner, with the untrimmed
        offset, in the slice's own configuration.
-     - @DR12@
+     - built: the slice configuration runs the trim bench at every corner; its step and range rows miss at some corners and are listed
    * - DR13
      - X and Y drive the lower NMOS of each NAND stack, and the forced
        bench searches each threshold after both previous decisions.
-     - @DR13@
+     - fixed for the latch (0.22 mV at tt); latch_memory still misses at ss_cold and ff_hot from the input kick, listed
