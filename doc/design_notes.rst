@@ -51,7 +51,7 @@ The step follows Vos = 2 dC / (2 Cpq + Cx) x Id/gm. The table below is
 printed by ``tclsh scripts/hand_table.tcl`` from operating points of the
 schematic at the start of regeneration, with the sign-off corners' model
 files (ss with high and ff with low resistors). Ir is the reference
-current, Id one input device's current and It the tail's. Cx is given at
+current, Id the current of one side of the input pair and It the tail's. Cx is given at
 code 0 and with X's word at 31, and Cy with X's word at 31, so Cx 0 is
 half of the constant sum. Con and Coff are one unit on and off. The step
 column applies the equation to one unit. Currents are in uA,
@@ -60,35 +60,37 @@ capacitances in fF, voltages in V and steps in mV.
 .. code-block:: text
 
    corner     tap  Ir uA  Id uA  It uA  Id/gm    Vs  level    Cpq   Cx 0  Cx 31  Cy 31    Con   Coff   step
-   ss_cold   0.74   10.2   88.6  177.3  0.059 0.036  1.371  17.84  76.04 108.80  42.88  1.502  0.448  2.224
-   ss_cold   0.86   11.5  110.8  221.6  0.065 0.124  0.948  21.60  78.04 111.07  44.79  1.502  0.448  2.263
-   tt        0.74   13.2  125.5  251.0  0.074 0.070  1.020  16.74  78.28 112.02  44.47  1.511  0.426  2.893
-   tt        0.86   13.5  132.8  265.5  0.077 0.168  0.885  17.96  79.24 113.06  45.40  1.511  0.426  2.900
-   ff_hot    0.74   15.3  150.3  300.5  0.089 0.110  0.902  15.64  86.20 122.30  51.20  1.519  0.412  3.338
-   ff_hot    0.86   15.5  153.5  307.0  0.090 0.210  0.835  16.28  86.87 123.02  51.85  1.519  0.412  3.332
+   ss_cold   0.74   11.1   98.7  197.5  0.061 0.030  1.113  15.98  71.30 104.25  38.04  1.502  0.448  2.497
+   ss_cold   0.86   11.6  113.0  226.0  0.066 0.122  0.900  20.04  73.40 106.60  40.09  1.502  0.448  2.439
+   tt        0.74   13.5  129.0  258.0  0.075 0.069  0.898  14.80  73.45 107.37  39.57  1.511  0.426  3.172
+   tt        0.86   13.6  134.2  268.4  0.077 0.167  0.835  16.10  74.41 108.41  40.51  1.511  0.426  3.147
+   ff_hot    0.74   15.5  152.6  305.1  0.089 0.109  0.819  13.71  81.35 117.83  46.25  1.519  0.412  3.627
+   ff_hot    0.86   15.5  154.6  309.3  0.090 0.210  0.784  14.36  82.01 118.57  46.88  1.519  0.412  3.605
 
-The tail carries at least 177 uA on every tap at ss_cold, against the
-120 uA that the plan asks for. At ss_cold on the 0.74 V tap the replica
-cannot carry twice the reference current with its input finger on the tap,
-so the level rises to the mirror's limit (1.371 V) and the tail runs at
-its largest current there.
+The table is for the tail fingers of 0.63/0.15 um and 1.26/0.15 um
+(section 8.21). The tail carries at least 197 uA on every tap at ss_cold,
+against the 120 uA that the plan asks for, and the replica regulates on
+every tap at every corner. With the first fingers of this revision
+(0.42/0.15 um and 0.84/0.15 um) the replica could not carry its current
+at ss_cold on the 0.74 V tap, its level rose to the mirror's limit
+(1.371 V) and the tail ran at 177 uA.
 
 The step spread is the product of three terms, as the plan's budget
 counts it:
 
-* Corner term, 3.338 / 2.224 = 1.50 at the 0.74 V tap. Id/gm alone moves
-  1.51 times from ss_cold to ff_hot. The node load moves the other way
-  (2 Cpq + Cx 0 is 111.7 fF at ss_cold and 117.5 fF at ff_hot, 0.95), and
+* Corner term, 3.627 / 2.497 = 1.45 at the 0.74 V tap. Id/gm alone moves
+  1.46 times from ss_cold to ff_hot. The node load moves the other way
+  (2 Cpq + Cx 0 is 103.3 fF at ss_cold and 108.8 fF at ff_hot, 0.95), and
   the unit's on-minus-off capacitance moves by 1.05.
-* Tap term, at most 2.263 / 2.224 = 1.02 (ss_cold), because the replica
+* Tap term, at most 2.497 / 2.439 = 1.02 (ss_cold), because the replica
   holds the current per device nearly equal on both end taps.
 * Code term. The constant sum holds the node load, so the table gives no
   code term. The step bench measures what remains.
 
-The product of the corner and tap terms is 1.53 against the plan's 1.52,
-so the code term has no room. The step bench's figures at the three
-corners are in the README. Cpq is largest at ss_cold on the 0.86 V tap
-(21.6 fF against 17.8 fF on the 0.74 V tap). There the source of the
+The product of the corner and tap terms is 1.49 against the plan's 1.52,
+so the code term has almost no room. The step benches' figures at the
+three corners are in the README. Cpq is largest at ss_cold on the 0.86 V
+tap (20.0 fF against 16.0 fF on the 0.74 V tap). There the source of the
 pair sits highest above VSS and the input devices are furthest into
 saturation, which moves their gate-to-drain and junction charge. That
 cause was read from the operating points and not isolated by a run.
@@ -148,7 +150,9 @@ difference of two nearly equal currents. A 5 x 5 um capacitor gave
 28.1 ns, 50.9 ns and 37.6 ns in the same runs. At ff_hot vdd - pbias
 takes 47.1 ns either way. In the steady state of those runs the level
 moves by 0.37 % (ss_cold), 0.79 % (tt) and 1.61 % (ff_hot) peak to peak
-over a cycle, so the ff_hot level stays within 1 % of its mean.
+over a cycle, so the ff_hot level stays within 1 % of its mean. With the
+wider tail fingers of section 8.21 the same bench gave 22.3 ns at tt,
+41.4 ns at ss_cold and 47.1 ns at ff_hot.
 
 5. Input network and kick
 =========================
