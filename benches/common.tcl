@@ -401,15 +401,16 @@ proc bench::ivlng {} {
 # The whole macro with its logic: supply, references, clock through 50
 # Ohm with 50 ps edges, vin through 1 kOhm.
 proc bench::macro_fixture {supply resetn vin} {
+    return "[macro_sources $supply $resetn]\n[macro_instances $vin][logic_block [names dec 7]]"
+}
+
+# Supply, references, clock and reset, the same in both macro fixtures
+proc bench::macro_sources {supply resetn} {
     variable period
     variable first_edge
     set half [expr {$period / 2}]
-    set tx [names tx 35]
-    set ty [names ty 35]
-    return [string map [list @SUPPLY@ $supply @RESETN@ $resetn @VIN@ $vin \
-        @EDGE@ $first_edge @HIGH@ [expr {$half - 50e-12}] @PERIOD@ $period \
-        @TX@ $tx @TY@ $ty @CX@ [names cx 7] @CY@ [names cy 7]] {
-* supply
+    return [string map [list @SUPPLY@ $supply @RESETN@ $resetn \
+        @EDGE@ $first_edge @HIGH@ [expr {$half - 50e-12}] @PERIOD@ $period] {* supply
 @SUPPLY@
 
 * references, clock and reset
@@ -418,8 +419,13 @@ Vrefl vrefl 0 0.72
 Vclk clks 0 pulse(0 {vdd} @EDGE@ 50p 50p @HIGH@ @PERIOD@)
 Rclk clks clk 50
 @RESETN@
+}]
+}
 
-* input source
+# Input source, core and registers, the same in both macro fixtures
+proc bench::macro_instances {vin} {
+    return [string map [list @VIN@ $vin @TX@ [names tx 35] @TY@ [names ty 35] \
+        @CX@ [names cx 7] @CY@ [names cy 7]] {* input source
 @VIN@
 Rin vins vin 1k
 
@@ -430,7 +436,7 @@ Xcore vin vrefh vrefl clkc cal
 + q0 q1 q2 q3 q4 q5 q6 vdd 0 core
 Xreg clk clkc resetn code_enable q0 q1 q2 q3 q4 q5 q6
 + dec0 dec1 dec2 dec3 dec4 dec5 dec6 code0 code1 code2 code3 code4 code5 code6 vdd 0 registers
-}][logic_block [names dec 7]]
+}]
 }
 
 # ======================================================================
@@ -443,9 +449,6 @@ Xreg clk clkc resetn code_enable q0 q1 q2 q3 q4 q5 q6
 # and instance line are those of macro_fixture, so a mismatch sample with
 # the same seed draws the same devices.
 proc bench::frozen_fixture {supply vin levels} {
-    variable period
-    variable first_edge
-    set half [expr {$period / 2}]
     set sources {}
     foreach node [concat [names tx 35] [names ty 35] [names cx 7] [names cy 7]] {
         if {![dict exists $levels $node]} {
@@ -457,35 +460,12 @@ proc bench::frozen_fixture {supply vin levels} {
         }
         append sources "V$node $node 0 [expr {$level ? {{vdd}} : 0}]\n"
     }
-    return [string map [list @SUPPLY@ $supply @VIN@ $vin @SOURCES@ $sources \
-        @EDGE@ $first_edge @HIGH@ [expr {$half - 50e-12}] @PERIOD@ $period \
-        @TX@ [names tx 35] @TY@ [names ty 35] @CX@ [names cx 7] @CY@ [names cy 7]] {
-* supply
-@SUPPLY@
-
-* references, clock and reset
-Vrefh vrefh 0 0.88
-Vrefl vrefl 0 0.72
-Vclk clks 0 pulse(0 {vdd} @EDGE@ 50p 50p @HIGH@ @PERIOD@)
-Rclk clks clk 50
-Vresetn resetn 0 {vdd}
-
+    return "[macro_sources $supply {Vresetn resetn 0 {vdd}}]
 * held logic levels
 Vcal cal 0 {vdd}
 Vcode_enable code_enable 0 0
-@SOURCES@
-* input source
-@VIN@
-Rin vins vin 1k
-
-Xcore vin vrefh vrefl clkc cal
-+ @TX@
-+ @TY@
-+ @CX@ @CY@
-+ q0 q1 q2 q3 q4 q5 q6 vdd 0 core
-Xreg clk clkc resetn code_enable q0 q1 q2 q3 q4 q5 q6
-+ dec0 dec1 dec2 dec3 dec4 dec5 dec6 code0 code1 code2 code3 code4 code5 code6 vdd 0 registers
-}]
+$sources
+[macro_instances $vin]"
 }
 
 # ======================================================================
