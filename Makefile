@@ -16,7 +16,7 @@ rtl:
 test: rtl
 	tclsh tests/all.tcl
 
-main: rtl
+main: rtl layout
 	tclsh scripts/main.tcl
 
 sim: rtl layout

@@ -143,37 +143,47 @@ scripts/cpu_table.tcl`.
 
 ## 4 Use
 
-Two commands do all the set-up on a fresh machine of the project's kind
-(ngspice 45 with its Icarus bridge, Icarus Verilog, tclsh with tcllib,
-the SKY130 kit under `PDK_ROOT` and `signoff`):
+The project needs ngspice 45 with its Icarus bridge, Icarus Verilog,
+Magic, tclsh with tcllib, the SKY130 kit under `PDK_ROOT` and `signoff`.
+The following commands build, test and run the macro:
 
 ```
+make layout  # draws the slice in Magic and extracts it (build/layout)
+make test    # tcltest tests of the measurement library, the fixtures and the co-simulated logic
 make main    # the whole macro at typical: trim words, CAL_DONE's cycle and the codes
-make test    # tcltest tests of the measurement procedures and the co-simulated logic
 ```
 
 `make sim BENCH=step CORNER=ss_cold` runs one bench at one corner while
-designing, and `make signoff` runs the whole sign-off.
+designing, `make signoff` runs the whole sign-off, and `make crossings`
+runs the short benches at the corner crossings outside CI.
 
 ## 5 Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace, which
-is installed on the machine and is not part of the repository. `signoff run
-signoff/ravtrimflash.toml` runs every bench at the typical, slow-cold and
-fast-hot corners, with fixed-seed mismatch where a row asks for it, and holds
-each figure to the specification's limits, which are copied unchanged into
-`signoff/ravtrimflash.limits.toml`. Its last line is the verdict. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the list of open items in `signoff/pending`, which CI prints.
+is installed on the machine and is not part of the repository. Two
+configurations are signed off. `signoff/ravtrimflash_slice.toml` (kind
+analog) holds the drawn comparator slice to DRC, LVS and extraction, its
+trim step and range on the extracted netlist at three corners, and a
+planted layout fault. `signoff/ravtrimflash.toml` runs every bench of the
+macro at the typical, slow-cold and fast-hot corners, with fixed-seed
+mismatch where a row asks for it, on the extracted slice, and holds each
+figure to the specification's limits, which are copied unchanged into
+`signoff/ravtrimflash.limits.toml`. The last line of each run is its
+verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the list of open items in `signoff/pending`,
+which CI prints.
 
 ## 6 Repository
+
+The repository's folders are listed in the following table.
 
 | Folder | Contents |
 |---|---|
 | spice/ | analog blocks, one subcircuit a file |
+| layout/ | Magic scripts that draw and extract the comparator slice |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | benches/ | Tcl benches driving ngspice, and plain decks |
-| scripts/ | build, run and table scripts, and the measurement library in scripts/lib |
-| tests/ | tcltest files, and their inputs in tests/cases |
-| signoff/ | configuration, locked limits and open items |
-| doc/ | design notes and design review |
+| scripts/ | build, run and table scripts, netlist generators in scripts/gen, the measurement library in scripts/lib |
+| tests/ | tcltest files, their inputs in tests/cases, planted faults in tests/faults |
+| signoff/ | configurations, locked limits and open items |
+| doc/ | design notes, design review, and the layout picture with its script |
