@@ -512,3 +512,36 @@ length made the forced bench stop when its search window grew past its
 preset level. Neither counts as a catch. The planted circuit fault is
 therefore CODE bit 5 registered from comparator 4, which the macro bench
 counts as wrong codes between tap 5 and tap 6.
+
+8.25 First word at ss_cold
+--------------------------
+
+In the CI run the upper macro run at ss_cold read CODE[6] = 0 in the
+first CODE word after calibration with VIN at tap 7 + 3 mV, the case of
+DR17, while every later word and the lower run were right. Single-bench
+runs of the macro at ss_cold before the tap resistors, the wider tail and
+the extracted slice gave no wrong code. The cause is not traced yet. The
+likely one is the handover. At CAL release the seven filter capacitors,
+charged to their taps, pull VIN down, and at ss_cold VIN recovers with
+about 10 ns, while the handover is a fixed count of cycles. The row is
+listed.
+
+8.26 Residual search against an alternating comparator
+------------------------------------------------------
+
+In the CI run the threshold bench stopped at ff_hot on its third mismatch
+sample. Its residual search in the frozen-word deck reads one decision a
+probe, and channel 1 decided high at a lower shift and low at a higher
+one, because near its threshold it alternates (section 5). The operating
+thresholds of that run were all within 0.98 mV. The search needs a vote of
+decisions, as the step bench has. The row is listed.
+
+8.27 Delay overdrive inside the alternation band
+------------------------------------------------
+
+In the CI run the delay bench stopped at tt and ff_hot with the wider
+tail on the extracted slice. It sets the input 1 mV past a threshold found
+from single readings, and there the comparator still alternated, so the
+decision before the timed one was not the expected one. The overdrive
+must be taken from the edges of the band, found with votes. ss_cold gave
+2.22 ns. The row is listed.

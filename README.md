@@ -65,81 +65,81 @@ The macro's ports are listed in the following table.
 
 ## 3 Results
 
-All figures below come from the schematic (hand-written SPICE with
-estimated wire loads, kit devices, logic co-simulated where a row needs
-it). None comes from a layout or from the model, which do not exist yet.
-They were made by one whole `signoff run signoff/ravtrimflash.toml` on
-2026-12-25, the command that CI runs, and each bench's own log lies in
-`build/signoff/ravtrimflash/spec/BENCH/CORNER/command.log`. "none" means
-that the run gave no value, because at ss_cold the comparators do not
-regenerate (design notes, section 4.10).
+The figures below come from the CI run of @CIRUN@: `.ci/run` on a clean
+clone of an otherwise quiet 8-core machine, which runs `signoff run
+signoff/ravtrimflash_slice.toml` and then `signoff run
+signoff/ravtrimflash.toml`. Each bench's log lies in
+`build/signoff/CONFIG/spec/BENCH/CORNER/command.log`. Every bench that
+holds a comparator simulates the extracted slice (the project's own
+Magic extraction of `layout/slice.tcl`, with merged parallel devices), so
+those figures are marked extracted. The ladder, bias, tap resistors,
+registers and start-up deck are schematic, because only the slice is
+drawn. No figure comes from the model, which is not built yet. "stop"
+means that the bench stopped without a figure at that corner.
 
 The results against the specification's rows are listed in the
 following table.
 
-| Row | Limit | tt | ss_cold | ff_hot | State |
-|---|---|---|---|---|---|
-| function_typical (wrong codes) | 0 | 0 | | | met |
-| function_corners (wrong codes) | 0 | 0 | 15 | 0 | open |
-| cal_done_cycles | at most 64 | 61 | 61 | 61 | met |
-| threshold_error (mV, 3 samples) | at most 3 | 2.30 | none | 2.48 | open |
-| forced_offset (mV) | at most 3 | 2.08 | none | 1.73 | open |
-| clock_to_output (ns, schematic) | at most 2.3 | 2.34 | none | 2.07 | open |
-| ripple_shift (mV, four phases) | at most 3 | 0.73 | none | 1.05 | open |
-| power (mW) | at most 1.2 | 0.555 | | | met |
-| trim_step_min (mV) | at least 1.17 | 0.84 | none | 1.12 | open |
-| trim_step_max (mV) | at most 2.0 | 1.94 | none | 2.22 | open |
-| trim_range (mV) | at least 36 | 38.2 | none | 46.2 | open |
-| trim_monotonic (errors) | 0 | 0 | none | 0 | open |
-| raw_offset_sigma (mV, 30 samples) | at most 6 | 3.87 | | | met |
-| input_noise (mV rms, estimate from .noise, stretch) | at most 0.8 | 0.29 | 0.12 | 0.37 | met |
-| bias_startup (ns, own row) | at most 100 | 41.7 | 55.3 | 35.5 | met |
-| latch_memory (mV, own row) | at most 1 | 0.34 | none | 0.03 | open |
-| model_agreement, logic_bench, logic_reset, flow rows | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | Source | State |
+|---|---|---|---|---|---|---|
+| function_typical (wrong codes) | 0 | 0 | | | extracted | met |
+| function_corners (wrong codes) | 0 | 0 | 1 | 0 | extracted | open |
+| cal_done_cycles | at most 64 | 60 | 60 | 60 | extracted | met |
+| threshold_error (mV, 3 samples) | at most 3 | 0.98 | 0.80 | 2.02, stop | extracted | open |
+| forced_offset (mV) | at most 3 | 0.92 | 1.80 | 0.95 | extracted | met |
+| clock_to_output (ns) | at most 2.3 | stop | 2.22 | stop | extracted | open |
+| ripple_shift (mV, four phases) | at most 3 | 1.85 | 1.71 | 2.27 | extracted | met |
+| power (mW) | at most 1.2 | 1.33 | | | extracted | open |
+| trim_step_min (mV, tap 1) | at least 1.17 | 0.90 | 0.94 | 1.08 | extracted | open |
+| trim_step_max (mV, tap 1) | at most 2.0 | 1.87 | 1.44 | 2.42 | extracted | open |
+| trim_range (mV, tap 1) | at least 36 | 38.5 | 32.1 | 42.6 | extracted | open |
+| trim_monotonic (errors, tap 1) | 0 | 0 | 0 | 0 | extracted | met |
+| raw_offset_sigma (mV, 30 samples) | at most 6 | 2.63 | | | extracted | met |
+| input_noise (mV rms, .noise estimate, stretch) | at most 0.8 | 0.22 | 0.17 | 0.27 | schematic | met |
+| bias_startup (ns) | at most 60 | 22.3 | 41.4 | 47.1 | schematic | met |
+| model_agreement, logic_bench, logic_reset, flow rows | | | | | | not built |
 
-The trim step at the three corners, from the same run, is given in the
-following table. The smallest step lies at the ends of the range, where
-the on-bank loads the node most, and the largest at codes -1 to +1.
+The project's own rows are listed in the following table.
 
-| Corner | Smallest step (mV) | Largest step (mV) | Range, smaller sign (mV) |
-|---|---|---|---|
-| tt | 0.84 | 1.94 | 38.2 |
-| ss_cold | none | none | none |
-| ff_hot | 1.12 | 2.22 | 46.2 |
+| Row | Limit | tt | ss_cold | ff_hot | Source | State |
+|---|---|---|---|---|---|---|
+| latch_memory (mV) | at most 1 | 0.22 | 2.5 | 1.5 | extracted | open |
+| function_lower_taps (wrong codes) | 0 | 0 | 0 | 0 | extracted | met |
+| cal_done_cycles_restart | at most 64 | 60 | 60 | 60 | extracted | met |
+| trim_step_min_tap7 (mV) | at least 1.17 | 1.37 | 1.20 | 1.65 | extracted | met |
+| trim_step_max_tap7 (mV) | at most 2.0 | 2.11 | 1.65 | 2.46 | extracted | open |
+| trim_range_tap7 (mV) | at least 36 | 50.3 | 40.8 | 55.9 | extracted | met |
+| trim_monotonic_tap7 (errors) | 0 | 0 | 0 | 0 | extracted | met |
+| slice trim_step_min (mV, both end taps) | at least 1.17 | 1.2 | 1.0 | 1.35 | extracted | open |
+| slice trim_step_max (mV, both end taps) | at most 2.0 | 2.05 | 1.6 | 2.5 | extracted | open |
+| slice trim_range (mV, both end taps) | at least 36 | 38.75 | 32.25 | 42.55 | extracted | open |
+| slice_decision (wrong decisions) | 0 | 0 | 0 | 0 | extracted | met |
 
+Further figures of the same run: the operating threshold minus the
+calibrated residual is 0.42 to 0.80 mV at tt and ss_cold and up to
+1.64 mV at ff_hot (threshold bench), and every gate is within 1 mV of a
+100 mV step 41.7 ns (tt), 54.5 ns (ss_cold) and 36.4 ns (ff_hot) after it
+(macro bench). The drawn slice measures 114 x 24.6 um (2799 um2). The
+core is not drawn; from the slice, the ladder's and the supply's MIM
+capacitors and the other blocks it is estimated at about 0.04 mm2.
 Every open row, and every part not built yet, is listed with its reason
-in `signoff/pending`.
+in `signoff/pending`. The slice's layout is shown in `doc/slice_layout.png`.
 
 ### 3.1 CPU time
 
 The CPU time of each bench in the same run is given in the following
-table, against the budget of the plan (under 180 core-minutes in all, no
-run over 10 minutes). Each Tcl bench prints the CPU seconds of itself and
-of its ngspice processes. The start-up bench is a plain deck and prints
-none. signoff ran eight benches side by side on eight cores, which made
-each run slower than alone (the threshold bench took 9.2 minutes alone
-at tt and 12 to 14 minutes here).
+table (``tclsh scripts/cpu_table.tcl``). Each Tcl bench prints the CPU
+seconds of itself and of its ngspice processes; a run that stopped or a
+plain deck prints none and is counted in the last column. signoff ran
+the benches side by side on the eight cores.
 
-| Bench | Runs | Largest run (min) | Total (min) | Runs without a figure |
-|---|---|---|---|---|
-| delay | 3 | 1.1 | 2.1 | 1 |
-| forced | 3 | 2.6 | 5.2 | 1 |
-| macro | 3 | 12.2 | 34.5 | 0 |
-| noise | 3 | 0.1 | 0.3 | 0 |
-| offset | 30 | 0.5 | 12.2 | 0 |
-| power | 1 | 5.6 | 5.6 | 0 |
-| ripple | 12 | 1.1 | 8.6 | 4 |
-| startup | 3 | 0.0 | 0.0 | 3 |
-| step | 3 | 11.5 | 22.2 | 1 |
-| threshold | 9 | 14.0 | 75.4 | 3 |
-| all | | | 166.0 | |
+@CPUTABLE@
 
-The total is within 180 core-minutes, but the macro, step and threshold
-benches exceed 10 minutes a run, which is listed. The run took 39 minutes
-of wall time. Four ss_cold ripple runs hung in a timestep crawl and were
-stopped by hand after about 24 minutes, and the ripple bench's time-out
-now stops such a run after 9. The table is printed by `tclsh
-scripts/cpu_table.tcl`.
+The whole `.ci/run` took @WALL@ of wall time, and the machine used at
+most @MEM@ of memory. The threshold runs (up to 23.4 minutes), the upper
+macro run at ss_cold (10.9 minutes) and none other exceed the budget of
+10 CPU-minutes a run, and the whole sign-off exceeds 30 minutes of wall
+time; both are listed.
 
 ## 4 Use
 
