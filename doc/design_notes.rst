@@ -541,7 +541,8 @@ decisions, as the step bench has. The row is listed.
 
 In the CI run the delay bench stopped at tt and ff_hot with the wider
 tail on the extracted slice. It sets the input 1 mV past a threshold found
-from single readings, and there the comparator still alternated, so the
-decision before the timed one was not the expected one. The overdrive
+from single readings, and there the comparator still alternated, so its
+check that the input decides the expected way before the timed
+evaluation failed (code 0 at tt, code +31 at ff_hot). The overdrive
 must be taken from the edges of the band, found with votes. ss_cold gave
 2.22 ns. The row is listed.
