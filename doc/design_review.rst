@@ -189,7 +189,7 @@ revision, and the README gives the figures of the CI run.
        cross-coupled pairs, precharge and latch, 2/0.35 um pair fingers;
        the schematic is sized for 1.8 ns at ss_cold.
      - delay bench at codes 0 and +-31, three corners
-     - met on the extracted slice at ss_cold, 2.22 ns (1.68 ns on the schematic); section 8.21 of the design notes
+     - open: 2.22 ns at ss_cold on the extracted slice (1.68 ns on the schematic, section 8.21 of the design notes), but at tt and ff_hot the delay bench stopped in the CI run (section 8.27), listed
    * - DR15
      - The step-spread budget left out the node capacitance, and the
        product of its terms exceeded the window.
@@ -217,7 +217,7 @@ revision, and the README gives the figures of the CI run.
      - macro bench (calibration at tap 7 + 3 mV) and macro_low bench
        (calibration restarted by a RESETN pulse at tap 1 - 3 mV), first
        word and CAL_DONE cycle at three corners
-     - fixed: first word right and CAL_DONE on cycle 60 at every corner run (README)
+     - open: CAL_DONE on cycle 60 everywhere and the lower run right at every corner, but in the CI run the first word after calibration at tap 7 + 3 mV read CODE[6] = 0 at ss_cold (design notes, section 8.25), listed
    * - DR18
      - The CI budget exceeded its cap and the measured run times.
      - medium
@@ -225,7 +225,7 @@ revision, and the README gives the figures of the CI run.
        simulated as one device; the macro run is split into an upper and
        a lower run.
      - CPU table of the CI run in the README
-     - partly: the macro runs take 7 to 9 CPU-minutes, but the threshold bench takes about 17 (listed)
+     - partly: in the CI run the threshold runs took up to 23.4 CPU-minutes and the upper macro run up to 10.9, and the whole run took over 30 minutes (README), listed
    * - DR19
      - Tail current read per device, so the target had no bias point.
      - medium
@@ -281,4 +281,4 @@ Their state on this revision is given in the following table.
    * - DR13
      - X and Y drive the lower NMOS of each NAND stack, and the forced
        bench searches each threshold after both previous decisions.
-     - fixed for the latch (0.22 mV at tt); latch_memory still misses at ss_cold and ff_hot from the input kick, listed
+     - fixed for the latch (0.22 mV at tt); latch_memory still misses at ss_cold (2.5 mV) and ff_hot (1.5 mV) from the input kick, listed
