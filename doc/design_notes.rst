@@ -41,8 +41,9 @@ line_buf_N, written by ``scripts/gen/line_driver.tcl``).
 Each input reaches its gate through a transmission gate and an
 input_filter of about 9 kOhm and 0.39 pF. INP takes VIN in operation and
 the tap in calibration. INN takes the tap through an identical, always-on
-switch. The ladder's taps carry two 30 x 30 um MIM units each (about
-3.6 pF), cut from 43.6 pF in the first circuit.
+switch. Each tap reaches its slice through a 7 kOhm res_high_po in the
+core (section 8.22). The ladder's taps carry two 30 x 30 um MIM units each
+(about 3.6 pF), cut from 43.6 pF in the first circuit.
 
 2. Trim step sizing
 ===================
