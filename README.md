@@ -65,7 +65,7 @@ The macro's ports are listed in the following table.
 
 ## 3 Results
 
-The figures below come from the CI run of @CIRUN@: `.ci/run` on a clean
+The figures below come from the CI run of 2026-12-25 on commit ea1664e: `.ci/run` on a clean
 clone of an otherwise quiet 8-core machine, which runs `signoff run
 signoff/ravtrimflash_slice.toml` and then `signoff run
 signoff/ravtrimflash.toml`. Each bench's log lies in
@@ -103,7 +103,7 @@ The project's own rows are listed in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
-| latch_memory (mV) | at most 1 | 0.22 | 2.5 | 1.5 | extracted | open |
+| latch_memory (mV) | at most 1 | 0.22 | 2.47 | 1.53 | extracted | open |
 | function_lower_taps (wrong codes) | 0 | 0 | 0 | 0 | extracted | met |
 | cal_done_cycles_restart | at most 64 | 60 | 60 | 60 | extracted | met |
 | trim_step_min_tap7 (mV) | at least 1.17 | 1.37 | 1.20 | 1.65 | extracted | met |
@@ -133,13 +133,36 @@ seconds of itself and of its ngspice processes; a run that stopped or a
 plain deck prints none and is counted in the last column. signoff ran
 the benches side by side on the eight cores.
 
-@CPUTABLE@
+| Bench | Runs | Largest run (min) | Total (min) | Runs without a figure |
+|---|---|---|---|---|
+| delay | 3 | 3.7 | 3.7 | 2 |
+| forced | 3 | 5.2 | 14.8 | 0 |
+| macro | 3 | 11.2 | 32.0 | 0 |
+| macro_low | 3 | 8.3 | 24.2 | 0 |
+| noise | 3 | 0.4 | 1.1 | 0 |
+| offset | 30 | 0.7 | 16.8 | 0 |
+| power | 1 | 5.1 | 5.1 | 0 |
+| ripple | 12 | 2.8 | 29.7 | 0 |
+| startup | 3 | 0.9 | 2.4 | 0 |
+| step | 3 | 6.1 | 15.4 | 0 |
+| step_tap7 | 3 | 10.8 | 19.5 | 0 |
+| threshold | 9 | 26.1 | 193.7 | 1 |
+| all | | | 358.5 | |
 
-The whole `.ci/run` took @WALL@ of wall time, and the machine used at
-most @MEM@ of memory. The threshold runs (up to 23.4 minutes), the upper
-macro run at ss_cold (10.9 minutes) and none other exceed the budget of
-10 CPU-minutes a run, and the whole sign-off exceeds 30 minutes of wall
-time; both are listed.
+The slice's configuration added the trim bench, 3 runs of at most 5.5
+minutes and 15.9 minutes in all, and its plain decision deck, which
+prints no CPU time.
+
+The whole `.ci/run` took 68 minutes of wall time. The machine used at
+most 6.8 GB of memory, sampled every 20 s during the earlier run named
+below. The threshold runs (up to 26.1 minutes), the
+upper macro run (up to 11.2 minutes) and the tap 7 step run at ss_cold
+(10.8 minutes) exceed the budget of 10 CPU-minutes a run, and the whole
+sign-off exceeds 30 minutes of wall time; both are listed. An earlier CI
+run of the same circuit and benches (commit 352633e) ended in SIGNOFF
+FAIL, because function_corners, threshold_error and clock_to_output were
+not yet on the list; it took 61 minutes and its figures differed from
+these by at most 0.04 mV.
 
 ## 4 Use
 
