@@ -503,24 +503,10 @@ proc bench::last_rising_before {t} {
     return [rising_edge [expr {int(floor(($t - $first_edge - 25e-12) / $period))}]]
 }
 
-# Time constant of the slow mode by which vin reaches one saved gate, from
-# the gate at the last three rising edges
-proc bench::gate_mode {vector} {
-    variable session
-    variable period
-    set last [last_rising_before [ngspipe::last $session time]]
-    set samples {}
-    foreach n {2 1 0} {
-        lappend samples [ngspipe::value_at $session $vector [expr {$last - $n * $period}]]
-    }
-    return [measure::decay_time $samples $period]
-}
-
-# Time constant of the slow mode by which VIN reaches the seven inp gates of
-# the macro, from their mean at the last three rising edges. VIN must have
-# moved in the low phase three cycles or more before, and the gates must
-# be saved.
-proc bench::input_mode {} {
+# Time constant of the slow mode by which vin reaches the saved gates, from
+# their mean at the last three rising edges. VIN must have moved in the low
+# phase three cycles or more before.
+proc bench::gate_mode {vectors} {
     variable session
     variable period
     set last [last_rising_before [ngspipe::last $session time]]
@@ -528,10 +514,19 @@ proc bench::input_mode {} {
     foreach n {2 1 0} {
         set t [expr {$last - $n * $period}]
         set sum 0.0
-        for {set k 0} {$k < 7} {incr k} {
-            set sum [expr {$sum + [ngspipe::value_at $session v(xcore.xs$k.inp) $t]}]
+        foreach vector $vectors {
+            set sum [expr {$sum + [ngspipe::value_at $session $vector $t]}]
         }
-        lappend means [expr {$sum / 7}]
+        lappend means [expr {$sum / [llength $vectors]}]
     }
     return [measure::decay_time $means $period]
+}
+
+# The same for the seven inp gates of the macro
+proc bench::input_mode {} {
+    set vectors {}
+    for {set k 0} {$k < 7} {incr k} {
+        lappend vectors v(xcore.xs$k.inp)
+    }
+    return [gate_mode $vectors]
 }

@@ -261,63 +261,59 @@ if {$mode eq "lower"} {
     set rise [measure::crossing $time_axis $wave_of(resetn) $half rise $fall]
 }
 set errors 0
-set cycles {}
 
-foreach rise [list $rise] volts [list $first_vin] until [list $run_end] {
-    set done [measure::crossing $time_axis $wave_of(cal_done) $half rise $rise]
-    set enable [measure::crossing $time_axis $wave_of(code_enable) $half rise $rise]
-    lappend cycles [falling_edges_between $rise $done]
-    puts [format "calibration at VIN %.3f V: CAL_DONE on cycle %d" \
-        $volts [lindex $cycles end]]
+set done [measure::crossing $time_axis $wave_of(cal_done) $half rise $rise]
+set enable [measure::crossing $time_axis $wave_of(code_enable) $half rise $rise]
+set cycles [falling_edges_between $rise $done]
+puts [format "calibration at VIN %.3f V: CAL_DONE on cycle %d" $first_vin $cycles]
 
-    # first CODE word, registered on the rising edge between code_enable
-    # and CAL_DONE and read in the low phase after it
-    set edges {}
-    for {set n 0} {[bench::rising_edge $n] < $done} {incr n} {
-        if {[bench::rising_edge $n] > $enable} {
-            lappend edges [bench::rising_edge $n]
-        }
+# first CODE word, registered on the rising edge between code_enable
+# and CAL_DONE and read in the low phase after it
+set edges {}
+for {set n 0} {[bench::rising_edge $n] < $done} {incr n} {
+    if {[bench::rising_edge $n] > $enable} {
+        lappend edges [bench::rising_edge $n]
     }
-    if {[llength $edges] != 1} {
+}
+if {[llength $edges] != 1} {
+    incr errors
+    puts "[llength $edges] rising edges between code_enable and CAL_DONE"
+} else {
+    set word [word_at [expr {[lindex $edges 0] + 0.75 * $period}]]
+    set expected [expected_word $first_vin]
+    if {$word ne $expected} {
         incr errors
-        puts "[llength $edges] rising edges between code_enable and CAL_DONE"
+        puts "first code at VIN $first_vin V: $word, expected $expected"
     } else {
-        set word [word_at [expr {[lindex $edges 0] + 0.75 * $period}]]
-        set expected [expected_word $volts]
-        if {$word ne $expected} {
-            incr errors
-            puts "first code at VIN $volts V: $word, expected $expected"
-        } else {
-            puts "first code at VIN $volts V: $word"
-        }
+        puts "first code at VIN $first_vin V: $word"
     }
+}
 
-    # trim and centring bits, at every saved point until RESETN falls
-    set first [index_from $done]
-    set last [expr {[index_from $until] - 1}]
-    foreach side {x y} {
-        for {set k 0} {$k < 7} {incr k} {
-            set trim($side,$k) 0
-            for {set bit 0} {$bit < 5} {incr bit} {
-                set level [held_level v(t$side[expr {5 * $k + $bit}]) $first $last]
-                if {$level < 0} {
-                    incr errors
-                    puts "channel $k: trim bit t$side[expr {5 * $k + $bit}] moves or is unknown after CAL_DONE"
-                } else {
-                    incr trim($side,$k) [expr {$level << $bit}]
-                }
-            }
-            set level [held_level v(c$side$k) $first $last]
-            if {$level != 0} {
+# trim and centring bits, at every saved point until RESETN falls
+set first [index_from $done]
+set last [expr {[index_from $run_end] - 1}]
+foreach side {x y} {
+    for {set k 0} {$k < 7} {incr k} {
+        set trim($side,$k) 0
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set level [held_level v(t$side[expr {5 * $k + $bit}]) $first $last]
+            if {$level < 0} {
                 incr errors
-                puts "channel $k: centring bit c$side$k is not held low after CAL_DONE"
+                puts "channel $k: trim bit t$side[expr {5 * $k + $bit}] moves or is unknown after CAL_DONE"
+            } else {
+                incr trim($side,$k) [expr {$level << $bit}]
             }
         }
+        set level [held_level v(c$side$k) $first $last]
+        if {$level != 0} {
+            incr errors
+            puts "channel $k: centring bit c$side$k is not held low after CAL_DONE"
+        }
     }
-    for {set k 0} {$k < 7} {incr k} {
-        puts [format "channel %d, forced %+3.0f mV: trim x %2d, y %2d" $k \
-            [expr {[lindex $forced $k] * 1e3}] $trim(x,$k) $trim(y,$k)]
-    }
+}
+for {set k 0} {$k < 7} {incr k} {
+    puts [format "channel %d, forced %+3.0f mV: trim x %2d, y %2d" $k \
+        [expr {[lindex $forced $k] * 1e3}] $trim(x,$k) $trim(y,$k)]
 }
 
 # codes, each read one cycle after its hold
@@ -353,7 +349,7 @@ if {$mode eq "upper"} {
 bench::finish
 
 bench::report function_errors $errors
-bench::report cal_cycles [measure::largest $cycles]
+bench::report cal_cycles $cycles
 if {$mode eq "upper"} {
     bench::report settle_ns [measure::largest $settle]
 }
