@@ -15,17 +15,25 @@ set worst      {}
 
 # The input network settles with a slow mode of several ns, so the input
 # cannot cross the threshold between two evaluations. The input therefore
-# rests 1 mV past the threshold, and the evaluation before the timed one
-# runs two codes away, where the threshold lies on the other side of the
-# input, so the latch must toggle. At code +31 only a falling output can
-# be timed this way and at code -31 only a rising one. Tap 1 has the least
-# headroom. One transient serves every case, and code 0 is searched once
-# for both of its edges.
+# rests 1 mV past the threshold, and the two evaluations before the timed
+# one run three codes away, where the threshold lies on the other side of
+# the input, so the latch must toggle. At code +31 only a falling output
+# can be timed this way and at code -31 only a rising one. Tap 1 has the
+# least headroom. One transient serves every case.
+#
+# Near its threshold the comparator alternates, because each decision's
+# kick on the input filter favours the other one next time (about 1 mV
+# wide at tt). The threshold of a timed evaluation is therefore the edge
+# of that band which its own history sets: after low decisions the lowest
+# input at which any high decision shows, after high decisions the lowest
+# input at which every decision is high. Each case searches the edge of
+# its direction with a vote of six decisions a probe.
 set cases {
-    0   4e-3  {-2 fall 2 rise}
-    31  12e-3 {29 fall}
-    -31 12e-3 {-29 rise}
+    0   4e-3  {-3 fall 3 rise}
+    31  12e-3 {28 fall}
+    -31 12e-3 {-28 rise}
 }
+set votes 6
 
 set deck [bench::write_deck delay {} [bench::slice_fixture $tap]]
 bench::start $deck 3u {v(q) v(clkin) v(xdut.inp)} 20p
@@ -48,22 +56,24 @@ proc move_input {v} {
     set input $v
 }
 
-# Counts are rounded up to even. Inside the band where the comparator
-# alternates, the even evaluations after a move agree with each other, so
-# the search and the rest at the overdrive read the same phase.
 proc hold_for {v tolerance} {
     global input tau period lead
-    set count [measure::settle_count [expr {$v - $input}] $tolerance $tau $period $lead]
-    return [expr {$count + $count % 2}]
+    return [measure::settle_count [expr {$v - $input}] $tolerance $tau $period $lead]
 }
 
-proc probe {v} {
-    global resolution
+# Band edge probe: any decision high (rise) or every decision high (fall)
+proc probe {rule v} {
+    global resolution votes
     set count [hold_for $v [expr {$resolution / 2}]]
     move_input $v
     incr bench::probes
     bench::advance $count
-    return [bench::level v(q)]
+    set decisions {}
+    for {set i 0} {$i < $votes} {incr i} {
+        bench::advance 1
+        lappend decisions [bench::level v(q)]
+    }
+    return [measure::vote $rule $decisions]
 }
 
 # Time constant from the gate at the second to fourth rising edges after a
@@ -80,24 +90,23 @@ puts [format "input mode time constant %.2f ns" [expr {$tau * 1e9}]]
 foreach {code window edges} $cases {
     bench::set_code $code
     set center [expr {$volts + $code * 1.3e-3}]
-    set threshold [measure::threshold probe \
-        [expr {$center - $window}] [expr {$center + $window}] $resolution 40]
-
     foreach {toggle direction} $edges {
         set target [expr {$direction eq "rise"}]
-        set v [expr {$threshold + ($target ? $overdrive : -$overdrive)}]
+        set rule [expr {$target ? "any" : "all"}]
+        set edge [measure::threshold [list probe $rule] \
+            [expr {$center - $window}] [expr {$center + $window}] $resolution 40]
+        set v [expr {$edge + ($target ? $overdrive : -$overdrive)}]
         set count [hold_for $v [expr {$overdrive / 100}]]
         move_input $v
         bench::advance $count
-        if {[bench::level v(q)] != $target} {
-            error "code $code: no $direction decision at 1 mV overdrive"
-        }
 
-        # one evaluation at the toggle code for the opposite decision
+        # two evaluations at the toggle code for the opposite decision
         bench::set_code $toggle
-        bench::advance 1
-        if {[bench::level v(q)] == $target} {
-            error "code $toggle did not reverse the decision before the $direction edge"
+        for {set i 0} {$i < 2} {incr i} {
+            bench::advance 1
+            if {[bench::level v(q)] == $target} {
+                error "code $toggle did not reverse the decision before the $direction edge"
+            }
         }
 
         # timed evaluation at the code under test
@@ -108,8 +117,8 @@ foreach {code window edges} $cases {
         ngspipe::command $bench::session "wrdata $file v(clkin) v(q)"
         lassign [measure::read_wrdata $file] time clock output
         set delay [measure::clock_to_output $time $clock $output $vdd $direction $start]
-        puts [format "code %+d after code %+d, output %s, threshold %.4f V, held %d: %.3f ns" \
-            $code $toggle $direction $threshold $count [expr {$delay * 1e9}]]
+        puts [format "code %+d after code %+d, output %s, band edge %.5f V, held %d: %.3f ns" \
+            $code $toggle $direction $edge $count [expr {$delay * 1e9}]]
         lappend worst [expr {$delay * 1e9}]
     }
 }
