@@ -156,12 +156,17 @@ proc residual_decisions {shifts} {
     return $answers
 }
 
-# windows around each operating error
+# Windows around each operating error. Near its residual the comparator
+# alternates from one evaluation to the next (about 1 mV wide at tt), and
+# the fourth evaluation of a fresh transient can then fall with a rising
+# shift. Each window reaches 2 mV either side, so that both its ends lie
+# outside that band and decide low and high; the bisection then returns a
+# point inside the band, as the operating search does.
 set lows {}
 set highs {}
 foreach error $errors {
-    lappend lows [expr {($error - 0.75) * 1e-3}]
-    lappend highs [expr {($error + 0.75) * 1e-3}]
+    lappend lows [expr {($error - 2.0) * 1e-3}]
+    lappend highs [expr {($error + 2.0) * 1e-3}]
 }
 set residuals [measure::thresholds residual_decisions $lows $highs 0.1e-3 20]
 bench::progress "residuals done"
