@@ -21,7 +21,7 @@ module calibration (
   localparam int CHANNELS        = 7;
   localparam int BITS            = 5;
   localparam int VOTES           = 7;
-  localparam int HANDOVER_CYCLES = 8;
+  localparam int HANDOVER_CYCLES = 12;
   localparam int SLOT_BITS       = $clog2(HANDOVER_CYCLES > VOTES + 1 ?
                                           HANDOVER_CYCLES : VOTES + 1);
 

@@ -20,11 +20,11 @@ source [file join $root scripts lib measure.tcl]
 set expected_words {13 -5 31 -31 0 -2 19}
 
 # Falling edges from the RESETN rise: synchroniser 2, settling 1, sign 8,
-# five SAR bits of 8, freeze 1 and handover 8
+# five SAR bits of 8, freeze 1 and handover 12
 set search_cycle      11
 set cal_fall_cycle    52
-set code_enable_cycle 59
-set cal_done_cycle    60
+set code_enable_cycle 63
+set cal_done_cycle    64
 
 # ============================================================================
 #  Co-simulation
