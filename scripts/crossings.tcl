@@ -11,16 +11,17 @@ set benches {delay forced noise startup}
 set out_dir [file join build crossings]
 file mkdir $out_dir
 
-# One process per bench, its corners one after another, because a bench's
-# run folder is emptied at every run
+# One process per bench, its corners one after another, each run in a
+# folder of its own, and every run's output in the bench's log
 set jobs {}
 foreach bench $benches {
     set log [file join $out_dir $bench.log]
     set script {}
     foreach corner $corners {
-        lappend script "signoff sim $config $bench --corner $corner"
+        set folder [file join $out_dir $bench $corner]
+        lappend script "signoff sim $config $bench --corner $corner --out $folder"
     }
-    lappend jobs [open |[list sh -c "[join $script { ; }] > $log 2>&1"] r]
+    lappend jobs [open |[list sh -c "( [join $script { ; }] ) > $log 2>&1"] r]
 }
 foreach job $jobs {
     read $job
