@@ -51,8 +51,8 @@ core (section 8.22). The ladder's taps carry two 30 x 30 um MIM units each
 The step follows Vos = 2 dC / (2 Cpq + Cx) x Id/gm. The table below is
 printed by ``tclsh scripts/hand_table.tcl`` from operating points of the
 schematic at the start of regeneration, with the sign-off corners' model
-files (ss with high and ff with low resistors). Ir is the reference
-current, Id the current of one side of the input pair and It the tail's. Cx is given at
+files (ss with high and ff with low resistors). Irep is the current of
+the slice's replica (twice the loop current of tail_bias), Id the current of one side of the input pair and It the tail's. Cx is given at
 code 0 and with X's word at 31, and Cy with X's word at 31, so Cx 0 is
 half of the constant sum. Con and Coff are one unit on and off. The step
 column applies the equation to one unit. Currents are in uA,
@@ -60,7 +60,7 @@ capacitances in fF, voltages in V and steps in mV.
 
 .. code-block:: text
 
-   corner     tap  Ir uA  Id uA  It uA  Id/gm    Vs  level    Cpq   Cx 0  Cx 31  Cy 31    Con   Coff   step
+   corner     tap Irep uA  Id uA  It uA  Id/gm    Vs  level    Cpq   Cx 0  Cx 31  Cy 31    Con   Coff   step
    ss_cold   0.74   11.1   98.7  197.5  0.061 0.030  1.113  15.98  71.30 104.25  38.04  1.502  0.448  2.497
    ss_cold   0.86   11.6  113.0  226.0  0.066 0.122  0.900  20.04  73.40 106.60  40.09  1.502  0.448  2.439
    tt        0.74   13.5  129.0  258.0  0.075 0.069  0.898  14.80  73.45 107.37  39.57  1.511  0.426  3.172
@@ -71,7 +71,9 @@ capacitances in fF, voltages in V and steps in mV.
 The table is for the tail fingers of 0.63/0.15 um and 1.26/0.15 um
 (section 8.21). The tail carries at least 197 uA on every tap at ss_cold,
 against the 120 uA that the plan asks for, and the replica regulates on
-every tap at every corner. With the first fingers of this revision
+every tap at every corner. At tt the seven replicas draw 7 x 13.5 uA from
+1.8 V, 0.17 mW against the plan's 0.2 mW. An earlier reading of 0.34 mW
+counted the replica current twice. With the first fingers of this revision
 (0.42/0.15 um and 0.84/0.15 um) the replica could not carry its current
 at ss_cold on the 0.74 V tap, its level rose to the mirror's limit
 (1.371 V) and the tail ran at 177 uA.

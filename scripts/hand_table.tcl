@@ -173,7 +173,7 @@ alter cy 1e-6
 }
 
 puts [format "%-8s %5s %6s %6s %6s %6s %5s %6s %6s %6s %6s %6s %6s %6s %6s" \
-    corner tap "Ir uA" "Id uA" "It uA" Id/gm Vs "level" Cpq "Cx 0" "Cx 31" "Cy 31" Con Coff step]
+    corner tap "Irep uA" "Id uA" "It uA" Id/gm Vs "level" Cpq "Cx 0" "Cx 31" "Cy 31" Con Coff step]
 foreach {corner process vdd temp passive} $corners {
     foreach tap {0.74 0.86} {
         set v [run_point ${corner}_$tap $process $vdd $temp $passive $tap]
