@@ -36,7 +36,7 @@ set cases {
 set votes 6
 
 set deck [bench::write_deck delay {} [bench::slice_fixture $tap]]
-bench::start $deck 3u {v(q) v(clkin) v(xdut.inp)} 20p
+bench::start $deck 10u {v(q) v(clkin) v(xdut.inp)} 20p
 ngspipe::command $bench::session "option klu"
 set input 0.8
 bench::set_code 0

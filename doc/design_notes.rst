@@ -139,7 +139,7 @@ calibrated term is the largest, and it is the subject of section 5.
 4. Bias and start-up
 ====================
 
-pbias is decoupled to VDD by a 10 x 10 um MIM, so the mirror's gate
+pbias is decoupled to VDD by a 7 x 7 um MIM (section 8.29), so the mirror's gate
 follows supply ripple and each replica's current stays flat. Each level
 is decoupled to VSS by a 5 x 5 um MIM. The startup bench holds the bias,
 one replica on the 0.74 V tap and one clocked strongarm, and measures the
@@ -155,7 +155,8 @@ takes 47.1 ns either way. In the steady state of those runs the level
 moves by 0.37 % (ss_cold), 0.79 % (tt) and 1.61 % (ff_hot) peak to peak
 over a cycle, so the ff_hot level stays within 1 % of its mean. With the
 wider tail fingers of section 8.21 the same bench gave 22.3 ns at tt,
-41.4 ns at ss_cold and 47.1 ns at ff_hot.
+41.4 ns at ss_cold and 47.1 ns at ff_hot. With the 7 x 7 um plate on pbias of section 8.29 it
+gave 21.0 ns at tt, 22.0 ns at ss_cold and 29.7 ns at ff_hot.
 
 5. Input network and kick
 =========================
@@ -526,8 +527,17 @@ runs of the macro at ss_cold before the tap resistors, the wider tail and
 the extracted slice gave no wrong code. The cause is not traced yet. The
 likely one is the handover. At CAL release the seven filter capacitors,
 charged to their taps, pull VIN down, and at ss_cold VIN recovers with
-about 10 ns, while the handover is a fixed count of cycles. The row is
-listed.
+about 10 ns, while the handover is a fixed count of cycles.
+
+The macro bench measured a slow mode of 11.65 ns at ss_cold. With eight
+handover cycles the first CODE word takes the evaluation that starts
+about 35 ns after CAL release, three time constants, so a few mV of the
+droop are still on the gates when the overdrive is 3 mV. That estimate
+was not checked on the waveform. The handover now lasts twelve cycles,
+which brings CAL_DONE to cycle 64, the specification's limit. A single
+run of the upper macro bench at ss_cold then read the right first word
+(1 1 1 1 1 1 1), no wrong code and CAL_DONE on cycle 64 (``signoff sim
+signoff/ravtrimflash.toml macro --corner ss_cold``, extracted slice).
 
 8.26 Residual search against an alternating comparator
 ------------------------------------------------------
@@ -536,8 +546,14 @@ In the CI run the threshold bench stopped at ff_hot on its third mismatch
 sample. Its residual search in the frozen-word deck reads one decision a
 probe, and channel 1 decided high at a lower shift and low at a higher
 one, because near its threshold it alternates (section 5). The operating
-thresholds of that run were all within 0.98 mV. The search needs a vote of
-decisions, as the step bench has. The row is listed.
+thresholds of that run were all within 0.98 mV.
+
+The band is narrower than 2.5 mV at every corner, so each residual window
+now reaches 2 mV either side of the operating error, both ends decide
+low and high, and the bisection returns a point inside the band, as the
+operating search does. Single runs of the threshold bench (three samples
+each, extracted slice) then gave every figure: threshold errors of at
+most 0.98 mV at tt, 0.80 mV at ss_cold and 2.02 mV at ff_hot.
 
 8.27 Delay overdrive inside the alternation band
 ------------------------------------------------
@@ -546,6 +562,78 @@ In the CI run the delay bench stopped at tt and ff_hot with the wider
 tail on the extracted slice. It sets the input 1 mV past a threshold found
 from single readings, and there the comparator still alternated, so its
 check that the input decides the expected way before the timed
-evaluation failed (code 0 at tt, code +31 at ff_hot). The overdrive
-must be taken from the edges of the band, found with votes. ss_cold gave
-2.22 ns. The row is listed.
+evaluation failed (code 0 at tt, code +31 at ff_hot).
+
+A scan of one slice at tt and code 0 (six decisions at each input, 0.25 mV
+apart, in both directions) showed the band from 0.7400 V to 0.7410 V,
+the same from below and from above. After low decisions the threshold is
+the band's lower edge, and after high decisions its upper edge. The bench
+now searches the edge that the timed evaluation's history sets, with a
+vote of six decisions a probe (any high for a rising output, all high for
+a falling one), holds the input 1 mV past it, and runs two evaluations
+three codes away before the timed one. Single runs on the extracted slice
+gave 1.71 ns at tt, 2.22 ns at ss_cold and 1.70 ns at ff_hot (``signoff
+sim ... delay --corner CORNER``). The band at code 0 was 1.25 mV wide at
+tt, 0.50 mV at ss_cold and 2.10 mV at ff_hot.
+
+8.28 Trim step rows
+-------------------
+
+On the extracted slice the step rows miss at every corner. A single run
+of the step bench at tt on tap 1 (``signoff sim ... step --corner tt``)
+gave steps of 0.90 mV to 1.87 mV and a range of +47.2 mV and -38.5 mV.
+The negative codes average 1.24 mV a step and the positive codes
+1.52 mV, and the eight steps at each end average 1.20 mV and 1.68 mV. In
+the CI run the steps on tap 1 were 0.94 mV to 1.44 mV at ss_cold and
+1.08 mV to 2.42 mV at ff_hot.
+
+The code term is set by the tail's headroom. At a trim threshold the
+input sits up to 47 mV from the tap, and the pair's common source moves
+with it. On the 0.74 V tap the source sits 30 mV (ss_cold) to 110 mV
+(ff_hot) above VSS, so the tail's switch and current fingers work near
+triode and their current follows the source. Operating points of the
+hand table's deck with INP at the tap minus 40 mV, at the tap and at the
+tap plus 40 mV (schematic, scratch runs) gave the following tail currents.
+
+=========  =============  ==========  =============
+Corner     tap - 40 mV    tap         tap + 40 mV
+=========  =============  ==========  =============
+ss_cold    164 uA         197 uA      240 uA
+tt         231 uA         258 uA      289 uA
+ff_hot     284 uA         305 uA      328 uA
+=========  =============  ==========  =============
+
+The step follows Id/gm, so it grows from the negative to the positive end
+of the range with the tail current, which changes 1.25 times at tt and
+1.46 times at ss_cold (the steps at the two ends of tap 1 differ 1.40
+times at tt). Single readings also scatter the steps by about 0.2 mV, because each
+threshold is the lower edge of the alternation band found by a vote of
+two decisions.
+
+Three changes aimed at the step spread were made and are kept:
+
+1. Constant-sum banks in place of single-sided ones (sections 8.7 and
+   8.12). The compression with code went, and the step no longer falls
+   from code 1 to code 31.
+2. Bit drivers that grow with their groups (section 8.8). The carry step
+   at code 15 to 16 rose from 0.64 mV to 1.33 mV.
+3. A threshold-referenced bias and a replica on each slice's own tap
+   (section 2). The tap term fell to 1.02 and the corner term to 1.45.
+
+The corner term of 1.45 and the code term of 1.25 to 1.46 give a spread
+of 1.8 to 2.1, against the 1.71 that the limits of 1.17 mV and 2.0 mV
+allow. A MOS tail cannot hold its current with 30 mV across it, so the
+code term stays while the pair's source sits that low on the 0.74 V tap.
+The step rows stay listed with these figures.
+
+8.29 Start-up at a corner crossing
+----------------------------------
+
+The crossings (section 6) gave bias_startup 68.1 ns at ff with 1.98 V,
+105 C and high resistors and capacitors, against 60 ns. There the
+reference current is smallest for the corner's devices, and vdd - pbias
+(0.378 V) settled last, with a time constant of about 10 ns, set by the
+10 x 10 um MIM on pbias. A 7 x 7 um capacitor gave 40.7 ns at that
+crossing and 21.0 ns (tt), 22.0 ns (ss_cold) and 29.7 ns (ff_hot) at the
+sign-off corners (``signoff sim ... startup --corner CORNER``, schematic),
+against 22.3 ns, 41.4 ns and 47.1 ns with the larger one.

@@ -8,6 +8,14 @@ cd $root
 set config  scripts/crossings/ravtrimflash_crossings.toml
 set corners {ss_cold_hv ff_hot_lv ss_cold_rlow ff_hot_rhigh}
 set benches {delay forced noise startup}
+if {[llength $argv] > 0} {
+    foreach bench $argv {
+        if {$bench ni $benches} {
+            error "no crossing bench $bench; the benches are $benches"
+        }
+    }
+    set benches $argv
+}
 set out_dir [file join build crossings]
 file mkdir $out_dir
 

@@ -19,8 +19,10 @@ XMpd2   pbias pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1   ad=1.16 as=1.
 
 * decoupling
 * To vdd, so that the mirror's gate follows supply ripple and every
-* replica current stays flat while vdd moves.
-Xdec    pbias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* replica current stays flat while vdd moves. 7 x 7 um, because a
+* 10 x 10 um plate held pbias back for 68 ns at ff, 1.98 V and high
+* passives, where the reference current is smallest.
+Xdec    pbias vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * start-up
 * A weak pull-up wakes the loop from the zero-current state; once Mfol's
