@@ -637,3 +637,6 @@ reference current is smallest for the corner's devices, and vdd - pbias
 crossing and 21.0 ns (tt), 22.0 ns (ss_cold) and 29.7 ns (ff_hot) at the
 sign-off corners (``signoff sim ... startup --corner CORNER``, schematic),
 against 22.3 ns, 41.4 ns and 47.1 ns with the larger one.
+The ripple bench with the smaller plate gave 1.76 mV (ss_cold), 1.85 mV
+(tt) and 2.37 mV (ff_hot) at its worst phase, against 1.71 mV, 1.85 mV
+and 2.27 mV with the larger one (single runs on the extracted slice).
