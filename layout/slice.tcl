@@ -994,9 +994,9 @@ proc by_output {lines a b} {
 set switch_n [device switch_n $nlvt w 4 l 0.15 nf 1 {*}$plain]
 set switch_p [device switch_p $plvt w 4 l 0.35 nf 2 {*}$plain]
 set mirror_p [device replica_mirror $plvt w $sizes::mirror_w l $sizes::mirror_l nf $sizes::mirror_fingers {*}$plain botc 0]
-set rep_in   [device replica_input $nlvt w $sizes::pair_w l $sizes::pair_l nf 1 {*}$plain]
+set rep_in   [device replica_input $nlvt w $sizes::replica_in_w l $sizes::pair_l nf 1 {*}$plain]
 set rep_sw   [device replica_switch $nmos w $sizes::switch_w l 0.15 nf 1 {*}$plain]
-set rep_cs   [device replica_current $nmos w $sizes::current_w l 0.15 nf 1 {*}$plain]
+set rep_cs   [device replica_current $nmos w $sizes::replica_current_w l 0.15 nf 1 {*}$plain]
 
 proc simple {name model args} {
     cellname create $name
@@ -1032,8 +1032,12 @@ proc inputs {level_end} {
     # level: from the replica to the core's level column
     hwire m1 -16.0 $level_end 0 0.29
 
-    # replica mirror: pbias on top, vdd strips down to a rail, level by m2
-    set xm -13.9
+    # replica mirror: pbias on top, vdd strips down to a rail, level by m2.
+    # The mirror sits right of the replica switch so that the level strip
+    # drops to its wire clear of the switch's gate column.
+    set xm -13.3
+    set x_vdd -16.9
+    set x_vdd_link -17.5
     set mp [place $mirror_p $xm 3.2]
     set y_pb [gate_bus $mp top [fingers_on $mp top]]
     lappend pins pbias m1 $xm $y_pb
@@ -1051,7 +1055,7 @@ proc inputs {level_end} {
     }
     set x0 [expr {[strip $mp 0] - 0.3}]
     set x1 [expr {[strip $mp end] + 0.3}]
-    hwire m1 [expr {$x0 - 0.6}] $x1 $y_vdd 0.29
+    hwire m1 [expr {min($x0 - 0.6, $x_vdd_link - 0.15)}] $x1 $y_vdd 0.29
     ntap [expr {$x0 + 0.3}] [expr {$x1 - 0.3}] $y_vdd
     rect nwell [expr {[strip $mp 0] - 0.325}] [expr {$y_vdd - 0.305}] [expr {[strip $mp end] + 0.325}] [expr {3.2 + [dict get $mirror_p half] + 0.18}]
 
@@ -1074,13 +1078,15 @@ proc inputs {level_end} {
     set y_vss -4.3
     vwire m1 [strip $mc 1] $y_vss $yr 0.23
 
-    # tap into the replica's input finger
+    # tap into the replica's input finger, run below the foot of the vdd
+    # link from the switches' rail
     lassign [contact $mi bottom 0] x y
     mcon $x $y
     via1 $x $y h h
     set x_tap -19.05
-    hwire m2 $x_tap $x $y 0.26
-    via2 $x_tap $y h
+    set y_tap [expr {min($y, -3.675)}]
+    path m2 0.26 $x $y $x $y_tap $x_tap $y_tap
+    via2 $x_tap $y_tap h
 
     # decoupling capacitor over the replica, bottom plate down to vss
     set xc -13.9
@@ -1127,7 +1133,7 @@ proc inputs {level_end} {
     lappend pins inps m2 -19.75 -0.4
     lappend pins inns m2 -23.6 -1.2
     via2 $x_tap 1.2 h
-    vwire m3 $x_tap [lindex [contact $mi bottom 0] 1] 1.2 0.3
+    vwire m3 $x_tap $y_tap 1.2 0.3
 
     # inps and inns on m3 to the resistors' inner ends
     via2 -19.75 -0.4 h
@@ -1178,9 +1184,9 @@ proc inputs {level_end} {
     hwire m1 -27.7 -12.1 $y_vss 0.29
     ptap -27.4 -20.5 $y_vss
     ptap -16.0 -12.5 $y_vss
-    via1 -17.5 $y_sw_vdd
-    via1 -17.5 $y_vdd
-    vwire m2 -17.5 $y_sw_vdd $y_vdd 0.26
+    via1 $x_vdd_link $y_sw_vdd
+    via1 $x_vdd_link $y_vdd
+    vwire m2 $x_vdd_link $y_sw_vdd $y_vdd 0.26
 
     # filter capacitors, bottom plates joined and tied to the vss rail
     set xf -35.93
@@ -1194,7 +1200,7 @@ proc inputs {level_end} {
     }
     hwire m4 $xf $rp $y_cap 0.33
     hwire m4 [expr {$xf - 15.86}] $rn [expr {-$y_cap}] 0.33
-    return [dict create pins $pins vdd_x -16.9 vdd_y $y_vdd vss_x $xc vss_y -5.1 rp $rp rn $rn \
+    return [dict create pins $pins vdd_x $x_vdd vdd_y $y_vdd vss_x $xc vss_y -5.1 rp $rp rn $rn \
         left [expr {$xf - 15.86 - 7.93}]]
 }
 
