@@ -342,14 +342,17 @@ set track_b   -0.5
 set track_s   [expr {[dict get $pair half] - 0.28}]
 set y_s       [expr {$y_pair + [reach $pair] + 0.3}]
 
-# Columns left of the core: the pair's inputs (m2), then the tail node,
-# level and clock crossings of the axis (m3)
+# Columns: the tail node crosses the axis on m4 over the s crossing, and
+# the pair's inputs (m2) and level (m3) left of the core. The clock rows
+# are joined right of the core. Crossings that swing lie as far from p
+# as from q, or out of their reach, so that p and q take equal charge
+# from them.
 set x_dummy [expr {[lindex [dict get $pair strips] end] + 0.145 + 0.3 + 0.785}]
+set x_t     0.0
+set x_clk   [expr {[lindex [dict get $switch strips] end] + 0.6}]
 set x_inp   [expr {-$x_dummy - 1.25}]
 set x_inn   [expr {$x_inp - 0.5}]
-set x_t     [expr {$x_inn - 0.6}]
-set x_level [expr {$x_t - 0.7}]
-set x_clk   [expr {$x_level - 0.7}]
+set x_level [expr {$x_inn - 0.6}]
 
 proc tail_and_pair {} {
     global S current switch pair dummy y_pair y_switch y_current y_tail_t y_core_vss
@@ -424,32 +427,31 @@ proc tail_and_pair {} {
         via1 $mid $y_core_vss h v
     }
 
-    # switch row: clk on both contact rows, joined at the left; the outer
-    # row goes on to the precharge devices
+    # switch row: clk on both contact rows, joined at the right end and
+    # taken on to the precharge devices
     set n [llength [dict get $sw strips]]
-    set right [expr {[strip $sw end] + 0.6}]
-    set y_clk_out [gate_bus $sw top [fingers_on $sw top] $x_clk $right]
-    set y_clk_in [gate_bus $sw bottom [fingers_on $sw bottom] $x_clk]
+    set y_clk_out [gate_bus $sw top [fingers_on $sw top] {} $x_clk]
+    set y_clk_in [gate_bus $sw bottom [fingers_on $sw bottom] {} $x_clk]
     vwire m1 $x_clk [expr {$y_clk_in - 0.115}] [expr {$y_clk_out + 0.115}] 0.23
-    via1 $right $y_clk_out h v
+    via1 $x_clk $y_switch h v
 
-    # current row: level on both contact rows, joined at the left
-    set y_top [gate_bus $cs top [fingers_on $cs top] $x_level]
+    # current row: level on both contact rows, joined at the left end;
+    # the inner row goes on to the level column
+    set x_join [expr {[strip $cs 0] - 0.4}]
+    set y_top [gate_bus $cs top [fingers_on $cs top] $x_join]
     set y_bottom [gate_bus $cs bottom [fingers_on $cs bottom] $x_level]
-    vwire m1 $x_level [expr {$y_bottom - 0.115}] [expr {$y_top + 0.115}] 0.23
+    vwire m1 $x_join [expr {$y_bottom - 0.115}] [expr {$y_top + 0.115}] 0.23
 
-    # t: even strips of both rows, joined over the gap and carried left
-    # on m3 past the pair's input columns
+    # t: even strips of both rows, joined over the gap and taken up to
+    # the crossing at the centre
     for {set i 0} {$i < $n} {incr i 2} {
         set x [strip $sw $i]
         strap $x $y_switch
         via1 $x $y_current
         vwire m2 $x $y_switch $y_current 0.26
     }
-    set t_left [expr {-$x_dummy - 0.7}]
-    hwire m2 $t_left [strip $sw end] $y_tail_t 0.3
-    via2 $t_left $y_tail_t h
-    hwire m3 [expr {$x_t - 0.15}] $t_left $y_tail_t 0.3
+    hwire m2 [strip $sw 0] [strip $sw end] $y_tail_t 0.3
+    via23 $x_t $y_tail_t
 
     # s: odd strips of the switch row down to the pair's s track
     for {set i 1} {$i < $n} {incr i 2} {
@@ -471,7 +473,6 @@ proc tail_and_pair {} {
 
     return [dict create a_end [expr {[lindex [dict get $ends a] end]}] \
         a_start [lindex [dict get $ends a] 0] y_outer $y_outer y_inner $y_inner \
-        clk_x $right clk_y $y_clk_out \
         s_x [strip $pr 5] p_x [strip $pr 3] q_x [strip $pr 7]]
 }
 
@@ -567,6 +568,7 @@ proc regen {x0 a_start} {
         vwire m2 $x $y $y_clk 0.26
         lappend clk_xs $x
     }
+    set clk_y $y
 
     # vdd: sources up to a rail over the wells' ties
     set rail_left [expr {[strip $m7 0] - 0.45}]
@@ -587,7 +589,7 @@ proc regen {x0 a_start} {
         ntap [expr {$left + 0.305}] [expr {$right - 0.305}] $y_vdd_regen
     }
     return [dict create x_left [strip $m3 1] y_left [expr {[lindex [lindex $pads 0] 0] - 0.45}] \
-        right [expr {[strip $m9 1] + 0.145}] clk_xs $clk_xs rail_left $rail_left rail_right $rail_right \
+        right [expr {[strip $m9 1] + 0.145}] clk_xs $clk_xs clk_y $clk_y rail_left $rail_left rail_right $rail_right \
         x_jog [expr {[strip $m9 1] + 0.45}]]
 }
 
@@ -1217,8 +1219,8 @@ set y_vdd_strap [expr {$y_core_vss + 0.9}]
 set y_link      6.75
 
 # Crossings of the axis: q and qb on m3 over q strips of the pull-ups;
-# p, q and s between the pair rows; the pair's inputs, the tail node,
-# level and clock left of the core
+# p, q, s and the tail node between the pair rows; the clock at the
+# outer precharge device; the pair's inputs and level left of the core
 proc crossings {sides} {
     global S y_q y_qb y_pair track_a track_b track_s y_link y_tail_t y_current y_switch y_clk
     global x_inp x_inn x_t x_level x_clk current
@@ -1251,24 +1253,27 @@ proc crossings {sides} {
 
     vwire m2 $x_inp [expr {-[dict get $core y_inner]}] $y_link 0.26
     vwire m2 $x_inn [expr {-$y_link}] [dict get $core y_inner] 0.26
-    vwire m3 $x_t [expr {-$y_tail_t - 0.15}] [expr {$y_tail_t + 0.15}] 0.3
+    vwire m4 $x_t [expr {-$y_tail_t - 0.165}] [expr {$y_tail_t + 0.165}] 0.3
 
     # Level takes its via stack at the current row's inner gate bus,
     # because at the row's centre its m2 pads would meet the inp and inn
     # wires on y_link.
     set y_level [expr {$y_current - [reach $current]}]
-    foreach x [list $x_level $x_clk] y [list $y_level $y_switch] {
-        foreach side {1 -1} {
-            set S $side
-            stack $x $y 3
-        }
-        set S 1
-        vwire m3 $x [expr {-$y}] $y 0.3
+    set regen [dict get $sides 1 regen]
+    set x_cross [lindex [dict get $regen clk_xs] end]
+    set y_cross [dict get $regen clk_y]
+    foreach side {1 -1} {
+        set S $side
+        stack $x_level $y_level 3
+        via2 $x_cross $y_cross
     }
+    set S 1
+    vwire m3 $x_level [expr {-$y_level}] $y_level 0.3
+    vwire m3 $x_cross [expr {-$y_cross}] $y_cross 0.3
     stack $x_level 0 3
-    pin clk m3 $x_clk 0
+    pin clk m3 $x_cross 0
     pin level m3 $x_level 0
-    pin xsa_t m3 $x_t 0
+    pin xsa_t m4 $x_t 0
     pin inp m2 $x_inp 0
     pin inn m2 $x_inn 0
 
@@ -1277,9 +1282,8 @@ proc crossings {sides} {
         set S $side
         set core [dict get $sides $side core]
         set regen [dict get $sides $side regen]
-        set cx [dict get $core clk_x]
-        vwire m2 $cx [dict get $core clk_y] $y_clk 0.26
-        hwire m2 [expr {$cx - 0.13}] [expr {[lindex [dict get $regen clk_xs] end] + 0.13}] $y_clk 0.26
+        vwire m2 $x_clk $y_switch $y_clk 0.26
+        hwire m2 [expr {$x_clk - 0.13}] [expr {[lindex [dict get $regen clk_xs] end] + 0.13}] $y_clk 0.26
     }
     set S 1
 }
@@ -1468,7 +1472,7 @@ proc build {} {
     set x_right [lines $quadrants [expr {[dict get $quadrants ur outer] + 1.2}]]
 
     # input network, moved left clear of the core's columns
-    set DX [expr {round(($x_clk + 6.5) * 20.0) / 20.0}]
+    set DX [expr {round(($x_level + 6.5) * 20.0) / 20.0}]
     set in [inputs [expr {$x_level - $DX}]]
     foreach {name layer x y} [dict get $in pins] { pin $name $layer $x $y }
     set vdd_x [dict get $in vdd_x]
