@@ -271,9 +271,9 @@ proc contact {placed side finger} {
 # ======================================================================
 #  Device cells
 # ======================================================================
-# Devices on the regeneration nodes and their neighbours keep only li on
-# their strips (bare); the kit's m1 over a 2 um strip doubles its
-# coupling to the next strip.
+# Devices on the regeneration and tail nodes and their neighbours keep
+# only li on their strips (bare); the kit's m1 over a 2 um strip doubles
+# its coupling to the next strip.
 
 set nmos sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
@@ -282,7 +282,7 @@ set plain {guard 0 viagate 0}
 set bare  {viasrc 0 viadrn 0}
 set half_tail [expr {$sizes::tail_fingers / 2}]
 
-set current [device tail_current $nmos w $sizes::current_w l 0.15 nf $half_tail {*}$plain]
+set current [device tail_current $nmos w $sizes::current_w l 0.15 nf $half_tail {*}$plain {*}$bare]
 set switch  [device tail_switch $nmos w $sizes::switch_w l 0.15 nf $half_tail {*}$plain {*}$bare]
 set pair    [device input_pair $nlvt w $sizes::pair_w l $sizes::pair_l nf $sizes::pair_fingers {*}$plain {*}$bare]
 set dummy   [device pair_dummy $nlvt w $sizes::pair_w l $sizes::pair_l nf 2 {*}$plain {*}$bare]
@@ -293,7 +293,7 @@ proc reach {device} {
 }
 
 # Gate bus over the chosen contacts of a row
-proc gate_bus {placed side fingers {from {}} {to {}}} {
+proc gate_bus {placed side fingers {from {}} {to {}} {width 0.23}} {
     set xs {}
     foreach finger $fingers {
         lassign [contact $placed $side $finger] x y
@@ -302,7 +302,7 @@ proc gate_bus {placed side fingers {from {}} {to {}}} {
     }
     if {$from eq ""} { set from [tcl::mathfunc::min {*}$xs] }
     if {$to eq ""} { set to [tcl::mathfunc::max {*}$xs] }
-    hwire m1 [expr {$from - 0.145}] [expr {$to + 0.145}] $y 0.23
+    hwire m1 [expr {$from - 0.145}] [expr {$to + 0.145}] $y $width
     return $y
 }
 
@@ -430,42 +430,48 @@ proc tail_and_pair {} {
     # switch row: clk on both contact rows, joined at the right end and
     # taken on to the precharge devices
     set n [llength [dict get $sw strips]]
-    set y_clk_out [gate_bus $sw top [fingers_on $sw top] {} $x_clk]
-    set y_clk_in [gate_bus $sw bottom [fingers_on $sw bottom] {} $x_clk]
+    set y_clk_out [gate_bus $sw top [fingers_on $sw top] {} $x_clk 0.14]
+    set y_clk_in [gate_bus $sw bottom [fingers_on $sw bottom] {} $x_clk 0.14]
     vwire m1 $x_clk [expr {$y_clk_in - 0.115}] [expr {$y_clk_out + 0.115}] 0.23
     via1 $x_clk $y_switch h v
 
     # current row: level on both contact rows, joined at the left end;
     # the inner row goes on to the level column
-    set x_join [expr {[strip $cs 0] - 0.4}]
+    set x_join [expr {[strip $cs 0] - 0.45}]
     set y_top [gate_bus $cs top [fingers_on $cs top] $x_join]
     set y_bottom [gate_bus $cs bottom [fingers_on $cs bottom] $x_level]
     vwire m1 $x_join [expr {$y_bottom - 0.115}] [expr {$y_top + 0.115}] 0.23
 
     # t: even strips of both rows, joined over the gap and taken up to
-    # the crossing at the centre
+    # the crossing at the centre. The straps of each row sit at the end
+    # of its strips that faces the gap, and those of the neighbouring s
+    # and vss strips at the other end.
+    set y_t0 [expr {$y_switch + 0.15}]
+    set y_t1 [expr {$y_current - 0.3}]
     for {set i 0} {$i < $n} {incr i 2} {
         set x [strip $sw $i]
-        strap $x $y_switch
-        via1 $x $y_current
-        vwire m2 $x $y_switch $y_current 0.26
+        strap $x $y_t0
+        strap $x $y_t1
+        vwire m2 $x $y_t0 $y_t1 0.14
     }
-    hwire m2 [strip $sw 0] [strip $sw end] $y_tail_t 0.3
+    hwire m2 [strip $sw 0] [strip $sw end] $y_tail_t 0.14
     via23 $x_t $y_tail_t
 
     # s: odd strips of the switch row down to the pair's s track
     for {set i 1} {$i < $n} {incr i 2} {
         set x [strip $sw $i]
-        strap $x $y_switch
-        vwire m2 $x $y_s $y_switch 0.26
+        set y [expr {$y_switch - 0.15}]
+        strap $x $y
+        vwire m2 $x $y_s $y 0.26
     }
 
     # vss: odd strips of the current row up to a rail over substrate ties
     for {set i 1} {$i < $n} {incr i 2} {
         set x [strip $cs $i]
-        via1 $x $y_current
+        set y [expr {$y_current + 0.3}]
+        strap $x $y
         via1 $x $y_core_vss h v
-        vwire m2 $x $y_current $y_core_vss 0.26
+        vwire m2 $x $y $y_core_vss 0.26
     }
     set x_rail [expr {$x_dummy + 0.2}]
     hwire m1 -$x_rail $x_rail $y_core_vss 0.29
@@ -565,7 +571,7 @@ proc regen {x0 a_start} {
     foreach device [list $m7 $m9] {
         lassign [contact $device top 0] x y
         strap $x $y
-        vwire m2 $x $y $y_clk 0.26
+        vwire m2 $x $y $y_clk 0.14
         lappend clk_xs $x
     }
     set clk_y $y
@@ -1282,8 +1288,8 @@ proc crossings {sides} {
         set S $side
         set core [dict get $sides $side core]
         set regen [dict get $sides $side regen]
-        vwire m2 $x_clk $y_switch $y_clk 0.26
-        hwire m2 [expr {$x_clk - 0.13}] [expr {[lindex [dict get $regen clk_xs] end] + 0.13}] $y_clk 0.26
+        vwire m2 $x_clk $y_switch $y_clk 0.14
+        hwire m2 [expr {$x_clk - 0.13}] [expr {[lindex [dict get $regen clk_xs] end] + 0.13}] $y_clk 0.14
     }
     set S 1
 }
