@@ -328,17 +328,18 @@ proc fingers_on {placed side} {
 # row holds strips p s q s p ... and the mirrored row swaps p and q, so
 # both sides have their fingers and their drain strips in equal numbers
 # at the same centroid. Each row's drain strips go by m2 to two tracks
-# over it, a (strips 4k) and b (strips 4k+2, nearer the axis), spaced as
-# far apart as the strips allow. The s strips rise on m2 past the gate
-# bus to an s track between the pair and its switch row.
+# over it, a (strips 4k) across the strips' middle and b (strips 4k+2)
+# along their ends nearer the axis, so that each lies as far from the
+# other as from the s straps at the outer ends. The s strips rise on m2
+# past the gate bus to an s track between the pair and its switch row.
 
 set y_pair    [expr {0.45 + [reach $pair]}]
 set y_switch  [expr {$y_pair + [reach $pair] + 0.615 + [reach $switch]}]
 set y_current [expr {$y_switch + [reach $switch] + 0.9 + [reach $current]}]
 set y_tail_t  [expr {($y_switch + [reach $switch] + $y_current - [reach $current]) / 2.0}]
 set y_core_vss [expr {$y_current + [reach $current] + 0.7}]
-set track_a   0.25
-set track_b   -0.5
+set track_a   0.0
+set track_b   -0.72
 set track_s   [expr {[dict get $pair half] - 0.28}]
 set y_s       [expr {$y_pair + [reach $pair] + 0.3}]
 
@@ -370,7 +371,7 @@ proc tail_and_pair {} {
         if {$i % 2} {
             set key s
             set y [expr {$y_pair + $track_s}]
-            vwire m2 $x $y $y_s 0.26
+            vwire m2 $x $y $y_s 0.14
         } elseif {$i % 4 == 0} {
             set key a
             set y [expr {$y_pair + $track_a}]
@@ -381,9 +382,9 @@ proc tail_and_pair {} {
         strap $x $y
         dict lappend ends $key $x
     }
-    foreach key {s b} y [list $y_s [expr {$y_pair + $track_b}]] width {0.14 0.2} {
+    foreach key {s b} y [list $y_s [expr {$y_pair + $track_b}]] {
         set xs [dict get $ends $key]
-        hwire m2 [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] $y $width
+        hwire m2 [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] $y 0.14
     }
 
     # pair gates: drain strip 4k gives the outer contact
@@ -462,7 +463,7 @@ proc tail_and_pair {} {
         set x [strip $sw $i]
         set y [expr {$y_switch - 0.15}]
         strap $x $y
-        vwire m2 $x $y_s $y 0.26
+        vwire m2 $x $y_s $y 0.14
     }
 
     # vss: odd strips of the current row up to a rail over substrate ties
@@ -551,7 +552,7 @@ proc regen {x0 a_start} {
     # p (q below): the pair's a track onto the drain of M7 and source of M3
     set y [expr {$y_pair + $track_a}]
     foreach x [list [strip $m7 1] [strip $m3 0]] { strap $x $y }
-    hwire m2 [expr {$a_start - 0.16}] [expr {[strip $m3 0] + 0.16}] $y 0.2
+    hwire m2 [expr {$a_start - 0.16}] [expr {[strip $m3 0] + 0.16}] $y 0.14
 
     # own node: drains down to the nearer spine
     set y_tap [expr {$bottom + 0.25}]
@@ -1225,8 +1226,9 @@ set y_vdd_strap [expr {$y_core_vss + 0.9}]
 set y_link      6.75
 
 # Crossings of the axis: q and qb on m3 over q strips of the pull-ups;
-# p, q, s and the tail node between the pair rows; the clock at the
-# outer precharge device; the pair's inputs and level left of the core
+# p, q, s and the tail node between the pair rows; the clock on m4 at
+# the outer precharge device; the pair's inputs and level left of the
+# core
 proc crossings {sides} {
     global S y_q y_qb y_pair track_a track_b track_s y_link y_tail_t y_current y_switch y_clk
     global x_inp x_inn x_t x_level x_clk current
@@ -1271,13 +1273,13 @@ proc crossings {sides} {
     foreach side {1 -1} {
         set S $side
         stack $x_level $y_level 3
-        via2 $x_cross $y_cross
+        via23 $x_cross $y_cross
     }
     set S 1
     vwire m3 $x_level [expr {-$y_level}] $y_level 0.3
-    vwire m3 $x_cross [expr {-$y_cross}] $y_cross 0.3
+    vwire m4 $x_cross [expr {-$y_cross - 0.165}] [expr {$y_cross + 0.165}] 0.3
     stack $x_level 0 3
-    pin clk m3 $x_cross 0
+    pin clk m4 $x_cross 0
     pin level m3 $x_level 0
     pin xsa_t m4 $x_t 0
     pin inp m2 $x_inp 0
