@@ -271,9 +271,9 @@ proc contact {placed side finger} {
 # ======================================================================
 #  Device cells
 # ======================================================================
-# Devices on the regeneration nodes and their neighbours keep only li on
-# their strips (bare); the kit's m1 over a 2 um strip doubles its
-# coupling to the next strip.
+# Devices on the regeneration and tail nodes and their neighbours keep
+# only li on their strips (bare); the kit's m1 over a 2 um strip doubles
+# its coupling to the next strip.
 
 set nmos sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
@@ -282,7 +282,7 @@ set plain {guard 0 viagate 0}
 set bare  {viasrc 0 viadrn 0}
 set half_tail [expr {$sizes::tail_fingers / 2}]
 
-set current [device tail_current $nmos w $sizes::current_w l 0.15 nf $half_tail {*}$plain]
+set current [device tail_current $nmos w $sizes::current_w l 0.15 nf $half_tail {*}$plain {*}$bare]
 set switch  [device tail_switch $nmos w $sizes::switch_w l 0.15 nf $half_tail {*}$plain {*}$bare]
 set pair    [device input_pair $nlvt w $sizes::pair_w l $sizes::pair_l nf $sizes::pair_fingers {*}$plain {*}$bare]
 set dummy   [device pair_dummy $nlvt w $sizes::pair_w l $sizes::pair_l nf 2 {*}$plain {*}$bare]
@@ -293,7 +293,7 @@ proc reach {device} {
 }
 
 # Gate bus over the chosen contacts of a row
-proc gate_bus {placed side fingers {from {}} {to {}}} {
+proc gate_bus {placed side fingers {from {}} {to {}} {width 0.23}} {
     set xs {}
     foreach finger $fingers {
         lassign [contact $placed $side $finger] x y
@@ -302,7 +302,7 @@ proc gate_bus {placed side fingers {from {}} {to {}}} {
     }
     if {$from eq ""} { set from [tcl::mathfunc::min {*}$xs] }
     if {$to eq ""} { set to [tcl::mathfunc::max {*}$xs] }
-    hwire m1 [expr {$from - 0.145}] [expr {$to + 0.145}] $y 0.23
+    hwire m1 [expr {$from - 0.145}] [expr {$to + 0.145}] $y $width
     return $y
 }
 
@@ -328,28 +328,32 @@ proc fingers_on {placed side} {
 # row holds strips p s q s p ... and the mirrored row swaps p and q, so
 # both sides have their fingers and their drain strips in equal numbers
 # at the same centroid. Each row's drain strips go by m2 to two tracks
-# over it, a (strips 4k) and b (strips 4k+2, nearer the axis), spaced as
-# far apart as the strips allow. The s strips rise on m2 past the gate
-# bus to an s track between the pair and its switch row.
+# over it, a (strips 4k) across the strips' middle and b (strips 4k+2)
+# along their ends nearer the axis, so that each lies as far from the
+# other as from the s straps at the outer ends. The s strips rise on m2
+# past the gate bus to an s track between the pair and its switch row.
 
 set y_pair    [expr {0.45 + [reach $pair]}]
 set y_switch  [expr {$y_pair + [reach $pair] + 0.615 + [reach $switch]}]
 set y_current [expr {$y_switch + [reach $switch] + 0.9 + [reach $current]}]
 set y_tail_t  [expr {($y_switch + [reach $switch] + $y_current - [reach $current]) / 2.0}]
 set y_core_vss [expr {$y_current + [reach $current] + 0.7}]
-set track_a   0.25
-set track_b   -0.5
+set track_a   0.0
+set track_b   -0.72
 set track_s   [expr {[dict get $pair half] - 0.28}]
 set y_s       [expr {$y_pair + [reach $pair] + 0.3}]
 
-# Columns left of the core: the pair's inputs (m2), then the tail node,
-# level and clock crossings of the axis (m3)
+# Columns: the tail node crosses the axis on m4 over the s crossing, and
+# the pair's inputs (m2) and level (m3) left of the core. The clock rows
+# are joined right of the core. Crossings that swing lie as far from p
+# as from q, or out of their reach, so that p and q take equal charge
+# from them.
 set x_dummy [expr {[lindex [dict get $pair strips] end] + 0.145 + 0.3 + 0.785}]
+set x_t     0.0
+set x_clk   [expr {[lindex [dict get $switch strips] end] + 0.6}]
 set x_inp   [expr {-$x_dummy - 1.25}]
 set x_inn   [expr {$x_inp - 0.5}]
-set x_t     [expr {$x_inn - 0.6}]
-set x_level [expr {$x_t - 0.7}]
-set x_clk   [expr {$x_level - 0.7}]
+set x_level [expr {$x_inn - 0.6}]
 
 proc tail_and_pair {} {
     global S current switch pair dummy y_pair y_switch y_current y_tail_t y_core_vss
@@ -367,7 +371,7 @@ proc tail_and_pair {} {
         if {$i % 2} {
             set key s
             set y [expr {$y_pair + $track_s}]
-            vwire m2 $x $y $y_s 0.26
+            vwire m2 $x $y $y_s 0.14
         } elseif {$i % 4 == 0} {
             set key a
             set y [expr {$y_pair + $track_a}]
@@ -378,9 +382,9 @@ proc tail_and_pair {} {
         strap $x $y
         dict lappend ends $key $x
     }
-    foreach key {s b} y [list $y_s [expr {$y_pair + $track_b}]] width {0.14 0.2} {
+    foreach key {s b} y [list $y_s [expr {$y_pair + $track_b}]] {
         set xs [dict get $ends $key]
-        hwire m2 [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] $y $width
+        hwire m2 [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] $y 0.14
     }
 
     # pair gates: drain strip 4k gives the outer contact
@@ -424,46 +428,51 @@ proc tail_and_pair {} {
         via1 $mid $y_core_vss h v
     }
 
-    # switch row: clk on both contact rows, joined at the left; the outer
-    # row goes on to the precharge devices
+    # switch row: clk on both contact rows, joined at the right end and
+    # taken on to the precharge devices
     set n [llength [dict get $sw strips]]
-    set right [expr {[strip $sw end] + 0.6}]
-    set y_clk_out [gate_bus $sw top [fingers_on $sw top] $x_clk $right]
-    set y_clk_in [gate_bus $sw bottom [fingers_on $sw bottom] $x_clk]
+    set y_clk_out [gate_bus $sw top [fingers_on $sw top] {} $x_clk 0.14]
+    set y_clk_in [gate_bus $sw bottom [fingers_on $sw bottom] {} $x_clk 0.14]
     vwire m1 $x_clk [expr {$y_clk_in - 0.115}] [expr {$y_clk_out + 0.115}] 0.23
-    via1 $right $y_clk_out h v
+    via1 $x_clk $y_switch h v
 
-    # current row: level on both contact rows, joined at the left
-    set y_top [gate_bus $cs top [fingers_on $cs top] $x_level]
+    # current row: level on both contact rows, joined at the left end;
+    # the inner row goes on to the level column
+    set x_join [expr {[strip $cs 0] - 0.45}]
+    set y_top [gate_bus $cs top [fingers_on $cs top] $x_join]
     set y_bottom [gate_bus $cs bottom [fingers_on $cs bottom] $x_level]
-    vwire m1 $x_level [expr {$y_bottom - 0.115}] [expr {$y_top + 0.115}] 0.23
+    vwire m1 $x_join [expr {$y_bottom - 0.115}] [expr {$y_top + 0.115}] 0.23
 
-    # t: even strips of both rows, joined over the gap and carried left
-    # on m3 past the pair's input columns
+    # t: even strips of both rows, joined over the gap and taken up to
+    # the crossing at the centre. The straps of each row sit at the end
+    # of its strips that faces the gap, and those of the neighbouring s
+    # and vss strips at the other end.
+    set y_t0 [expr {$y_switch + 0.15}]
+    set y_t1 [expr {$y_current - 0.3}]
     for {set i 0} {$i < $n} {incr i 2} {
         set x [strip $sw $i]
-        strap $x $y_switch
-        via1 $x $y_current
-        vwire m2 $x $y_switch $y_current 0.26
+        strap $x $y_t0
+        strap $x $y_t1
+        vwire m2 $x $y_t0 $y_t1 0.14
     }
-    set t_left [expr {-$x_dummy - 0.7}]
-    hwire m2 $t_left [strip $sw end] $y_tail_t 0.3
-    via2 $t_left $y_tail_t h
-    hwire m3 [expr {$x_t - 0.15}] $t_left $y_tail_t 0.3
+    hwire m2 [strip $sw 0] [strip $sw end] $y_tail_t 0.14
+    via23 $x_t $y_tail_t
 
     # s: odd strips of the switch row down to the pair's s track
     for {set i 1} {$i < $n} {incr i 2} {
         set x [strip $sw $i]
-        strap $x $y_switch
-        vwire m2 $x $y_s $y_switch 0.26
+        set y [expr {$y_switch - 0.15}]
+        strap $x $y
+        vwire m2 $x $y_s $y 0.14
     }
 
     # vss: odd strips of the current row up to a rail over substrate ties
     for {set i 1} {$i < $n} {incr i 2} {
         set x [strip $cs $i]
-        via1 $x $y_current
+        set y [expr {$y_current + 0.3}]
+        strap $x $y
         via1 $x $y_core_vss h v
-        vwire m2 $x $y_current $y_core_vss 0.26
+        vwire m2 $x $y $y_core_vss 0.26
     }
     set x_rail [expr {$x_dummy + 0.2}]
     hwire m1 -$x_rail $x_rail $y_core_vss 0.29
@@ -471,7 +480,6 @@ proc tail_and_pair {} {
 
     return [dict create a_end [expr {[lindex [dict get $ends a] end]}] \
         a_start [lindex [dict get $ends a] 0] y_outer $y_outer y_inner $y_inner \
-        clk_x $right clk_y $y_clk_out \
         s_x [strip $pr 5] p_x [strip $pr 3] q_x [strip $pr 7]]
 }
 
@@ -544,7 +552,7 @@ proc regen {x0 a_start} {
     # p (q below): the pair's a track onto the drain of M7 and source of M3
     set y [expr {$y_pair + $track_a}]
     foreach x [list [strip $m7 1] [strip $m3 0]] { strap $x $y }
-    hwire m2 [expr {$a_start - 0.16}] [expr {[strip $m3 0] + 0.16}] $y 0.2
+    hwire m2 [expr {$a_start - 0.16}] [expr {[strip $m3 0] + 0.16}] $y 0.14
 
     # own node: drains down to the nearer spine
     set y_tap [expr {$bottom + 0.25}]
@@ -564,9 +572,10 @@ proc regen {x0 a_start} {
     foreach device [list $m7 $m9] {
         lassign [contact $device top 0] x y
         strap $x $y
-        vwire m2 $x $y $y_clk 0.26
+        vwire m2 $x $y $y_clk 0.14
         lappend clk_xs $x
     }
+    set clk_y $y
 
     # vdd: sources up to a rail over the wells' ties
     set rail_left [expr {[strip $m7 0] - 0.45}]
@@ -587,7 +596,7 @@ proc regen {x0 a_start} {
         ntap [expr {$left + 0.305}] [expr {$right - 0.305}] $y_vdd_regen
     }
     return [dict create x_left [strip $m3 1] y_left [expr {[lindex [lindex $pads 0] 0] - 0.45}] \
-        right [expr {[strip $m9 1] + 0.145}] clk_xs $clk_xs rail_left $rail_left rail_right $rail_right \
+        right [expr {[strip $m9 1] + 0.145}] clk_xs $clk_xs clk_y $clk_y rail_left $rail_left rail_right $rail_right \
         x_jog [expr {[strip $m9 1] + 0.45}]]
 }
 
@@ -994,9 +1003,9 @@ proc by_output {lines a b} {
 set switch_n [device switch_n $nlvt w 4 l 0.15 nf 1 {*}$plain]
 set switch_p [device switch_p $plvt w 4 l 0.35 nf 2 {*}$plain]
 set mirror_p [device replica_mirror $plvt w $sizes::mirror_w l $sizes::mirror_l nf $sizes::mirror_fingers {*}$plain botc 0]
-set rep_in   [device replica_input $nlvt w $sizes::pair_w l $sizes::pair_l nf 1 {*}$plain]
+set rep_in   [device replica_input $nlvt w $sizes::replica_in_w l $sizes::pair_l nf 1 {*}$plain]
 set rep_sw   [device replica_switch $nmos w $sizes::switch_w l 0.15 nf 1 {*}$plain]
-set rep_cs   [device replica_current $nmos w $sizes::current_w l 0.15 nf 1 {*}$plain]
+set rep_cs   [device replica_current $nmos w $sizes::replica_current_w l 0.15 nf 1 {*}$plain]
 
 proc simple {name model args} {
     cellname create $name
@@ -1032,8 +1041,12 @@ proc inputs {level_end} {
     # level: from the replica to the core's level column
     hwire m1 -16.0 $level_end 0 0.29
 
-    # replica mirror: pbias on top, vdd strips down to a rail, level by m2
-    set xm -13.9
+    # replica mirror: pbias on top, vdd strips down to a rail, level by m2.
+    # The mirror sits right of the replica switch so that the level strip
+    # drops to its wire clear of the switch's gate column.
+    set xm -13.3
+    set x_vdd -16.9
+    set x_vdd_link -17.5
     set mp [place $mirror_p $xm 3.2]
     set y_pb [gate_bus $mp top [fingers_on $mp top]]
     lappend pins pbias m1 $xm $y_pb
@@ -1051,7 +1064,7 @@ proc inputs {level_end} {
     }
     set x0 [expr {[strip $mp 0] - 0.3}]
     set x1 [expr {[strip $mp end] + 0.3}]
-    hwire m1 [expr {$x0 - 0.6}] $x1 $y_vdd 0.29
+    hwire m1 [expr {min($x0 - 0.6, $x_vdd_link - 0.15)}] $x1 $y_vdd 0.29
     ntap [expr {$x0 + 0.3}] [expr {$x1 - 0.3}] $y_vdd
     rect nwell [expr {[strip $mp 0] - 0.325}] [expr {$y_vdd - 0.305}] [expr {[strip $mp end] + 0.325}] [expr {3.2 + [dict get $mirror_p half] + 0.18}]
 
@@ -1074,13 +1087,15 @@ proc inputs {level_end} {
     set y_vss -4.3
     vwire m1 [strip $mc 1] $y_vss $yr 0.23
 
-    # tap into the replica's input finger
+    # tap into the replica's input finger, run below the foot of the vdd
+    # link from the switches' rail
     lassign [contact $mi bottom 0] x y
     mcon $x $y
     via1 $x $y h h
     set x_tap -19.05
-    hwire m2 $x_tap $x $y 0.26
-    via2 $x_tap $y h
+    set y_tap [expr {min($y, -3.675)}]
+    path m2 0.26 $x $y $x $y_tap $x_tap $y_tap
+    via2 $x_tap $y_tap h
 
     # decoupling capacitor over the replica, bottom plate down to vss
     set xc -13.9
@@ -1127,7 +1142,7 @@ proc inputs {level_end} {
     lappend pins inps m2 -19.75 -0.4
     lappend pins inns m2 -23.6 -1.2
     via2 $x_tap 1.2 h
-    vwire m3 $x_tap [lindex [contact $mi bottom 0] 1] 1.2 0.3
+    vwire m3 $x_tap $y_tap 1.2 0.3
 
     # inps and inns on m3 to the resistors' inner ends
     via2 -19.75 -0.4 h
@@ -1178,9 +1193,9 @@ proc inputs {level_end} {
     hwire m1 -27.7 -12.1 $y_vss 0.29
     ptap -27.4 -20.5 $y_vss
     ptap -16.0 -12.5 $y_vss
-    via1 -17.5 $y_sw_vdd
-    via1 -17.5 $y_vdd
-    vwire m2 -17.5 $y_sw_vdd $y_vdd 0.26
+    via1 $x_vdd_link $y_sw_vdd
+    via1 $x_vdd_link $y_vdd
+    vwire m2 $x_vdd_link $y_sw_vdd $y_vdd 0.26
 
     # filter capacitors, bottom plates joined and tied to the vss rail
     set xf -35.93
@@ -1194,7 +1209,7 @@ proc inputs {level_end} {
     }
     hwire m4 $xf $rp $y_cap 0.33
     hwire m4 [expr {$xf - 15.86}] $rn [expr {-$y_cap}] 0.33
-    return [dict create pins $pins vdd_x -16.9 vdd_y $y_vdd vss_x $xc vss_y -5.1 rp $rp rn $rn \
+    return [dict create pins $pins vdd_x $x_vdd vdd_y $y_vdd vss_x $xc vss_y -5.1 rp $rp rn $rn \
         left [expr {$xf - 15.86 - 7.93}]]
 }
 
@@ -1211,8 +1226,9 @@ set y_vdd_strap [expr {$y_core_vss + 0.9}]
 set y_link      6.75
 
 # Crossings of the axis: q and qb on m3 over q strips of the pull-ups;
-# p, q and s between the pair rows; the pair's inputs, the tail node,
-# level and clock left of the core
+# p, q, s and the tail node between the pair rows; the clock on m4 at
+# the outer precharge device; the pair's inputs and level left of the
+# core
 proc crossings {sides} {
     global S y_q y_qb y_pair track_a track_b track_s y_link y_tail_t y_current y_switch y_clk
     global x_inp x_inn x_t x_level x_clk current
@@ -1245,24 +1261,27 @@ proc crossings {sides} {
 
     vwire m2 $x_inp [expr {-[dict get $core y_inner]}] $y_link 0.26
     vwire m2 $x_inn [expr {-$y_link}] [dict get $core y_inner] 0.26
-    vwire m3 $x_t [expr {-$y_tail_t - 0.15}] [expr {$y_tail_t + 0.15}] 0.3
+    vwire m4 $x_t [expr {-$y_tail_t - 0.165}] [expr {$y_tail_t + 0.165}] 0.3
 
     # Level takes its via stack at the current row's inner gate bus,
     # because at the row's centre its m2 pads would meet the inp and inn
     # wires on y_link.
     set y_level [expr {$y_current - [reach $current]}]
-    foreach x [list $x_level $x_clk] y [list $y_level $y_switch] {
-        foreach side {1 -1} {
-            set S $side
-            stack $x $y 3
-        }
-        set S 1
-        vwire m3 $x [expr {-$y}] $y 0.3
+    set regen [dict get $sides 1 regen]
+    set x_cross [lindex [dict get $regen clk_xs] end]
+    set y_cross [dict get $regen clk_y]
+    foreach side {1 -1} {
+        set S $side
+        stack $x_level $y_level 3
+        via23 $x_cross $y_cross
     }
+    set S 1
+    vwire m3 $x_level [expr {-$y_level}] $y_level 0.3
+    vwire m4 $x_cross [expr {-$y_cross - 0.165}] [expr {$y_cross + 0.165}] 0.3
     stack $x_level 0 3
-    pin clk m3 $x_clk 0
+    pin clk m4 $x_cross 0
     pin level m3 $x_level 0
-    pin xsa_t m3 $x_t 0
+    pin xsa_t m4 $x_t 0
     pin inp m2 $x_inp 0
     pin inn m2 $x_inn 0
 
@@ -1271,9 +1290,8 @@ proc crossings {sides} {
         set S $side
         set core [dict get $sides $side core]
         set regen [dict get $sides $side regen]
-        set cx [dict get $core clk_x]
-        vwire m2 $cx [dict get $core clk_y] $y_clk 0.26
-        hwire m2 [expr {$cx - 0.13}] [expr {[lindex [dict get $regen clk_xs] end] + 0.13}] $y_clk 0.26
+        vwire m2 $x_clk $y_switch $y_clk 0.14
+        hwire m2 [expr {$x_clk - 0.13}] [expr {[lindex [dict get $regen clk_xs] end] + 0.13}] $y_clk 0.14
     }
     set S 1
 }
@@ -1462,7 +1480,7 @@ proc build {} {
     set x_right [lines $quadrants [expr {[dict get $quadrants ur outer] + 1.2}]]
 
     # input network, moved left clear of the core's columns
-    set DX [expr {round(($x_clk + 6.5) * 20.0) / 20.0}]
+    set DX [expr {round(($x_level + 6.5) * 20.0) / 20.0}]
     set in [inputs [expr {$x_level - $DX}]]
     foreach {name layer x y} [dict get $in pins] { pin $name $layer $x $y }
     set vdd_x [dict get $in vdd_x]
