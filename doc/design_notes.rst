@@ -17,11 +17,11 @@ standard threshold voltages of the NMOS and PMOS together nearly fill
 
 The tail is a stack of 20 fingers: a clock switch of 0.63/0.15 um on top
 of a current device of 1.26/0.15 um whose gate sits at the slice's level.
-The level comes from tail_replica, one finger each of the input device,
-the switch and the current device, fed from a pfet mirror on the shared
-pbias. The replica's input finger sits on the slice's own tap, so each
-tail finger carries the replica's current whatever headroom the tap
-leaves. tail_bias sets pbias from a threshold-referenced loop, in which
+The level comes from tail_replica, half a finger of the input device
+and of the current device over one switch finger, fed from a pfet mirror
+of two fingers on the shared pbias. The replica's input finger sits on
+the slice's own tap, so each tail finger carries about twice the replica's
+current whatever headroom the tap leaves. tail_bias sets pbias from a threshold-referenced loop, in which
 the current is Vgs(Mref)/Rref and does not follow VDD. Mref is lvt with
 l = 2 um, which runs near its zero-temperature point, so the current rises
 about 1.4 times from ss_cold to ff_hot.
@@ -52,7 +52,7 @@ The step follows Vos = 2 dC / (2 Cpq + Cx) x Id/gm. The table below is
 printed by ``tclsh scripts/hand_table.tcl`` from operating points of the
 schematic at the start of regeneration, with the sign-off corners' model
 files (ss with high and ff with low resistors). Irep is the current of
-the slice's replica (twice the loop current of tail_bias), Id the current of one side of the input pair and It the tail's. Cx is given at
+the slice's replica (the loop current of tail_bias), Id the current of one side of the input pair and It the tail's. Cx is given at
 code 0 and with X's word at 31, and Cy with X's word at 31, so Cx 0 is
 half of the constant sum. Con and Coff are one unit on and off. The step
 column applies the equation to one unit. Currents are in uA,
@@ -61,19 +61,21 @@ capacitances in fF, voltages in V and steps in mV.
 .. code-block:: text
 
    corner     tap Irep uA  Id uA  It uA  Id/gm    Vs  level    Cpq   Cx 0  Cx 31  Cy 31    Con   Coff   step
-   ss_cold   0.74   11.1   98.7  197.5  0.061 0.030  1.113  15.98  71.30 104.25  38.04  1.502  0.448  2.497
-   ss_cold   0.86   11.6  113.0  226.0  0.066 0.122  0.900  20.04  73.40 106.60  40.09  1.502  0.448  2.439
-   tt        0.74   13.5  129.0  258.0  0.075 0.069  0.898  14.80  73.45 107.37  39.57  1.511  0.426  3.172
-   tt        0.86   13.6  134.2  268.4  0.077 0.167  0.835  16.10  74.41 108.41  40.51  1.511  0.426  3.147
-   ff_hot    0.74   15.5  152.6  305.1  0.089 0.109  0.819  13.71  81.35 117.83  46.25  1.519  0.412  3.627
-   ff_hot    0.86   15.5  154.6  309.3  0.090 0.210  0.784  14.36  82.01 118.57  46.88  1.519  0.412  3.605
+   ss_cold   0.74    5.4  103.9  207.9  0.062 0.027  1.246  16.05  71.35 104.34  38.08  1.502  0.448  2.539
+   ss_cold   0.86    5.8  134.5  269.0  0.072 0.111  0.919  22.82  75.51 109.80  41.82  1.502  0.448  2.496
+   tt        0.74    6.7  135.1  270.1  0.077 0.065  0.916  14.85  73.51 107.48  39.61  1.511  0.426  3.226
+   tt        0.86    6.8  151.8  303.6  0.082 0.158  0.848  16.76  74.97 109.21  40.98  1.511  0.426  3.272
+   ff_hot    0.74    7.7  149.4  298.9  0.088 0.111  0.815  13.68  81.31 117.76  46.22  1.519  0.412  3.601
+   ff_hot    0.86    7.8  151.1  302.2  0.089 0.212  0.782  14.27  81.91 118.44  46.79  1.519  0.412  3.579
 
 The table is for the tail fingers of 0.63/0.15 um and 1.26/0.15 um
-(section 8.21). The tail carries at least 197 uA on every tap at ss_cold,
-against the 120 uA that the plan asks for, and the replica regulates on
-every tap at every corner. At tt the seven replicas draw 7 x 13.5 uA from
-1.8 V, 0.17 mW against the plan's 0.2 mW. An earlier reading of 0.34 mW
-counted the replica current twice. With the first fingers of this revision
+(section 8.21) and the half-current replica of section 8.30. The tail
+carries at least 208 uA on every tap at ss_cold, against the 120 uA that
+the plan asks for, and the replica regulates on every tap at every
+corner. At tt the seven replicas draw 7 x 6.7 uA from 1.8 V, 0.08 mW
+against the plan's 0.2 mW (0.17 mW with the full-finger replicas of the
+CI run of commit ea1664e; an earlier reading of 0.34 mW counted the
+replica current twice). With the first fingers of this revision
 (0.42/0.15 um and 0.84/0.15 um) the replica could not carry its current
 at ss_cold on the 0.74 V tap, its level rose to the mirror's limit
 (1.371 V) and the tail ran at 177 uA.
@@ -81,22 +83,22 @@ at ss_cold on the 0.74 V tap, its level rose to the mirror's limit
 The step spread is the product of three terms, as the plan's budget
 counts it:
 
-* Corner term, 3.627 / 2.497 = 1.45 at the 0.74 V tap. Id/gm alone moves
-  1.46 times from ss_cold to ff_hot. The node load moves the other way
-  (2 Cpq + Cx 0 is 103.3 fF at ss_cold and 108.8 fF at ff_hot, 0.95), and
+* Corner term, 3.601 / 2.539 = 1.42 at the 0.74 V tap. Id/gm alone moves
+  1.42 times from ss_cold to ff_hot. The node load moves the other way
+  (2 Cpq + Cx 0 is 103.5 fF at ss_cold and 108.7 fF at ff_hot, 0.95), and
   the unit's on-minus-off capacitance moves by 1.05.
-* Tap term, at most 2.497 / 2.439 = 1.02 (ss_cold), because the replica
+* Tap term, at most 2.539 / 2.496 = 1.02 (ss_cold), because the replica
   holds the current per device nearly equal on both end taps.
 * Code term. The constant sum holds the node load, so the table gives no
-  code term. The step bench measures what remains.
+  code term. The step bench measures what remains (section 8.28).
 
-The product of the corner and tap terms is 1.49 against the plan's 1.52,
-so the code term has almost no room. The step benches' figures at the
-three corners are in the README. Cpq is largest at ss_cold on the 0.86 V
-tap (20.0 fF against 16.0 fF on the 0.74 V tap). There the source of the
-pair sits highest above VSS and the input devices are furthest into
-saturation, which moves their gate-to-drain and junction charge. That
-cause was read from the operating points and not isolated by a run.
+The product of the corner and tap terms is 3.601 / 2.496 = 1.44 against
+the plan's 1.52, so the code term has almost no room. Cpq is largest at
+ss_cold on the 0.86 V tap (22.8 fF against 16.1 fF on the 0.74 V tap).
+There the source of the pair sits highest above VSS and the input devices
+are furthest into saturation, which moves their gate-to-drain and
+junction charge. That cause was read from the operating points and not
+isolated by a run.
 
 The equation overstates the simulated step by about 1.5 times, because
 the imbalance on X and Y acts only in the propagation phase.
@@ -593,19 +595,20 @@ with it. On the 0.74 V tap the source sits 30 mV (ss_cold) to 110 mV
 (ff_hot) above VSS, so the tail's switch and current fingers work near
 triode and their current follows the source. Operating points of the
 hand table's deck with INP at the tap minus 40 mV, at the tap and at the
-tap plus 40 mV (schematic, scratch runs) gave the following tail currents.
+tap plus 40 mV (schematic with the replica of section 8.30, scratch runs)
+gave the following tail currents.
 
 =========  =============  ==========  =============
 Corner     tap - 40 mV    tap         tap + 40 mV
 =========  =============  ==========  =============
-ss_cold    164 uA         197 uA      240 uA
-tt         231 uA         258 uA      289 uA
-ff_hot     284 uA         305 uA      328 uA
+ss_cold    172 uA         208 uA      253 uA
+tt         241 uA         270 uA      303 uA
+ff_hot     279 uA         299 uA      320 uA
 =========  =============  ==========  =============
 
 The step follows Id/gm, so it grows from the negative to the positive end
-of the range with the tail current, which changes 1.25 times at tt and
-1.46 times at ss_cold (the steps at the two ends of tap 1 differ 1.40
+of the range with the tail current, which changes 1.26 times at tt and
+1.47 times at ss_cold (the steps at the two ends of tap 1 differ 1.40
 times at tt). Single readings also scatter the steps by about 0.2 mV, because each
 threshold is the lower edge of the alternation band found by a vote of
 two decisions.
@@ -618,9 +621,9 @@ Three changes aimed at the step spread were made and are kept:
 2. Bit drivers that grow with their groups (section 8.8). The carry step
    at code 15 to 16 rose from 0.64 mV to 1.33 mV.
 3. A threshold-referenced bias and a replica on each slice's own tap
-   (section 2). The tap term fell to 1.02 and the corner term to 1.45.
+   (section 2). The tap term fell to 1.02 and the corner term to 1.42.
 
-The corner term of 1.45 and the code term of 1.25 to 1.46 give a spread
+The corner term of 1.42 and the code term of 1.26 to 1.47 give a spread
 of 1.8 to 2.1, against the 1.71 that the limits of 1.17 mV and 2.0 mV
 allow. A MOS tail cannot hold its current with 30 mV across it, so the
 code term stays while the pair's source sits that low on the 0.74 V tap.

@@ -198,7 +198,7 @@ revision, and the README gives the figures of the CI run.
        input-device currents and the node capacitance (design notes,
        section 2).
      - hand table; step bench on both end taps at three corners
-     - open: the hand table gives a corner and tap product of 1.49, the tail's headroom on the 0.74 V tap adds a code term of 1.25 to 1.46, and the extracted slice misses the step rows (design notes, section 8.28), listed
+     - open: the hand table gives a corner and tap product of 1.44, the tail's headroom on the 0.74 V tap adds a code term of 1.26 to 1.47, and the extracted slice misses the step rows (design notes, section 8.28), listed
    * - DR16
      - Switched tail gates pull a shared bias down at every clock edge.
      - high
