@@ -434,7 +434,7 @@ Xcore vin vrefh vrefl clkc cal
 + @TY@
 + @CX@ @CY@
 + q0 q1 q2 q3 q4 q5 q6 vdd 0 core
-Xreg clk clkc resetn code_enable q0 q1 q2 q3 q4 q5 q6
+Xreg clk clkc resetn code_enable cal q0 q1 q2 q3 q4 q5 q6
 + dec0 dec1 dec2 dec3 dec4 dec5 dec6 code0 code1 code2 code3 code4 code5 code6 vdd 0 registers
 }]
 }
