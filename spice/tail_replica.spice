@@ -17,7 +17,7 @@ XMp_1   level pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt  w=4    l=1    ad=1.16 
 * this tap, so each of the slice's 20 tail fingers and each of its
 * 20 pair fingers carries twice as much.
 XMin    level tap   sr   vss sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw    sr    vdd   mr   vss sky130_fd_pr__nfet_01v8      w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XMsw    sr    vdd   mr   vss sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMcs    mr    level vss  vss sky130_fd_pr__nfet_01v8      w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * decoupling
