@@ -15,13 +15,13 @@ only about 40 mV above VSS. The cross-coupled pairs (NMOS 2/0.35 um, PMOS
 standard threshold voltages of the NMOS and PMOS together nearly fill
 1.62 V at ss_cold.
 
-The tail is a stack of 20 fingers: a clock switch of 0.63/0.15 um on top
+The tail is a stack of 20 fingers: a clock switch of 0.5/0.15 um on top
 of a current device of 1.26/0.15 um whose gate sits at the slice's level.
-The level comes from tail_replica, half a finger of the input device
-and of the current device over one switch finger, fed from a pfet mirror
-of two fingers on the shared pbias. The replica's input finger sits on
-the slice's own tap, so each tail finger carries about twice the replica's
-current whatever headroom the tap leaves. tail_bias sets pbias from a threshold-referenced loop, in which
+The level comes from tail_replica, one finger each of the input device,
+the switch and the current device, fed from a pfet mirror on the shared
+pbias. The replica's input finger sits on the slice's own tap, so each
+tail finger carries the replica's current whatever headroom the tap
+leaves. tail_bias sets pbias from a threshold-referenced loop, in which
 the current is Vgs(Mref)/Rref and does not follow VDD. Mref is lvt with
 l = 2 um, which runs near its zero-temperature point, so the current rises
 about 1.4 times from ss_cold to ff_hot.
@@ -52,7 +52,7 @@ The step follows Vos = 2 dC / (2 Cpq + Cx) x Id/gm. The table below is
 printed by ``tclsh scripts/hand_table.tcl`` from operating points of the
 schematic at the start of regeneration, with the sign-off corners' model
 files (ss with high and ff with low resistors). Irep is the current of
-the slice's replica (the loop current of tail_bias), Id the current of one side of the input pair and It the tail's. Cx is given at
+the slice's replica (twice the loop current of tail_bias), Id the current of one side of the input pair and It the tail's. Cx is given at
 code 0 and with X's word at 31, and Cy with X's word at 31, so Cx 0 is
 half of the constant sum. Con and Coff are one unit on and off. The step
 column applies the equation to one unit. Currents are in uA,
@@ -61,40 +61,38 @@ capacitances in fF, voltages in V and steps in mV.
 .. code-block:: text
 
    corner     tap Irep uA  Id uA  It uA  Id/gm    Vs  level    Cpq   Cx 0  Cx 31  Cy 31    Con   Coff   step
-   ss_cold   0.74    5.4  103.9  207.9  0.062 0.027  1.246  16.05  71.35 104.34  38.08  1.502  0.448  2.539
-   ss_cold   0.86    5.8  134.5  269.0  0.072 0.111  0.919  22.82  75.51 109.80  41.82  1.502  0.448  2.496
-   tt        0.74    6.7  135.1  270.1  0.077 0.065  0.916  14.85  73.51 107.48  39.61  1.511  0.426  3.226
-   tt        0.86    6.8  151.8  303.6  0.082 0.158  0.848  16.76  74.97 109.21  40.98  1.511  0.426  3.272
-   ff_hot    0.74    7.7  149.4  298.9  0.088 0.111  0.815  13.68  81.31 117.76  46.22  1.519  0.412  3.601
-   ff_hot    0.86    7.8  151.1  302.2  0.089 0.212  0.782  14.27  81.91 118.44  46.79  1.519  0.412  3.579
+   ss_cold   0.74   10.9   96.1  192.3  0.061 0.032  1.195  15.94  71.27 104.20  38.02  1.502  0.448  2.476
+   ss_cold   0.86   11.6  112.7  225.5  0.066 0.122  0.902  19.92  73.33 106.54  40.02  1.502  0.448  2.443
+   tt        0.74   13.4  128.4  256.9  0.075 0.069  0.914  14.77  73.44 107.35  39.55  1.511  0.426  3.169
+   tt        0.86   13.6  134.1  268.2  0.077 0.167  0.836  16.05  74.38 108.38  40.48  1.511  0.426  3.150
+   ff_hot    0.74   15.5  152.3  304.5  0.089 0.109  0.827  13.68  81.33 117.82  46.23  1.519  0.412  3.627
+   ff_hot    0.86   15.5  154.6  309.2  0.090 0.210  0.786  14.33  81.99 118.55  46.86  1.519  0.412  3.607
 
-The table is for the tail fingers of 0.63/0.15 um and 1.26/0.15 um
-(section 8.21) and the half-current replica of section 8.30. The tail
-carries at least 208 uA on every tap at ss_cold, against the 120 uA that
-the plan asks for, and the replica regulates on every tap at every
-corner. At tt the seven replicas draw 7 x 6.7 uA from 1.8 V, 0.08 mW
-against the plan's 0.2 mW (0.17 mW with the full-finger replicas of the
-CI run of commit ea1664e; an earlier reading of 0.34 mW counted the
-replica current twice). With the first fingers of this revision
-(0.42/0.15 um and 0.84/0.15 um) the replica could not carry its current
-at ss_cold on the 0.74 V tap, its level rose to the mirror's limit
-(1.371 V) and the tail ran at 177 uA.
+The table is for tail fingers of 0.5/0.15 um (switch) and 1.26/0.15 um
+(current), sections 8.21 and 8.30. The tail carries at least 192 uA on
+every tap at ss_cold, against the 120 uA that the plan asks for, and the
+replica regulates on every tap at every corner. At tt the seven replicas
+draw 7 x 13.4 uA from 1.8 V, 0.17 mW against the plan's 0.2 mW. An
+earlier reading of 0.34 mW counted the replica current twice. With the
+first fingers of this revision (0.42/0.15 um and 0.84/0.15 um) the
+replica could not carry its current at ss_cold on the 0.74 V tap, its
+level rose to the mirror's limit (1.371 V) and the tail ran at 177 uA.
 
 The step spread is the product of three terms, as the plan's budget
 counts it:
 
-* Corner term, 3.601 / 2.539 = 1.42 at the 0.74 V tap. Id/gm alone moves
-  1.42 times from ss_cold to ff_hot. The node load moves the other way
-  (2 Cpq + Cx 0 is 103.5 fF at ss_cold and 108.7 fF at ff_hot, 0.95), and
+* Corner term, 3.627 / 2.476 = 1.46 at the 0.74 V tap. Id/gm alone moves
+  1.46 times from ss_cold to ff_hot. The node load moves the other way
+  (2 Cpq + Cx 0 is 103.2 fF at ss_cold and 108.7 fF at ff_hot, 0.95), and
   the unit's on-minus-off capacitance moves by 1.05.
-* Tap term, at most 2.539 / 2.496 = 1.02 (ss_cold), because the replica
+* Tap term, at most 2.476 / 2.443 = 1.01 (ss_cold), because the replica
   holds the current per device nearly equal on both end taps.
 * Code term. The constant sum holds the node load, so the table gives no
   code term. The step bench measures what remains (section 8.28).
 
-The product of the corner and tap terms is 3.601 / 2.496 = 1.44 against
+The product of the corner and tap terms is 3.627 / 2.443 = 1.48 against
 the plan's 1.52, so the code term has almost no room. Cpq is largest at
-ss_cold on the 0.86 V tap (22.8 fF against 16.1 fF on the 0.74 V tap).
+ss_cold on the 0.86 V tap (19.9 fF against 15.9 fF on the 0.74 V tap).
 There the source of the pair sits highest above VSS and the input devices
 are furthest into saturation, which moves their gate-to-drain and
 junction charge. That cause was read from the operating points and not
@@ -595,20 +593,20 @@ with it. On the 0.74 V tap the source sits 30 mV (ss_cold) to 110 mV
 (ff_hot) above VSS, so the tail's switch and current fingers work near
 triode and their current follows the source. Operating points of the
 hand table's deck with INP at the tap minus 40 mV, at the tap and at the
-tap plus 40 mV (schematic with the replica of section 8.30, scratch runs)
-gave the following tail currents.
+tap plus 40 mV (schematic, scratch runs) gave the following tail
+currents.
 
 =========  =============  ==========  =============
 Corner     tap - 40 mV    tap         tap + 40 mV
 =========  =============  ==========  =============
-ss_cold    172 uA         208 uA      253 uA
-tt         241 uA         270 uA      303 uA
-ff_hot     279 uA         299 uA      320 uA
+ss_cold    160 uA         192 uA      233 uA
+tt         230 uA         257 uA      288 uA
+ff_hot     283 uA         305 uA      328 uA
 =========  =============  ==========  =============
 
 The step follows Id/gm, so it grows from the negative to the positive end
-of the range with the tail current, which changes 1.26 times at tt and
-1.47 times at ss_cold (the steps at the two ends of tap 1 differ 1.40
+of the range with the tail current, which changes 1.25 times at tt and
+1.46 times at ss_cold (the steps at the two ends of tap 1 differ 1.40
 times at tt). Single readings also scatter the steps by about 0.2 mV, because each
 threshold is the lower edge of the alternation band found by a vote of
 two decisions.
@@ -621,9 +619,9 @@ Three changes aimed at the step spread were made and are kept:
 2. Bit drivers that grow with their groups (section 8.8). The carry step
    at code 15 to 16 rose from 0.64 mV to 1.33 mV.
 3. A threshold-referenced bias and a replica on each slice's own tap
-   (section 2). The tap term fell to 1.02 and the corner term to 1.42.
+   (section 2). The tap term fell to 1.01 and the corner term to 1.46.
 
-The corner term of 1.42 and the code term of 1.26 to 1.47 give a spread
+The corner term of 1.46 and the code term of 1.25 to 1.46 give a spread
 of 1.8 to 2.1, against the 1.71 that the limits of 1.17 mV and 2.0 mV
 allow. A MOS tail cannot hold its current with 30 mV across it, so the
 code term stays while the pair's source sits that low on the 0.74 V tap.
@@ -643,3 +641,38 @@ against 22.3 ns, 41.4 ns and 47.1 ns with the larger one.
 The ripple bench with the smaller plate gave 1.76 mV (ss_cold), 1.85 mV
 (tt) and 2.37 mV (ff_hot) at its worst phase, against 1.71 mV, 1.85 mV
 and 2.27 mV with the larger one (single runs on the extracted slice).
+
+8.30 Power
+----------
+
+In the CI run of commit ea1664e the power bench gave 1.33 mW at tt with
+the extracted slice, against 1.2 mW, and 1.11 mW with the schematic slice
+in a single run (``signoff sim ... power --corner tt --schematic``). The
+drawn wiring adds about 0.2 mW, most of it on the nets that swing every
+cycle: clk (15.4 fF), the tail node (16.2 fF), x and y (14.2 fF each) of
+each slice. The clock alone charges seven slices and fourteen flops from
+the clkbuf_8 at every cycle. The attempts are listed below, each with a
+single power run at tt on the extracted slice unless noted.
+
+1. Tail replica of half-width input and current fingers at half the
+   current (mirror of two fingers). 1.111 mW to 1.028 mW on the schematic.
+   Together with shorter tail and clock wiring in the layout (tail node
+   9.4 fF, clk 11.6 fF) it gave 1.227 mW. The replica's level then sat
+   near the mirror's limit at ss_cold and took 102 ns to settle, against
+   the 60 ns of bias_startup, so the half replica was not kept. A 2 x 2 um
+   level capacitor brought that to 46 ns, but the level then moved 5.0 %
+   over a cycle at ff_hot against 2.9 % with 5 x 5 um (the last 50 ns of
+   the startup bench's 20 ns ramp), and that was not pursued.
+2. The decision register's clock gated with CAL through a kit clock gate
+   (dlclkp_1), because after calibration only the logic reads it. It
+   saves about 26 uW: 1.227 mW to 1.202 mW. Kept.
+3. Tail switch fingers of 0.5/0.15 um in place of 0.63/0.15 um, which
+   cuts each slice's clock load. With the half replica it gave 1.178 mW.
+   With the full replica restored, the kept design gives 1.261 mW, and
+   clock_to_output at ss_cold rose from 2.14 ns to 2.23 ns (delay bench,
+   single run). Kept.
+
+The constant-sum banks load x and y with 62 units at every code, which is
+the largest part of the comparators' switched charge, and the pair's tail
+current is what clock_to_output needs at ss_cold. Power stays listed at
+1.26 mW.

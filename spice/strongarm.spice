@@ -16,9 +16,9 @@ XM2     q    inn   s    vss sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.35 ad=0.29 a
 XMsw    s    clk   t    vss sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=20 mult=20
 
 * tail current device
-* Gate held at the level of this slice's tail_replica, which is half a
-* finger of the pair and of this device over one switch finger. Each pair
-* side carries 20 times the replica current whatever headroom the tap leaves.
+* Gate held at the level of this slice's tail_replica, which is one finger
+* of the pair, the switch and this device. Each pair side carries
+* 10 times the replica current whatever headroom the tap leaves.
 XMcs    t    level vss  vss sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.1827 as=0.1827 pd=1.55 ps=1.55 m=20 mult=20
 
 * cross-coupled nmos

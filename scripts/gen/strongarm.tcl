@@ -3,8 +3,8 @@
 #  strongarm.tcl  writes spice/strongarm.spice
 # ----------------------------------------------------------------------
 # The pair and the tail are written as repeated fingers, because the
-# replica of each slice is a scaled finger of each and tracks them only
-# if every finger is the same device.
+# replica of each slice is one finger of each and tracks them only if
+# every finger is the same device.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root scripts gen sizes.tcl]
@@ -60,9 +60,9 @@ puts $out "
 puts $out [device XMsw s clk t vss nfet_01v8 $sizes::switch_w 0.15 1 $sizes::tail_fingers]
 puts $out "
 * tail current device
-* Gate held at the level of this slice's tail_replica, which is half a
-* finger of the pair and of this device over one switch finger. Each pair
-* side carries [expr {2 * $sizes::pair_fingers}] times the replica current whatever headroom the tap leaves."
+* Gate held at the level of this slice's tail_replica, which is one finger
+* of the pair, the switch and this device. Each pair side carries
+* $sizes::pair_fingers times the replica current whatever headroom the tap leaves."
 puts $out [device XMcs t level vss vss nfet_01v8 $sizes::current_w 0.15 1 $sizes::tail_fingers]
 
 puts $out "

@@ -35,11 +35,11 @@ for {set i 0} {$i < $sizes::mirror_fingers} {incr i} {
 }
 puts $out "
 * replica stack
-* A half-width finger of the pair and of the tail current device, with a
-* full tail switch finger between them. The current device's gate takes
-* whatever level carries the reference current with the input finger on
-* this tap, so each of the slice's $sizes::tail_fingers tail fingers and each of its
-* [expr {2 * $sizes::pair_fingers}] pair fingers carries twice as much.
+* One finger each of the pair, the tail switch and the tail current
+* device. The current device's gate takes whatever level carries the
+* replica current with the input finger on this tap, so each of the
+* slice's $sizes::tail_fingers tail fingers and each of its [expr {2 * $sizes::pair_fingers}] pair fingers carries as
+* much.
 [device XMin level tap sr vss nfet_01v8_lvt $sizes::replica_in_w $sizes::pair_l]
 [device XMsw sr vdd mr vss nfet_01v8 $sizes::switch_w 0.15]
 [device XMcs mr level vss vss nfet_01v8 $sizes::replica_current_w 0.15]
