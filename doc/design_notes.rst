@@ -15,7 +15,7 @@ only about 40 mV above VSS. The cross-coupled pairs (NMOS 2/0.35 um, PMOS
 standard threshold voltages of the NMOS and PMOS together nearly fill
 1.62 V at ss_cold.
 
-The tail is a stack of 20 fingers: a clock switch of 0.5/0.15 um on top
+The tail is a stack of 20 fingers: a clock switch of 0.63/0.15 um on top
 of a current device of 1.26/0.15 um whose gate sits at the slice's level.
 The level comes from tail_replica, one finger each of the input device,
 the switch and the current device, fed from a pfet mirror on the shared
@@ -61,18 +61,18 @@ capacitances in fF, voltages in V and steps in mV.
 .. code-block:: text
 
    corner     tap Irep uA  Id uA  It uA  Id/gm    Vs  level    Cpq   Cx 0  Cx 31  Cy 31    Con   Coff   step
-   ss_cold   0.74   10.9   96.1  192.3  0.061 0.032  1.195  15.94  71.27 104.20  38.02  1.502  0.448  2.476
-   ss_cold   0.86   11.6  112.7  225.5  0.066 0.122  0.902  19.92  73.33 106.54  40.02  1.502  0.448  2.443
-   tt        0.74   13.4  128.4  256.9  0.075 0.069  0.914  14.77  73.44 107.35  39.55  1.511  0.426  3.169
-   tt        0.86   13.6  134.1  268.2  0.077 0.167  0.836  16.05  74.38 108.38  40.48  1.511  0.426  3.150
-   ff_hot    0.74   15.5  152.3  304.5  0.089 0.109  0.827  13.68  81.33 117.82  46.23  1.519  0.412  3.627
-   ff_hot    0.86   15.5  154.6  309.2  0.090 0.210  0.786  14.33  81.99 118.55  46.86  1.519  0.412  3.607
+   ss_cold   0.74   11.1   98.7  197.5  0.061 0.030  1.113  15.98  71.30 104.25  38.04  1.502  0.448  2.497
+   ss_cold   0.86   11.6  113.0  226.0  0.066 0.122  0.900  20.04  73.40 106.60  40.09  1.502  0.448  2.439
+   tt        0.74   13.5  129.0  258.0  0.075 0.069  0.898  14.80  73.45 107.37  39.57  1.511  0.426  3.172
+   tt        0.86   13.6  134.2  268.4  0.077 0.167  0.835  16.10  74.41 108.41  40.51  1.511  0.426  3.147
+   ff_hot    0.74   15.5  152.6  305.1  0.089 0.109  0.819  13.71  81.35 117.83  46.25  1.519  0.412  3.627
+   ff_hot    0.86   15.5  154.6  309.3  0.090 0.210  0.784  14.36  82.01 118.57  46.88  1.519  0.412  3.605
 
-The table is for tail fingers of 0.5/0.15 um (switch) and 1.26/0.15 um
-(current), sections 8.21 and 8.30. The tail carries at least 192 uA on
+The table is for tail fingers of 0.63/0.15 um (switch) and 1.26/0.15 um
+(current), section 8.21. The tail carries at least 197 uA on
 every tap at ss_cold, against the 120 uA that the plan asks for, and the
 replica regulates on every tap at every corner. At tt the seven replicas
-draw 7 x 13.4 uA from 1.8 V, 0.17 mW against the plan's 0.2 mW. An
+draw 7 x 13.5 uA from 1.8 V, 0.17 mW against the plan's 0.2 mW. An
 earlier reading of 0.34 mW counted the replica current twice. With the
 first fingers of this revision (0.42/0.15 um and 0.84/0.15 um) the
 replica could not carry its current at ss_cold on the 0.74 V tap, its
@@ -81,18 +81,18 @@ level rose to the mirror's limit (1.371 V) and the tail ran at 177 uA.
 The step spread is the product of three terms, as the plan's budget
 counts it:
 
-* Corner term, 3.627 / 2.476 = 1.46 at the 0.74 V tap. Id/gm alone moves
+* Corner term, 3.627 / 2.497 = 1.45 at the 0.74 V tap. Id/gm alone moves
   1.46 times from ss_cold to ff_hot. The node load moves the other way
-  (2 Cpq + Cx 0 is 103.2 fF at ss_cold and 108.7 fF at ff_hot, 0.95), and
+  (2 Cpq + Cx 0 is 103.3 fF at ss_cold and 108.8 fF at ff_hot, 0.95), and
   the unit's on-minus-off capacitance moves by 1.05.
-* Tap term, at most 2.476 / 2.443 = 1.01 (ss_cold), because the replica
+* Tap term, at most 2.497 / 2.439 = 1.02 (ss_cold), because the replica
   holds the current per device nearly equal on both end taps.
 * Code term. The constant sum holds the node load, so the table gives no
   code term. The step bench measures what remains (section 8.28).
 
-The product of the corner and tap terms is 3.627 / 2.443 = 1.48 against
+The product of the corner and tap terms is 3.627 / 2.439 = 1.49 against
 the plan's 1.52, so the code term has almost no room. Cpq is largest at
-ss_cold on the 0.86 V tap (19.9 fF against 15.9 fF on the 0.74 V tap).
+ss_cold on the 0.86 V tap (20.0 fF against 16.0 fF on the 0.74 V tap).
 There the source of the pair sits highest above VSS and the input devices
 are furthest into saturation, which moves their gate-to-drain and
 junction charge. That cause was read from the operating points and not
@@ -599,9 +599,9 @@ currents.
 =========  =============  ==========  =============
 Corner     tap - 40 mV    tap         tap + 40 mV
 =========  =============  ==========  =============
-ss_cold    160 uA         192 uA      233 uA
-tt         230 uA         257 uA      288 uA
-ff_hot     283 uA         305 uA      328 uA
+ss_cold    164 uA         197 uA      240 uA
+tt         231 uA         258 uA      289 uA
+ff_hot     284 uA         305 uA      328 uA
 =========  =============  ==========  =============
 
 The step follows Id/gm, so it grows from the negative to the positive end
@@ -619,9 +619,9 @@ Three changes aimed at the step spread were made and are kept:
 2. Bit drivers that grow with their groups (section 8.8). The carry step
    at code 15 to 16 rose from 0.64 mV to 1.33 mV.
 3. A threshold-referenced bias and a replica on each slice's own tap
-   (section 2). The tap term fell to 1.01 and the corner term to 1.46.
+   (section 2). The tap term fell to 1.02 and the corner term to 1.45.
 
-The corner term of 1.46 and the code term of 1.25 to 1.46 give a spread
+The corner term of 1.45 and the code term of 1.25 to 1.46 give a spread
 of 1.8 to 2.1, against the 1.71 that the limits of 1.17 mV and 2.0 mV
 allow. A MOS tail cannot hold its current with 30 mV across it, so the
 code term stays while the pair's source sits that low on the 0.74 V tap.
@@ -667,12 +667,14 @@ single power run at tt on the extracted slice unless noted.
    (dlclkp_1), because after calibration only the logic reads it. It
    saves about 26 uW: 1.227 mW to 1.202 mW. Kept.
 3. Tail switch fingers of 0.5/0.15 um in place of 0.63/0.15 um, which
-   cuts each slice's clock load. With the half replica it gave 1.178 mW.
-   With the full replica restored, the kept design gives 1.261 mW, and
-   clock_to_output at ss_cold rose from 2.14 ns to 2.23 ns (delay bench,
-   single run). Kept.
+   cuts each slice's clock load. With the half replica it gave 1.178 mW,
+   and with the full replica 1.261 mW. clock_to_output at ss_cold stayed
+   at 2.23 ns, but ripple_shift at ff_hot rose from 2.32 mV to 2.98 mV
+   against 3 mV (ripple bench, single runs), so it was not kept.
 
+With the full replica, the decision register's clock gate and the shorter
+tail and clock wiring, the power bench gives 1.284 mW at tt (single run).
 The constant-sum banks load x and y with 62 units at every code, which is
 the largest part of the comparators' switched charge, and the pair's tail
 current is what clock_to_output needs at ss_cold. Power stays listed at
-1.26 mW.
+1.28 mW.

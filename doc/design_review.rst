@@ -198,7 +198,7 @@ revision, and the README gives the figures of the CI run.
        input-device currents and the node capacitance (design notes,
        section 2).
      - hand table; step bench on both end taps at three corners
-     - open: the hand table gives a corner and tap product of 1.48, the tail's headroom on the 0.74 V tap adds a code term of 1.25 to 1.46, and the extracted slice misses the step rows (design notes, section 8.28), listed
+     - open: the hand table gives a corner and tap product of 1.49, the tail's headroom on the 0.74 V tap adds a code term of 1.25 to 1.46, and the extracted slice misses the step rows (design notes, section 8.28), listed
    * - DR16
      - Switched tail gates pull a shared bias down at every clock edge.
      - high
@@ -232,14 +232,14 @@ revision, and the README gives the figures of the CI run.
      - At least 120 uA of tail current (60 uA a device) on every tap at
        ss_cold; the hand table prints both currents.
      - hand table, both end taps, three corners
-     - met: at least 192 uA of tail current at ss_cold (hand table)
+     - met: at least 197 uA of tail current at ss_cold (hand table)
    * - DR20
      - Seven full-size replicas would take 0.72 mW.
      - medium
      - Replicas of one finger each, carrying twice the reference
        current.
      - hand table (replica current) and power bench
-     - met for the replicas: 7 x 13.4 uA from 1.8 V, 0.17 mW at tt (hand table, schematic); the macro's power is still over its limit and listed (design notes, section 8.30)
+     - met for the replicas: 7 x 13.5 uA from 1.8 V, 0.17 mW at tt (hand table, schematic); the macro's power is still over its limit and listed (design notes, section 8.30)
    * - DR21
      - The replica's decoupling charges too slowly for bias_startup.
      - high

@@ -337,9 +337,7 @@ set y_pair    [expr {0.45 + [reach $pair]}]
 set y_switch  [expr {$y_pair + [reach $pair] + 0.615 + [reach $switch]}]
 set y_current [expr {$y_switch + [reach $switch] + 0.9 + [reach $current]}]
 set y_tail_t  [expr {($y_switch + [reach $switch] + $y_current - [reach $current]) / 2.0}]
-# The vss rail stands 0.83 um off the current row, because its m4 strap
-# any nearer adds capacitance to x and y.
-set y_core_vss [expr {$y_current + [reach $current] + 0.83}]
+set y_core_vss [expr {$y_current + [reach $current] + 0.7}]
 set track_a   0.0
 set track_b   -0.72
 set track_s   [expr {[dict get $pair half] - 0.28}]
@@ -436,7 +434,7 @@ proc tail_and_pair {} {
     set y_clk_out [gate_bus $sw top [fingers_on $sw top] {} $x_clk 0.14]
     set y_clk_in [gate_bus $sw bottom [fingers_on $sw bottom] {} $x_clk 0.14]
     vwire m1 $x_clk [expr {$y_clk_in - 0.115}] [expr {$y_clk_out + 0.115}] 0.23
-    via1 $x_clk $y_clk_out h v
+    via1 $x_clk $y_switch h v
 
     # current row: level on both contact rows, joined at the left end;
     # the inner row goes on to the level column
@@ -449,7 +447,7 @@ proc tail_and_pair {} {
     # the crossing at the centre. The straps of each row sit at the end
     # of its strips that faces the gap, and those of the neighbouring s
     # and vss strips at the other end.
-    set y_t0 [expr {$y_switch + 0.14}]
+    set y_t0 [expr {$y_switch + 0.15}]
     set y_t1 [expr {$y_current - 0.3}]
     for {set i 0} {$i < $n} {incr i 2} {
         set x [strip $sw $i]
@@ -463,7 +461,7 @@ proc tail_and_pair {} {
     # s: odd strips of the switch row down to the pair's s track
     for {set i 1} {$i < $n} {incr i 2} {
         set x [strip $sw $i]
-        set y [expr {$y_switch - 0.14}]
+        set y [expr {$y_switch - 0.15}]
         strap $x $y
         vwire m2 $x $y_s $y 0.14
     }
@@ -1233,7 +1231,7 @@ set y_link      6.75
 # core
 proc crossings {sides} {
     global S y_q y_qb y_pair track_a track_b track_s y_link y_tail_t y_current y_switch y_clk
-    global x_inp x_inn x_t x_level x_clk current switch
+    global x_inp x_inn x_t x_level x_clk current
     set lt [dict get $sides 1 latch]
     set x_q [dict get $lt cross_q]
     set x_qb [dict get $lt cross_qb]
@@ -1292,7 +1290,7 @@ proc crossings {sides} {
         set S $side
         set core [dict get $sides $side core]
         set regen [dict get $sides $side regen]
-        vwire m2 $x_clk [expr {$y_switch + [reach $switch]}] $y_clk 0.14
+        vwire m2 $x_clk $y_switch $y_clk 0.14
         hwire m2 [expr {$x_clk - 0.13}] [expr {[lindex [dict get $regen clk_xs] end] + 0.13}] $y_clk 0.14
     }
     set S 1

@@ -13,7 +13,7 @@ XM2     q    inn   s    vss sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.35 ad=0.29 a
 
 * tail switch
 * full clock swing on the gate, so the level is never switched
-XMsw    s    clk   t    vss sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=20 mult=20
+XMsw    s    clk   t    vss sky130_fd_pr__nfet_01v8      w=0.63 l=0.15 ad=0.09135 as=0.09135 pd=0.92 ps=0.92 m=20 mult=20
 
 * tail current device
 * Gate held at the level of this slice's tail_replica, which is one finger

@@ -19,7 +19,7 @@ XMp_3   level pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt  w=4    l=1    ad=1.16 
 * slice's 20 tail fingers and each of its 20 pair fingers carries as
 * much.
 XMin    level tap   sr   vss sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsw    sr    vdd   mr   vss sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsw    sr    vdd   mr   vss sky130_fd_pr__nfet_01v8      w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 XMcs    mr    level vss  vss sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * decoupling

@@ -10,7 +10,7 @@ namespace eval sizes {
 
     # tail, both sides
     variable tail_fingers    20
-    variable switch_w        0.5
+    variable switch_w        0.63
     variable current_w       1.26
 
     # regeneration

@@ -33,7 +33,7 @@ registered seven-bit thermometer code.
                         |       |    by kit inverters and buffers)        |
                         |       +--------------------|--------------------+
                         |                            | q(k)
-                        |           decision register (dfrtp) --> logic
+                        |           decision register (dfrtp, clock gated by CAL) --> logic
                         |           CODE register (dfrtp)     --> CODE[k]
                         |
   CLK -- clkbuf_8 --> slices and registers          rtl/calibration.sv
