@@ -119,7 +119,7 @@ Further figures of the same run: the operating threshold minus the
 calibrated residual is 0.42 to 0.80 mV at tt and ss_cold and up to
 1.64 mV at ff_hot (threshold bench), and every gate is within 1 mV of a
 100 mV step 41.7 ns (tt), 54.5 ns (ss_cold) and 36.4 ns (ff_hot) after it
-(macro bench). The drawn slice measures 114 x 24.6 um (2799 um2). The
+(macro bench). The drawn slice measures 112.6 x 24.6 um (2765 um2). The
 core is not drawn; from the slice, the ladder's and the supply's MIM
 capacitors and the other blocks it is estimated at about 0.04 mm2.
 Every open row, and every part not built yet, is listed with its reason
