@@ -235,6 +235,16 @@ about 1.3 s a cycle, and the macro bench at tt fell from 1329 s to 738 s.
 A smaller time step or a looser relative tolerance did not help: the
 number of time points is set by the regeneration.
 
+The threshold bench is the largest. At tt a run spends about 120 s of
+ngspice CPU on the calibration, about 57 s on each tap's operating
+threshold (eight probes of three evaluations and the rest after each
+move, about 1.65 s a cycle) and about 60 s on the residuals. A maximum
+time step of 0.5 ns in place of 0.1 ns gave the same cost (134 s and
+138 s for three taps, scratch runs outside CI). With signoff running the
+runs side by side they take 11.8 to 15.1 CPU-minutes. Listing the benches
+longest first and running the slice's configuration beside the macro's
+cut the whole .ci/run from 68 to 35 minutes of wall time (README).
+
 The macro run is split into an upper run (calibration at tap 7 + 3 mV,
 taps 7 to 4 and the 100 mV step) and a lower run (calibration restarted
 by a RESETN pulse at tap 1 - 3 mV, taps 1 to 3), so each run stays within

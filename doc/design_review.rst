@@ -34,15 +34,16 @@ The findings of the first review are listed in the following table.
        Id/gm and node capacitances before sizing (design notes, section 2).
      - step bench, both end taps, three corners
      - open: the threshold-referenced bias holds, but on the extracted
-       slice the steps on tap 1 run from 0.90 to 1.87 mV at tt, 0.94 to
-       1.44 mV at ss_cold and 1.08 to 2.42 mV at ff_hot, listed
+       slice the steps on tap 1 run from 0.84 to 1.77 mV at tt, 0.86 to
+       1.44 mV at ss_cold and 0.94 to 2.04 mV at ff_hot in the CI run of
+       commit 2f1e007, listed (design notes, section 8.28)
    * - DR2
      - Raw offset sigma about 8.5 mV with a 1 um2 input pair.
      - high
      - Input pair 8/0.5 (4 um2), M3/M4 2/0.5 (1 um2), hand offset budget
        in the design notes.
      - offset bench, 30 samples at tt
-     - met: 3.87 mV sigma
+     - met: 2.85 mV sigma on the extracted slice (CI run of commit 2f1e007)
    * - DR3
      - Kickback differs between conversion (shared VIN through 1 kOhm) and
        calibration (both inputs on the tap).
@@ -50,10 +51,11 @@ The findings of the first review are listed in the following table.
      - Identical input_filter on INP and INN of every slice, 9.5 kOhm and
        0.39 pF, sized from the kick charge.
      - threshold bench with all seven comparators on the shared VIN
-     - partly covered: 0.98 mV of threshold error at tt on the nominal
-       devices; the operating threshold minus the calibrated residual is
-       printed, 0.52 mV at tt against 0.4 mV after 7 kOhm tap resistors
-       (design notes, section 8.22), listed
+     - partly covered: threshold error of at most 2.02 mV over three
+       mismatch samples at three corners; the operating threshold minus
+       the calibrated residual is printed, at most 1.09 mV at tt and
+       2.16 mV at ff_hot against 0.4 mV, inside the alternation band
+       (CI run of commit 2f1e007), listed
    * - DR4
      - First CODE word after CAL_DONE came from the calibration
        configuration.
@@ -93,8 +95,8 @@ The findings of the first review are listed in the following table.
      - The ripple bench reads the threshold on both alternate cycles and
        reports the larger shift.
      - ripple bench, four phases, three corners
-     - covered: 1.71 mV at ss_cold, 1.85 mV at tt and 2.27 mV at ff_hot
-       (phases 0 and 180 deg)
+     - covered: 1.38 mV at ss_cold, 1.71 mV at tt and 2.32 mV at ff_hot
+       (CI run of commit 2f1e007)
    * - DR9
      - A filtered trim rail could still be settling when the MSB is judged.
      - medium
@@ -225,7 +227,7 @@ revision, and the README gives the figures of the CI run.
        simulated as one device; the macro run is split into an upper and
        a lower run.
      - CPU table of the CI run in the README
-     - partly: in the CI run the threshold runs took up to 23.4 CPU-minutes and the upper macro run up to 10.9, and the whole run took over 30 minutes (README), listed
+     - partly: in the CI run of commit 2f1e007 the whole .ci/run took 35 minutes and every run but the threshold runs (11.8 to 15.1 CPU-minutes) stayed within 7.1 CPU-minutes (README), listed
    * - DR19
      - Tail current read per device, so the target had no bias point.
      - medium
@@ -281,4 +283,4 @@ Their state on this revision is given in the following table.
    * - DR13
      - X and Y drive the lower NMOS of each NAND stack, and the forced
        bench searches each threshold after both previous decisions.
-     - fixed for the latch (0.22 mV at tt); latch_memory still misses at ss_cold (2.5 mV) and ff_hot (1.5 mV) from the input kick, listed
+     - fixed for the latch (0.22 mV at tt); latch_memory still misses at ss_cold (2.47 mV) and ff_hot (1.41 mV) from the input kick, listed

@@ -65,17 +65,20 @@ The macro's ports are listed in the following table.
 
 ## 3 Results
 
-The figures below come from the CI run of 2026-12-25 on commit ea1664e: `.ci/run` on a clean
-clone of an otherwise quiet 8-core machine, which runs `signoff run
-signoff/ravtrimflash_slice.toml` and then `signoff run
-signoff/ravtrimflash.toml`. Each bench's log lies in
+The figures below come from the CI run of 2026-12-25 on commit 2f1e007:
+`.ci/run` on a clean clone with an empty HOME on an otherwise quiet
+8-core machine, which runs `signoff run signoff/ravtrimflash_slice.toml`
+beside `signoff run signoff/ravtrimflash.toml`. That run ended in SIGNOFF
+OPEN for the macro and SIGNOFF FAIL for the slice, only because the
+slice's largest step was met while still on the list of open items. The
+next commit took it off, and the CI run of that commit is the one that
+CI judges. Each bench's log lies in
 `build/signoff/CONFIG/spec/BENCH/CORNER/command.log`. Every bench that
 holds a comparator simulates the extracted slice (the project's own
 Magic extraction of `layout/slice.tcl`, with merged parallel devices), so
 those figures are marked extracted. The ladder, bias, tap resistors,
 registers and start-up deck are schematic, because only the slice is
-drawn. No figure comes from the model, which is not built yet. "stop"
-means that the bench stopped without a figure at that corner.
+drawn. No figure comes from the model, which is not built yet.
 
 The results against the specification's rows are listed in the
 following table.
@@ -83,47 +86,49 @@ following table.
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
 | function_typical (wrong codes) | 0 | 0 | | | extracted | met |
-| function_corners (wrong codes) | 0 | 0 | 1 | 0 | extracted | open |
-| cal_done_cycles | at most 64 | 60 | 60 | 60 | extracted | met |
-| threshold_error (mV, 3 samples) | at most 3 | 0.98 | 0.80 | 2.02, stop | extracted | open |
-| forced_offset (mV) | at most 3 | 0.92 | 1.80 | 0.95 | extracted | met |
-| clock_to_output (ns) | at most 2.3 | stop | 2.22 | stop | extracted | open |
-| ripple_shift (mV, four phases) | at most 3 | 1.85 | 1.71 | 2.27 | extracted | met |
-| power (mW) | at most 1.2 | 1.33 | | | extracted | open |
-| trim_step_min (mV, tap 1) | at least 1.17 | 0.90 | 0.94 | 1.08 | extracted | open |
-| trim_step_max (mV, tap 1) | at most 2.0 | 1.87 | 1.44 | 2.42 | extracted | open |
-| trim_range (mV, tap 1) | at least 36 | 38.5 | 32.1 | 42.6 | extracted | open |
+| function_corners (wrong codes) | 0 | 0 | 0 | 0 | extracted | met |
+| cal_done_cycles | at most 64 | 64 | 64 | 64 | extracted | met |
+| threshold_error (mV, 3 samples) | at most 3 | 0.98 | 0.70 | 2.02 | extracted | met |
+| forced_offset (mV) | at most 3 | 0.83 | 1.23 | 1.30 | extracted | met |
+| clock_to_output (ns) | at most 2.3 | 1.74 | 2.22 | 1.76 | extracted | met |
+| ripple_shift (mV, four phases) | at most 3 | 1.71 | 1.38 | 2.32 | extracted | met |
+| power (mW) | at most 1.2 | 1.28 | | | extracted | open |
+| trim_step_min (mV, tap 1) | at least 1.17 | 0.84 | 0.86 | 0.94 | extracted | open |
+| trim_step_max (mV, tap 1) | at most 2.0 | 1.77 | 1.44 | 2.04 | extracted | open |
+| trim_range (mV, tap 1) | at least 36 | 38.0 | 32.0 | 40.7 | extracted | open |
 | trim_monotonic (errors, tap 1) | 0 | 0 | 0 | 0 | extracted | met |
-| raw_offset_sigma (mV, 30 samples) | at most 6 | 2.63 | | | extracted | met |
-| input_noise (mV rms, .noise estimate, stretch) | at most 0.8 | 0.22 | 0.17 | 0.27 | schematic | met |
-| bias_startup (ns) | at most 60 | 22.3 | 41.4 | 47.1 | schematic | met |
+| raw_offset_sigma (mV, 30 samples) | at most 6 | 2.85 | | | extracted | met |
+| input_noise (mV rms, .noise estimate, stretch) | at most 0.8 | 0.22 | 0.17 | 0.26 | schematic | met |
+| bias_startup (ns) | at most 60 | 21.0 | 22.0 | 29.7 | schematic | met |
 | model_agreement, logic_bench, logic_reset, flow rows | | | | | | not built |
 
 The project's own rows are listed in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
-| latch_memory (mV) | at most 1 | 0.22 | 2.47 | 1.53 | extracted | open |
+| latch_memory (mV) | at most 1 | 0.22 | 2.47 | 1.41 | extracted | open |
 | function_lower_taps (wrong codes) | 0 | 0 | 0 | 0 | extracted | met |
-| cal_done_cycles_restart | at most 64 | 60 | 60 | 60 | extracted | met |
-| trim_step_min_tap7 (mV) | at least 1.17 | 1.37 | 1.20 | 1.65 | extracted | met |
-| trim_step_max_tap7 (mV) | at most 2.0 | 2.11 | 1.65 | 2.46 | extracted | open |
-| trim_range_tap7 (mV) | at least 36 | 50.3 | 40.8 | 55.9 | extracted | met |
+| cal_done_cycles_restart | at most 64 | 64 | 64 | 64 | extracted | met |
+| trim_step_min_tap7 (mV) | at least 1.17 | 1.26 | 1.15 | 1.42 | extracted | open |
+| trim_step_max_tap7 (mV) | at most 2.0 | 1.87 | 1.51 | 2.24 | extracted | open |
+| trim_range_tap7 (mV) | at least 36 | 46.9 | 38.7 | 50.6 | extracted | met |
 | trim_monotonic_tap7 (errors) | 0 | 0 | 0 | 0 | extracted | met |
-| slice trim_step_min (mV, both end taps) | at least 1.17 | 1.2 | 1.0 | 1.35 | extracted | open |
-| slice trim_step_max (mV, both end taps) | at most 2.0 | 2.05 | 1.6 | 2.5 | extracted | open |
-| slice trim_range (mV, both end taps) | at least 36 | 38.75 | 32.25 | 42.55 | extracted | open |
+| slice trim_step_min (mV, both end taps) | at least 1.17 | 1.275 | 0.95 | 1.275 | extracted | open |
+| slice trim_step_max (mV, both end taps) | at most 2.0 | 1.8 | 1.5 | 1.95 | extracted | met |
+| slice trim_range (mV, both end taps) | at least 36 | 38.1 | 31.95 | 40.75 | extracted | open |
 | slice_decision (wrong decisions) | 0 | 0 | 0 | 0 | extracted | met |
 
 Further figures of the same run: the operating threshold minus the
-calibrated residual is 0.42 to 0.80 mV at tt and ss_cold and up to
-1.64 mV at ff_hot (threshold bench), and every gate is within 1 mV of a
-100 mV step 41.7 ns (tt), 54.5 ns (ss_cold) and 36.4 ns (ff_hot) after it
+calibrated residual is at most 1.09 mV at tt, 0.59 mV at ss_cold and
+2.16 mV at ff_hot (threshold bench), and every gate is within 1 mV of a
+100 mV step 41.8 ns (tt), 54.0 ns (ss_cold) and 36.4 ns (ff_hot) after it
 (macro bench). The drawn slice measures 112.6 x 24.6 um (2765 um2). The
 core is not drawn; from the slice, the ladder's and the supply's MIM
 capacitors and the other blocks it is estimated at about 0.04 mm2.
 Every open row, and every part not built yet, is listed with its reason
 in `signoff/pending`. The slice's layout is shown in `doc/slice_layout.png`.
+The step rows, power and latch_memory are analysed, with their attempts,
+in `doc/design_notes.rst`.
 
 ### 3.1 CPU time
 
@@ -131,38 +136,35 @@ The CPU time of each bench in the same run is given in the following
 table (``tclsh scripts/cpu_table.tcl``). Each Tcl bench prints the CPU
 seconds of itself and of its ngspice processes; a run that stopped or a
 plain deck prints none and is counted in the last column. signoff ran
-the benches side by side on the eight cores.
+the benches side by side on the eight cores, longest first.
 
 | Bench | Runs | Largest run (min) | Total (min) | Runs without a figure |
 |---|---|---|---|---|
-| delay | 3 | 3.7 | 3.7 | 2 |
-| forced | 3 | 5.2 | 14.8 | 0 |
-| macro | 3 | 11.2 | 32.0 | 0 |
-| macro_low | 3 | 8.3 | 24.2 | 0 |
-| noise | 3 | 0.4 | 1.1 | 0 |
-| offset | 30 | 0.7 | 16.8 | 0 |
-| power | 1 | 5.1 | 5.1 | 0 |
-| ripple | 12 | 2.8 | 29.7 | 0 |
-| startup | 3 | 0.9 | 2.4 | 0 |
-| step | 3 | 6.1 | 15.4 | 0 |
-| step_tap7 | 3 | 10.8 | 19.5 | 0 |
-| threshold | 9 | 26.1 | 193.7 | 1 |
-| all | | | 358.5 | |
+| delay | 3 | 3.1 | 8.5 | 0 |
+| forced | 3 | 1.5 | 4.4 | 0 |
+| macro | 3 | 7.1 | 20.3 | 0 |
+| macro_low | 3 | 5.4 | 15.9 | 0 |
+| noise | 3 | 0.1 | 0.4 | 0 |
+| offset | 30 | 0.3 | 6.5 | 0 |
+| power | 1 | 3.2 | 3.2 | 0 |
+| ripple | 12 | 0.9 | 10.8 | 0 |
+| startup | 3 | 0.5 | 1.5 | 0 |
+| step | 3 | 2.4 | 6.5 | 0 |
+| step_tap7 | 3 | 4.8 | 8.5 | 0 |
+| threshold | 9 | 15.1 | 119.5 | 0 |
+| all | | | 205.9 | |
 
-The slice's configuration added the trim bench, 3 runs of at most 5.5
-minutes and 15.9 minutes in all, and its plain decision deck, which
-prints no CPU time.
+The slice's configuration added the trim bench, 3 runs of at most 3.1
+minutes and 9.2 minutes in all, and its plain decision deck, which prints
+no CPU time.
 
-The whole `.ci/run` took 68 minutes of wall time. The machine used at
-most 6.8 GB of memory, sampled every 20 s during the earlier run named
-below. The threshold runs (up to 26.1 minutes), the
-upper macro run (up to 11.2 minutes) and the tap 7 step run at ss_cold
-(10.8 minutes) exceed the budget of 10 CPU-minutes a run, and the whole
-sign-off exceeds 30 minutes of wall time; both are listed. An earlier CI
-run of the same circuit and benches (commit 352633e) ended in SIGNOFF
-FAIL, because function_corners, threshold_error and clock_to_output were
-not yet on the list; it took 61 minutes and its figures differed from
-these by at most 0.04 mV.
+The whole `.ci/run` took 35 minutes of wall time (2104 s). The machine
+used at most 7.2 GB of memory, sampled every 20 s. The macro
+configuration's sign-off took about 35 minutes, of which 29 minutes were
+its benches and 6 minutes its planted-fault run. The threshold runs (11.8
+to 15.1 minutes each) exceed the budget of 10 CPU-minutes a run, and the
+macro configuration's sign-off exceeds 30 minutes of wall time; both are
+listed. Every other run stayed within 7.1 minutes.
 
 ## 4 Use
 
