@@ -219,8 +219,27 @@ ff_hot     3.04                 -5.90 to +3.79         4.38
 Both measured sigmas lie below the hand budget, which takes the
 smallest gain from each regeneration pair to the input.
 
-The corner crossings (``make crossings``) were not run on this revision
-and are listed in signoff/pending.
+The corner crossings were run once with ``make crossings`` on the circuit
+of commit 2f1e007 (extracted slice; the start-up deck is schematic). The
+crossings are ss devices with 1.98 V and -40 C (ss_cold_hv), ff devices
+with 1.62 V and 105 C (ff_hot_lv), and the passives against the devices:
+ss with low resistors and capacitors at 1.62 V and -40 C (ss_cold_rlow),
+and ff with high ones at 1.98 V and 105 C (ff_hot_rhigh). Their figures
+are given in the following table.
+
+==============  ============  ===========  ===========  ============  ===========
+Crossing        Delay (ns)    Forced (mV)  Memory (mV)  Noise (mV)    Start (ns)
+==============  ============  ===========  ===========  ============  ===========
+ss_cold_hv      1.97          0.95         0.72         0.171         35.7
+ff_hot_lv       1.75          1.17         0.13         0.260         35.5
+ss_cold_rlow    2.13          1.67         1.28         0.179         31.0
+ff_hot_rhigh    2.09          2.02         0.84         0.250         40.7
+==============  ============  ===========  ===========  ============  ===========
+
+Every block works at every crossing and every row is met there except
+latch_memory at ss_cold_rlow (1.28 mV against 1 mV), which already
+misses at ss_cold and stays listed. A first run of the crossings gave
+68.1 ns of start-up at ff_hot_rhigh, which section 8.29 mended.
 
 7. CPU budget
 =============
