@@ -279,7 +279,7 @@ Their state on this revision is given in the following table.
      - The drawn slice's extracted netlist is simulated at codes 0, 1,
        30 and 31 of both signs at every corner, with the untrimmed
        offset, in the slice's own configuration.
-     - built: the slice configuration runs the trim bench at every corner; its step and range rows miss at some corners and are listed
+     - built: the slice configuration runs the trim bench at every corner; its largest step is met (at most 1.95 mV), and its smallest step and range miss at ss_cold and are listed (CI run of commit 2f1e007)
    * - DR13
      - X and Y drive the lower NMOS of each NAND stack, and the forced
        bench searches each threshold after both previous decisions.

@@ -71,8 +71,10 @@ The figures below come from the CI run of 2026-12-25 on commit 2f1e007:
 beside `signoff run signoff/ravtrimflash.toml`. That run ended in SIGNOFF
 OPEN for the macro and SIGNOFF FAIL for the slice, only because the
 slice's largest step was met while still on the list of open items. The
-next commit took it off, and the CI run of that commit is the one that
-CI judges. Each bench's log lies in
+CI run of the next commit (276f22d), which took that row off, gave the
+same figures and ended in SIGNOFF OPEN for both configurations and exit
+status 0. It took 37 minutes, with the corner crossings running beside
+it. Each bench's log lies in
 `build/signoff/CONFIG/spec/BENCH/CORNER/command.log`. Every bench that
 holds a comparator simulates the extracted slice (the project's own
 Magic extraction of `layout/slice.tcl`, with merged parallel devices), so
