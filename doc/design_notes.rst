@@ -45,6 +45,14 @@ switch. Each tap reaches its slice through a 7 kOhm res_high_po in the
 core (section 8.22). The ladder's taps carry two 30 x 30 um MIM units each
 (about 3.6 pF), cut from 43.6 pF in the first circuit.
 
+The comparators' latches feed two rows of kit flops on one clkbuf_8. The
+decision register feeds the calibration logic, and its clock passes a
+kit clock gate (dlclkp_1) enabled by CAL, so it stops once the words are
+frozen (section 8.30). The CODE register is held in reset until the logic
+enables it. The logic waits one slot after each trim change and holds a
+handover of twelve cycles after CAL release, so CAL_DONE rises on cycle
+64 (section 8.25).
+
 2. Trim step sizing
 ===================
 

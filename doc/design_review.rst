@@ -219,7 +219,7 @@ revision, and the README gives the figures of the CI run.
      - macro bench (calibration at tap 7 + 3 mV) and macro_low bench
        (calibration restarted by a RESETN pulse at tap 1 - 3 mV), first
        word and CAL_DONE cycle at three corners
-     - fixed: with a handover of eight cycles the first word at tap 7 + 3 mV read CODE[6] = 0 at ss_cold in the CI run; with twelve cycles a single upper macro run at ss_cold read it right, CAL_DONE on cycle 64 (design notes, section 8.25)
+     - fixed: with a handover of eight cycles the first word at tap 7 + 3 mV read CODE[6] = 0 at ss_cold in the CI run; with twelve cycles the first word is right and function_corners is met at every corner, CAL_DONE on cycle 64 (CI run of commit 2f1e007; design notes, section 8.25)
    * - DR18
      - The CI budget exceeded its cap and the measured run times.
      - medium
