@@ -1003,9 +1003,9 @@ proc by_output {lines a b} {
 set switch_n [device switch_n $nlvt w 4 l 0.15 nf 1 {*}$plain]
 set switch_p [device switch_p $plvt w 4 l 0.35 nf 2 {*}$plain]
 set mirror_p [device replica_mirror $plvt w $sizes::mirror_w l $sizes::mirror_l nf $sizes::mirror_fingers {*}$plain botc 0]
-set rep_in   [device replica_input $nlvt w $sizes::replica_in_w l $sizes::pair_l nf 1 {*}$plain]
+set rep_in   [device replica_input $nlvt w $sizes::pair_w l $sizes::pair_l nf 1 {*}$plain]
 set rep_sw   [device replica_switch $nmos w $sizes::switch_w l 0.15 nf 1 {*}$plain]
-set rep_cs   [device replica_current $nmos w $sizes::replica_current_w l 0.15 nf 1 {*}$plain]
+set rep_cs   [device replica_current $nmos w $sizes::current_w l 0.15 nf 1 {*}$plain]
 
 proc simple {name model args} {
     cellname create $name

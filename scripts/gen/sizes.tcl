@@ -31,10 +31,4 @@ namespace eval sizes {
     variable mirror_w        4
     variable mirror_l        1
     variable level_cap_w     5
-
-    # tail replica, one finger of the pair and of the current device
-    # Half-width fingers at half the current left the level 102 ns from
-    # settled at ss_cold, against the 60 ns of bias_startup.
-    variable replica_in_w      2
-    variable replica_current_w 1.26
 }

@@ -40,9 +40,9 @@ puts $out "
 * replica current with the input finger on this tap, so each of the
 * slice's $sizes::tail_fingers tail fingers and each of its [expr {2 * $sizes::pair_fingers}] pair fingers carries as
 * much.
-[device XMin level tap sr vss nfet_01v8_lvt $sizes::replica_in_w $sizes::pair_l]
+[device XMin level tap sr vss nfet_01v8_lvt $sizes::pair_w $sizes::pair_l]
 [device XMsw sr vdd mr vss nfet_01v8 $sizes::switch_w 0.15]
-[device XMcs mr level vss vss nfet_01v8 $sizes::replica_current_w 0.15]
+[device XMcs mr level vss vss nfet_01v8 $sizes::current_w 0.15]
 
 * decoupling
 * holds the level against the coupling of the tail's drain at each clock edge
