@@ -63,43 +63,39 @@ foreach node $levels {
 }
 
 # One bisection per tap on the shared vin node. VIN reaches the gates on
-# a slow mode, 7 to 8 ns at tt and about 10 ns at ss_cold, which the move
-# to the first tap measures. VIN rests on each tap until the move has
-# settled to 6 %, and each probe reads the evaluation by which its move
-# has settled to a quarter. At tt that is a rest of four or five cycles
-# and the third evaluation.
+# a slow mode of 7 to 11 ns, which the move to the first tap measures.
+# Each probe overdrives the source for one period, from a single-pole
+# model of that mode, so that the gates reach the probe level by the next
+# falling edge, then holds the level and reads the evaluation after it.
+# Both searches stop at 0.2 mV, under the width of the alternation band.
 set period $bench::period
-ngspipe::alter $bench::session vin [lindex $taps 0]
+set tap [lindex $taps 0]
+ngspipe::alter $bench::session vin $tap
 bench::advance 4
 set tau [bench::input_mode]
-set count [expr {max(3, 1 + int(ceil(($tau * log(4) - 2.4e-9) / $period)))}]
-proc rest_for {move} {
-    global tau period
-    return [expr {max(2, int(ceil($tau * log(abs($move) / 1.2e-3) / $period)))}]
+set gate [measure::gate_after 0.80 $tap [expr {4 * $period}] $tau]
+puts [format "input mode time constant %.2f ns" [expr {$tau * 1e9}]]
+
+proc boosted_decision {k v} {
+    global gate tau period
+    incr bench::probes
+    ngspipe::alter $bench::session vin [measure::boost_level $gate $v $period $tau]
+    bench::advance 1
+    ngspipe::alter $bench::session vin $v
+    bench::advance 1
+    set gate $v
+    return [bench::level v(q$k)]
 }
-puts [format "input mode time constant %.2f ns, %d evaluations a probe" \
-    [expr {$tau * 1e9}] $count]
 
 set errors {}
-set previous 0.80
 for {set k 0} {$k < 7} {incr k} {
     set tap [lindex $taps $k]
-    if {$k == 0} {
-        set rest [expr {[rest_for [expr {$tap - $previous}]] - 4}]
-    } else {
-        ngspipe::alter $bench::session vin $tap
-        set rest [rest_for [expr {$tap - $previous}]]
-    }
-    if {$rest > 0} {
-        bench::advance $rest
-    }
-    set threshold [measure::threshold [list bench::decide_count $count vin v(q$k)] \
-        [expr {$tap - 3e-3}] [expr {$tap + 3e-3}] 0.1e-3 30]
+    set threshold [measure::threshold [list boosted_decision $k] \
+        [expr {$tap - 3e-3}] [expr {$tap + 3e-3}] 0.2e-3 30]
     set error [expr {($threshold - $tap) * 1e3}]
     puts [format "tap %d at %.2f V: threshold %.4f V, error %+.3f mV" \
         [expr {$k + 1}] $tap $threshold $error]
     lappend errors $error
-    set previous $threshold
 }
 bench::progress "operating thresholds done"
 bench::finish
@@ -168,7 +164,7 @@ foreach error $errors {
     lappend lows [expr {($error - 2.0) * 1e-3}]
     lappend highs [expr {($error + 2.0) * 1e-3}]
 }
-set residuals [measure::thresholds residual_decisions $lows $highs 0.1e-3 20]
+set residuals [measure::thresholds residual_decisions $lows $highs 0.2e-3 20]
 bench::progress "residuals done"
 ngspipe::close $session
 

@@ -586,6 +586,41 @@ test settle-count-5 {missing or garbled input fails} -body {
         [catch {measure::settle_count 1e-3 10e-6 5e-9 5e-9 nan}]
 } -result {1 1 1 1 1 1}
 
+test gate-after-1 {half-way after ln 2 time constants, either direction} -body {
+    set tau 8e-9
+    set hold [expr {$tau * log(2)}]
+    list [near [measure::gate_after 0.0 1.0 $hold $tau] 0.5 1e-12] \
+        [near [measure::gate_after 0.80 0.74 $hold $tau] 0.77 1e-12] \
+        [near [measure::gate_after 0.80 0.74 0 $tau] 0.80 1e-12]
+} -result {ok ok ok}
+
+test gate-after-2 {negative hold, zero time constant or garbled input fails} -body {
+    list [catch {measure::gate_after 0.7 0.8 -1e-9 8e-9}] \
+        [catch {measure::gate_after 0.7 0.8 5e-9 0}] \
+        [catch {measure::gate_after 0.7 x 5e-9 8e-9}] \
+        [catch {measure::gate_after 0.7 0.8 5e-9}]
+} -result {1 1 1 1}
+
+test boost-level-1 {overdrive doubles a move where half remains, either sign} -body {
+    set tau [expr {5e-9 / log(2)}]
+    list [near [measure::boost_level 0.74 0.75 5e-9 $tau] 0.76 1e-12] \
+        [near [measure::boost_level 0.76 0.75 5e-9 $tau] 0.74 1e-12] \
+        [near [measure::boost_level 0.75 0.75 5e-9 $tau] 0.75 1e-12]
+} -result {ok ok ok}
+
+test boost-level-2 {the boosted drive lands the gate on the target} -body {
+    set tau 8.7e-9
+    set level [measure::boost_level 0.7612 0.7370 5e-9 $tau]
+    near [measure::gate_after 0.7612 $level 5e-9 $tau] 0.7370 1e-12
+} -result ok
+
+test boost-level-3 {zero hold, zero time constant or garbled input fails} -body {
+    list [catch {measure::boost_level 0.7 0.8 0 8e-9}] \
+        [catch {measure::boost_level 0.7 0.8 5e-9 -8e-9}] \
+        [catch {measure::boost_level 0.7 nan 5e-9 8e-9}] \
+        [catch {measure::boost_level 0.7 0.8}]
+} -result {1 1 1 1}
+
 test expected-1 {a reference scaled by the mean ratio of the recent steps} -body {
     near [measure::expected_step {{1.1e-3 1e-3} {1.3e-3 1e-3}} 2e-3 1e-4 1.6e-3] 2.4e-3 1e-12
 } -result ok

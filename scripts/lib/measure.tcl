@@ -5,7 +5,8 @@
 namespace eval measure {
     namespace export number decision vote bracket threshold track both_sides farthest \
         worst_magnitude largest read_wrdata crossing clock_to_output \
-        parse_values settle_count vote_outcome expected_step average
+        parse_values settle_count vote_outcome expected_step average \
+        gate_after boost_level
 }
 
 # ============================================================================
@@ -702,6 +703,36 @@ proc measure::settle_count {move tolerance tau period lead} {
     }
     set wait [expr {$tau * log(max(abs($move), $tolerance) / $tolerance)}]
     return [expr {max(2, 1 + int(ceil(($wait - $lead) / $period)))}]
+}
+
+# Level of a single-pole input of time constant tau that starts at gate
+# and is driven from level for hold seconds
+proc measure::gate_after {gate level hold tau} {
+    set gate [number $gate "gate level"]
+    set level [number $level "drive level"]
+    set hold [number $hold "hold time"]
+    set tau [number $tau "time constant"]
+    if {$hold < 0 || $tau <= 0} {
+        error "hold must not be negative and the time constant must be\
+            positive: $hold $tau"
+    }
+    return [expr {$level + ($gate - $level) * exp(-$hold / $tau)}]
+}
+
+# Drive level that takes a single-pole input of time constant tau from
+# gate to target in exactly hold seconds. A move of the input source is
+# overdriven this way for one period, and then held at the target, so that
+# the gate is on the target well before the evaluation that is read.
+proc measure::boost_level {gate target hold tau} {
+    set gate [number $gate "gate level"]
+    set target [number $target "target level"]
+    set hold [number $hold "hold time"]
+    set tau [number $tau "time constant"]
+    if {$hold <= 0 || $tau <= 0} {
+        error "hold and time constant must be positive: $hold $tau"
+    }
+    set remain [expr {exp(-$hold / $tau)}]
+    return [expr {($target - $gate * $remain) / (1.0 - $remain)}]
 }
 
 # ============================================================================
