@@ -68,6 +68,8 @@ foreach node $levels {
 # model of that mode, so that the gates reach the probe level by the next
 # falling edge, then holds the level and reads the evaluation after it.
 # Both searches stop at 0.2 mV, under the width of the alternation band.
+# The operating window of +-1.5 mV takes six probes, and one more where
+# it has to be widened.
 set period $bench::period
 set tap [lindex $taps 0]
 ngspipe::alter $bench::session vin $tap
@@ -91,7 +93,7 @@ set errors {}
 for {set k 0} {$k < 7} {incr k} {
     set tap [lindex $taps $k]
     set threshold [measure::threshold [list boosted_decision $k] \
-        [expr {$tap - 3e-3}] [expr {$tap + 3e-3}] 0.2e-3 30]
+        [expr {$tap - 1.5e-3}] [expr {$tap + 1.5e-3}] 0.2e-3 30]
     set error [expr {($threshold - $tap) * 1e3}]
     puts [format "tap %d at %.2f V: threshold %.4f V, error %+.3f mV" \
         [expr {$k + 1}] $tap $threshold $error]
