@@ -443,12 +443,22 @@ Xreg clk clkc resetn code_enable cal q0 q1 q2 q3 q4 q5 q6
 #  Frozen macro
 # ======================================================================
 
-# The whole macro without its logic. CAL is held high, so both inputs of
-# every comparator sit on its tap, and the trim and centring bits come from
-# sources at the levels given as a dict of node and 0 or 1. The supply pin
-# and instance line are those of macro_fixture, so a mismatch sample with
-# the same seed draws the same devices.
-proc bench::frozen_fixture {supply vin levels} {
+# The whole macro without its logic. The trim and centring bits come from
+# sources at the levels given as a dict of node and 0 or 1. In the
+# calibration configuration CAL is held high, so both inputs of every
+# comparator sit on its tap, and the CODE register is held at zero; in the
+# operating one CAL is low and the CODE register runs, as after CAL_DONE.
+# The logic's outputs are ideal sources in either deck, so the same levels
+# from sources draw the same currents. CAL and CODE_ENABLE are sources
+# vcal and vcode_enable, which a bench may alter. The supply pin and
+# instance line are those of macro_fixture, so a mismatch sample with the
+# same seed draws the same devices.
+proc bench::frozen_fixture {supply vin levels {configuration calibration}} {
+    switch -- $configuration {
+        calibration {set cal {{vdd}}; set enable 0}
+        operating {set cal 0; set enable {{vdd}}}
+        default {error "configuration must be calibration or operating: \"$configuration\""}
+    }
     set sources {}
     foreach node [concat [names tx 35] [names ty 35] [names cx 7] [names cy 7]] {
         if {![dict exists $levels $node]} {
@@ -462,8 +472,8 @@ proc bench::frozen_fixture {supply vin levels} {
     }
     return "[macro_sources $supply {Vresetn resetn 0 {vdd}}]
 * held logic levels
-Vcal cal 0 {vdd}
-Vcode_enable code_enable 0 0
+Vcal cal 0 $cal
+Vcode_enable code_enable 0 $enable
 $sources
 [macro_instances $vin]"
 }

@@ -33,7 +33,7 @@ proc finger_thresholds {session} {
 }
 
 # ======================================================================
-#  Operating thresholds
+#  Calibration
 # ======================================================================
 
 set body [bench::macro_fixture \
@@ -46,13 +46,9 @@ set decisions {}
 for {set k 0} {$k < 7} {incr k} {
     lappend decisions v(q$k)
 }
-set saves [concat v(cal_done) $decisions [lmap node $levels {string cat v( $node )}]]
-for {set k 0} {$k < 7} {incr k} {
-    lappend saves v(xcore.xs$k.inp)
-}
-bench::start $deck 3u $saves 0.1n
+bench::start $deck 3u [concat v(cal_done) [lmap node $levels {string cat v( $node )}]] 0.1n
 ngspipe::command $bench::session "option klu"
-set operating_fingers [finger_thresholds $bench::session]
+set calibrated_fingers [finger_thresholds $bench::session]
 
 # calibration, RESETN rising at 34 ns, checked up to the 64-cycle limit
 bench::await_cal_done 66 72
@@ -61,6 +57,35 @@ set frozen [dict create]
 foreach node $levels {
     dict set frozen $node [bench::level v($node)]
 }
+bench::finish
+
+# ======================================================================
+#  Operating thresholds
+# ======================================================================
+
+# After CAL_DONE the logic only holds its outputs, so the operating
+# configuration goes on in a deck without it: the same macro, CAL low, the
+# CODE register running and the calibrated words from sources at the
+# logic's levels. Without the logic's bridges a cycle takes about half the
+# CPU time. It must draw the same devices as the calibration deck, which
+# its input fingers show. VIN starts on 0.80 V, as in calibration.
+set body [bench::frozen_fixture "Vdd vdd 0 {vdd}" "Vin vins 0 0.80" $frozen operating]
+set deck [bench::write_deck threshold_frozen {core registers} $body]
+set saves $decisions
+for {set k 0} {$k < 7} {incr k} {
+    lappend saves v(xcore.xs$k.inp)
+}
+bench::start $deck 3u $saves 0.1n
+set session $bench::session
+ngspipe::command $session "option klu"
+set fingers [finger_thresholds $session]
+dict for {device value} $calibrated_fingers {
+    if {abs([dict get $fingers $device] - $value) > 1e-9} {
+        error "the frozen deck draws other devices: $device is\
+            [dict get $fingers $device] V, not $value V"
+    }
+}
+bench::advance 2
 
 # One bisection per tap on the shared vin node. VIN reaches the gates on
 # a slow mode of 7 to 11 ns, which the move to the first tap measures.
@@ -68,11 +93,11 @@ foreach node $levels {
 # model of that mode, so that the gates reach the probe level by the next
 # falling edge, then holds the level and reads the evaluation after it.
 # Both searches stop at 0.2 mV, under the width of the alternation band.
-# The operating window of +-1.5 mV takes six probes, and one more where
-# it has to be widened.
+# The operating window of +-1.5 mV takes four probes, and its ends are
+# probed only where the search runs into one of them.
 set period $bench::period
 set tap [lindex $taps 0]
-ngspipe::alter $bench::session vin $tap
+ngspipe::alter $session vin $tap
 bench::advance 4
 set tau [bench::input_mode]
 set gate [measure::gate_after 0.80 $tap [expr {4 * $period}] $tau]
@@ -92,38 +117,27 @@ proc boosted_decision {k v} {
 set errors {}
 for {set k 0} {$k < 7} {incr k} {
     set tap [lindex $taps $k]
-    set threshold [measure::threshold [list boosted_decision $k] \
-        [expr {$tap - 1.5e-3}] [expr {$tap + 1.5e-3}] 0.2e-3 30]
+    lassign [measure::bisect [list boosted_decision $k] \
+        [expr {$tap - 1.5e-3}] [expr {$tap + 1.5e-3}] 0.2e-3 30] low high
+    set threshold [expr {($low + $high) / 2.0}]
     set error [expr {($threshold - $tap) * 1e3}]
     puts [format "tap %d at %.2f V: threshold %.4f V, error %+.3f mV" \
         [expr {$k + 1}] $tap $threshold $error]
     lappend errors $error
 }
 bench::progress "operating thresholds done"
-bench::finish
 
 # ======================================================================
 #  Residuals in the calibration configuration
 # ======================================================================
 
-# The same macro with the frozen words from sources and CAL held high. It
-# must draw the same devices as the first deck, which its input fingers
-# show.
-set body [bench::frozen_fixture "Vdd vdd 0 {vdd}" "Vin vins 0 0.80" $frozen]
-set deck [bench::write_deck threshold_frozen {core registers} $body]
-set session [ngspipe::open $deck {0.1n 18.6n}]
-set bench::session $session
-ngspipe::command $session "option klu"
-foreach vector $decisions {
-    ngspipe::command $session "save $vector"
-}
-set fingers [finger_thresholds $session]
-dict for {device value} $operating_fingers {
-    if {abs([dict get $fingers $device] - $value) > 1e-9} {
-        error "the frozen deck draws other devices: $device is\
-            [dict get $fingers $device] V, not $value V"
-    }
-}
+# The same deck and session with CAL high, the CODE register held at zero
+# and VIN back on 0.80 V, each probe a fresh transient from the operating
+# point.
+ngspipe::command $session "delete all"
+ngspipe::alter $session vcal [bench::vdd]
+ngspipe::alter $session vcode_enable 0
+ngspipe::alter $session vin 0.80
 
 # Each probe lowers every inp device's threshold of channel k by u(k), so
 # the decision rises with u(k) and flips where u(k) equals the channel's
@@ -157,18 +171,23 @@ proc residual_decisions {shifts} {
 # Windows around each operating error. Near its residual the comparator
 # alternates from one evaluation to the next (about 1 mV wide at tt), and
 # the fourth evaluation of a fresh transient can then fall with a rising
-# shift. Each window reaches 2 mV either side, so that both its ends lie
-# outside that band and decide low and high; the bisection then returns a
-# point inside the band, as the operating search does.
+# shift. Each window reaches 2 mV either side, beyond that band, and its
+# ends are probed only for a channel whose search runs into one of them,
+# so five transients serve all seven channels where none does. The
+# bisection returns a point inside the band, as the operating search does.
 set lows {}
 set highs {}
 foreach error $errors {
     lappend lows [expr {($error - 2.0) * 1e-3}]
     lappend highs [expr {($error + 2.0) * 1e-3}]
 }
-set residuals [measure::thresholds residual_decisions $lows $highs 0.2e-3 20]
+set residuals {}
+foreach pair [measure::bisections residual_decisions $lows $highs 0.2e-3 20] {
+    lassign $pair low high
+    lappend residuals [expr {($low + $high) / 2.0}]
+}
 bench::progress "residuals done"
-ngspipe::close $session
+bench::finish
 
 set deltas {}
 for {set k 0} {$k < 7} {incr k} {

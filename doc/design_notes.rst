@@ -208,6 +208,17 @@ do the operating-minus-calibrated print and latch_memory where they miss.
 A cascode between the pair's drains and the cross-coupled NMOS, which
 holds the pair's drains still during regeneration, is the next step.
 
+The threshold bench prints each tap's operating threshold minus its
+calibrated residual (design review, DR3). Both are found by bisections
+that stop at 0.2 mV, and both end inside the band of alternation, where
+the decision follows the history of the probes rather than the input
+(section 8.31). The print therefore compares two points of the same band
+and is bounded by its width, about 0.6 mV at tt and 1.2 to 1.5 mV at
+ff_hot with a static input, more than by any difference between the
+configurations. It can reach 0.4 mV only when the kick that sets the band
+is cut, which the three attempts above did not do, so
+threshold_residual_print stays on the list with its figure.
+
 6. Records outside CI
 =====================
 
@@ -262,15 +273,22 @@ about 1.3 s a cycle, and the macro bench at tt fell from 1329 s to 738 s.
 A smaller time step or a looser relative tolerance did not help: the
 number of time points is set by the regeneration.
 
-The threshold bench is the largest. At tt a run spends about 120 s of
-ngspice CPU on the calibration, about 57 s on each tap's operating
-threshold (eight probes of three evaluations and the rest after each
-move, about 1.65 s a cycle) and about 60 s on the residuals. A maximum
-time step of 0.5 ns in place of 0.1 ns gave the same cost (134 s and
-138 s for three taps, scratch runs outside CI). With signoff running the
-runs side by side they take 11.8 to 15.1 CPU-minutes. Listing the benches
-longest first and running the slice's configuration beside the macro's
-cut the whole .ci/run from 68 to 35 minutes of wall time (README).
+The threshold bench is the largest. Its first form spent, alone at tt,
+about 120 s of ngspice CPU on the calibration, about 57 s on each tap's
+operating threshold (eight probes of three evaluations and a rest after
+each move, about 1.65 s a cycle) and about 60 s on the residuals, and in
+the CI run of commit 2f1e007 its runs took 11.8 to 15.1 CPU-minutes side
+by side. A maximum time step of 0.5 ns in place of 0.1 ns gave the same
+cost (134 s and 138 s for three taps, scratch runs outside CI). A scratch
+run of 100 ns of the macro deck at tt took 2051 time points and 8992
+Newton iterations and spent 77 % of its time evaluating devices: 1267
+MOS devices, 117 in each slice and 432 in the registers' kit cells. The
+cost of a run is therefore set by the clock cycles that it simulates,
+and section 8.31 cut the operating search from about 28 cycles a tap to
+about 9, in a deck without the logic's bridges, where a cycle costs about
+half as much. Listing the benches longest first and running the slice's
+configuration beside the macro's cut the whole .ci/run from 68 to 35
+minutes of wall time.
 
 The macro run is split into an upper run (calibration at tap 7 + 3 mV,
 taps 7 to 4 and the 100 mV step) and a lower run (calibration restarted
@@ -715,3 +733,72 @@ The constant-sum banks load x and y with 62 units at every code, which is
 the largest part of the comparators' switched charge, and the pair's tail
 current is what clock_to_output needs at ss_cold. Power stays listed at
 1.28 mW.
+
+8.31 Threshold bench over its CPU budget
+----------------------------------------
+
+In the CI run of commit 2f1e007 the threshold runs took 11.8 to 15.1
+CPU-minutes against 10. Each probe of the operating search held VIN
+until the slow input mode had settled to a quarter of the move (three
+evaluations at tt, four at ss_cold), after a rest of four or five cycles
+on each new tap, so one tap took about 28 cycles.
+
+A probe now overdrives the source for one period, to the level from
+which a single-pole mode with the time constant measured in the same run
+reaches the probe level by the next falling edge, then holds the probe
+level and reads the second evaluation. A scratch run at tt after
+calibration (extracted slice, outside CI) read the gates at each
+evaluation after moves of -3 mV and +6 mV from tap 3. On channel 7, far
+from its threshold, the gate at the read evaluation was within 0.014 mV
+and 0.03 mV of its final level. A plain move of -3 mV still left 1.38 mV
+at the second evaluation and 0.79 mV at the third, which the old probe
+read. On channel 3, at its threshold, the gate was 0.4 mV below its
+final level after either move. That is the decision-dependent kick of
+section 5, and it is there with either probe. Both searches stop at
+0.2 mV and the operating window is +-1.5 mV. A bisection that probes both
+ends of its window first took six probes of two evaluations a tap, and
+seven where the window had to be widened. The search now probes an end
+only when it has run into it (the threshold then lies within 0.2 mV of
+that end or outside it), so a tap takes four probes, and five more where
+the window is widened by its width. The residual search, seven channels
+at once in fresh transients of 18.6 ns with windows of +-2 mV, takes five
+transients in place of seven the same way.
+
+After CAL_DONE the logic only holds its outputs, so the operating
+thresholds and the residuals are now found in a second deck of the same
+macro without the logic: the calibrated words come from sources at the
+logic's levels, CAL and the CODE register's enable are sources that the
+bench sets for each configuration, and the bench checks that the second
+deck draws the same input devices as the first. Scratch runs at ff_hot
+(schematic slice, ``signoff sim``, outside CI) showed the cost: 100 ns of
+the deck with the logic took 2237 time points, 409 of them rejected, and
+54.5 s of analysis, about 2.7 s a cycle, against 15.0 s for 50 ns, about
+1.5 s a cycle, without it. Loading the kit's models and the netlist costs
+about 35 s a deck. Three samples at ff_hot of the bench of commit bb62cdf,
+run side by side, took 561 s to 588 s of CPU; the split bench with lazy
+ends took 385 s to 423 s in the same conditions. With the three corners'
+nine runs side by side on the eight cores the runs took 374 s to 440 s
+(about 200 s to 227 s of calibration, 116 s to 128 s of operating
+search with the deck's loading and 55 s to 60 s of residuals). In those
+runs the threshold error was at most 0.84 mV at tt, 1.22 mV at ss_cold
+and 1.59 mV at ff_hot, and the operating threshold minus the calibrated
+residual at most 0.69 mV, 1.06 mV and 1.44 mV (schematic slice).
+
+With these probes the operating thresholds are still points inside the
+alternation band. In scratch runs with a resolution of 0.1 mV several
+came out within 0.05 mV of the tap (four of seven in two of the three
+samples at ss_cold). The first bisection
+probe lands on the tap after a high decision and the later ones arrive
+after low decisions, so inside the band the result follows the probe
+history.
+
+ngspice's device bypass (``option bypass=1``) was also tried. It cut the
+calibration part of a run by about a fifth, and not the operating part.
+In a sign-off run of commit 54adc84, with the same circuit as the CI run
+of commit 2f1e007, figures that rest on sub-millivolt thresholds moved:
+ripple_shift at ff_hot from 2.32 mV to 2.74 mV, raw_offset_sigma from
+2.85 mV to 2.78 mV and the slice's largest step at ff_hot from 1.95 mV to
+2.05 mV. Bypass keeps a device's last evaluation while its voltages move
+by less than the convergence tolerance, which is of the order of those
+figures' resolution, so it is not used.
+

@@ -183,6 +183,48 @@ test bisect-8 {step limit too small for the resolution} -body {
     measure::threshold {comparator 0.8123} 0.80 0.82 1e-4 6
 } -returnCodes error -match glob -result {*still wider*}
 
+test lazy-1 {threshold inside the window, without probing its ends} -body {
+    set ::probes 0
+    lassign [measure::bisect {comparator 0.8123} 0.80 0.82 1e-4 40] lo hi
+    list [expr {$lo < 0.8123 && $hi >= 0.8123 && $hi - $lo < 1e-4}] $::probes
+} -result {1 8}
+
+test lazy-2 {a threshold near the low end is the low end's, not the middle's} -body {
+    set ::probes 0
+    lassign [measure::bisect {comparator 0.80004} 0.80 0.82 1e-4 40] lo hi
+    list [near [expr {($lo + $hi) / 2}] 0.80004 0.5e-4] $::probes
+} -result {ok 9}
+
+test lazy-3 {window widened below, by its width} -body {
+    set ::probes 0
+    lassign [measure::bisect {comparator 0.7912} 0.80 0.82 1e-4 40] lo hi
+    list [near [expr {($lo + $hi) / 2}] 0.7912 0.5e-4] $::probes
+} -result {ok 17}
+
+test lazy-4 {window widened above, by its width} -body {
+    lassign [measure::bisect {comparator 0.8312} 0.80 0.82 1e-4 40] lo hi
+    near [expr {($lo + $hi) / 2}] 0.8312 0.5e-4
+} -result ok
+
+test lazy-5 {window wider than the resolution probes both ends} -body {
+    set ::probes 0
+    list [measure::bisect {comparator 0.805} 0.80 0.81 0.1 40] $::probes
+} -result {{0.8 0.81} 2}
+
+test lazy-6 {garbage decision, bad window and step limit fail} -body {
+    list [catch {measure::bisect garbage 0.80 0.82 1e-4 40} m1] \
+        [string match {*not 0 or 1*} $m1] \
+        [catch {measure::bisect {comparator 0.81} 0.82 0.80 1e-4 40}] \
+        [catch {measure::bisect {comparator 0.81} 0.80 0.82 0 40}] \
+        [catch {measure::bisect {comparator 0.81} 0.80 zz 1e-4 40}] \
+        [catch {measure::bisect {comparator 1e9} 0.80 0.82 1e-4 30} m2] \
+        [string match {*after 30 steps*} $m2]
+} -result {1 1 1 1 1 1 1}
+
+test lazy-7 {an inverted comparator never brackets and fails} -body {
+    measure::bisect {inverted 0.8123} 0.80 0.82 1e-4 40
+} -returnCodes error -match glob -result {*after 40 steps*}
+
 test track-1 {threshold above the guess} -body {
     set ::probes 0
     list [near [measure::track {comparator 0.81234} 0.8100 1e-4 40] 0.81234 0.5e-4] \
@@ -440,6 +482,69 @@ test brackets-8 {windows that do not pair up fail} -body {
         [catch {measure::thresholds {comparators {0}} {1} {1} 1e-3 40}] \
         [catch {measure::thresholds {comparators {0}} {-1} {x} 1e-3 40}]
 } -result {1 1 1 1}
+
+proc midpoints {pairs} {
+    set found {}
+    foreach pair $pairs {
+        lassign $pair lo hi
+        lappend found [expr {($lo + $hi) / 2.0}]
+    }
+    return $found
+}
+
+test lazies-1 {unequal thresholds, widened below and above, both orders} \
+    -body {
+    set found [midpoints [measure::bisections {comparators {0.3 -1.7 2.2}} \
+        {-1 -1 -1} {1 1 1} 1e-3 60]]
+    set reversed [midpoints [measure::bisections {comparators {2.2 -1.7 0.3}} \
+        {-1 -1 -1} {1 1 1} 1e-3 60]]
+    list [near [lindex $found 0] 0.3 0.5e-3] [near [lindex $found 1] -1.7 0.5e-3] \
+        [near [lindex $found 2] 2.2 0.5e-3] [near [lindex $reversed 0] 2.2 0.5e-3] \
+        [near [lindex $reversed 1] -1.7 0.5e-3] [near [lindex $reversed 2] 0.3 0.5e-3]
+} -result {ok ok ok ok ok ok}
+
+test lazies-2 {each bracket holds its threshold within the resolution} -body {
+    set result {}
+    foreach pair [measure::bisections {comparators {0.0123 -0.0031}} \
+            {-0.004 -0.004} {0.004 0.004} 1e-4 30] threshold {0.0123 -0.0031} {
+        lassign $pair lo hi
+        lappend result [expr {$lo < $threshold && $hi >= $threshold
+            && $hi - $lo < 1e-4}]
+    }
+    set result
+} -result {1 1}
+
+test lazies-3 {one call decides every channel, and no end is probed} -body {
+    set ::rounds 0
+    set pairs [measure::bisections {comparators {0.5 0.25}} {0 0} {1 1} 0.1 20]
+    list $::rounds $pairs
+} -result {4 {{0.4375 0.5} {0.1875 0.25}}}
+
+test lazies-4 {a channel that runs into its low end probes it, once} -body {
+    set ::rounds 0
+    set pairs [measure::bisections {comparators {0.5 0.02}} {0 0} {1 1} 0.1 20]
+    list $::rounds $pairs
+} -result {5 {{0.4375 0.5} {0.0 0.0625}}}
+
+test lazies-5 {wrong count, garbage and a falling decision fail} -body {
+    list [catch {measure::bisections one_decision {-1 -1} {1 1} 1e-3 40} m1] \
+        [string match {1 decisions for 2 inputs*} $m1] \
+        [catch {measure::bisections garbage_decisions {-1 -1} {1 1} 1e-3 40} m2] \
+        [string match {*not 0 or 1*} $m2] \
+        [catch {measure::bisections falling_second {-1 -1} {1 1} 1e-3 40} m3] \
+        [string match {channels 1 (*) not bracketed*after 40 steps} $m3]
+} -result {1 1 1 1 1 1}
+
+test lazies-6 {step limit names the open channels; windows must pair up} -body {
+    set ::rounds 0
+    set code [catch {measure::bisections {comparators {0.3 1e9}} {0 0} {1 1} \
+        1e-3 12} message]
+    list $code $::rounds [string match {channels 1 (*) not bracketed*} $message] \
+        [catch {measure::bisections {comparators {0 0}} {-1 -1} {1} 1e-3 40}] \
+        [catch {measure::bisections {comparators {}} {} {} 1e-3 40}] \
+        [catch {measure::bisections {comparators {0}} {1} {1} 1e-3 40}] \
+        [catch {measure::bisections {comparators {0}} {-1} {x} 1e-3 40}]
+} -result {1 12 1 1 1 1 1}
 
 # ============================================================================
 #  Settling

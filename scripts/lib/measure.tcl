@@ -6,7 +6,7 @@ namespace eval measure {
     namespace export number decision vote bracket threshold track both_sides farthest \
         worst_magnitude largest read_wrdata crossing clock_to_output \
         parse_values settle_count vote_outcome expected_step average \
-        gate_after boost_level
+        gate_after boost_level bisect bisections
 }
 
 # ============================================================================
@@ -159,6 +159,132 @@ proc measure::bracket {decide lo hi resolution steps} {
 proc measure::threshold {decide lo hi resolution steps} {
     lassign [bracket $decide $lo $hi $resolution $steps] low high
     return [expr {($low + $high) / 2.0}]
+}
+
+# Bisection that probes an end of the window only when the search has run
+# into it, for a threshold that usually lies inside the window: a window of
+# width w then takes log2(w / resolution) probes, two fewer than bracket.
+# Returns {lo hi} with decide(lo) = 0 and decide(hi) = 1 from probes, hi -
+# lo below the resolution. An end that decides like the inside widens the
+# window by its first width on that side. Every call of decide counts
+# against the step limit.
+proc measure::bisect {decide lo hi resolution steps} {
+    set one [list apply {{decide inputs} {
+        list [measure::decision $decide [lindex $inputs 0]]
+    }} $decide]
+    return [lindex [bisections $one [list $lo] [list $hi] $resolution $steps] 0]
+}
+
+# The same for several channels at once, as brackets is to bracket: every
+# call of decide takes an input for each channel and decides them all, and
+# counts one step. A channel that is done is probed at its midpoint, whose
+# answer is not used. Returns one {lo hi} a channel.
+proc measure::bisections {decide lows highs resolution steps} {
+    set count [llength $lows]
+    if {$count == 0} {
+        error "no windows given"
+    }
+    if {[llength $highs] != $count} {
+        error "$count low ends and [llength $highs] high ends"
+    }
+    set resolution [number $resolution resolution]
+    positive_count $steps "step limit"
+    if {$resolution <= 0} {
+        error "resolution must be positive: $resolution"
+    }
+    set low {}
+    set high {}
+    set width {}
+    foreach lo $lows hi $highs {
+        set lo [number $lo "window low end"]
+        set hi [number $hi "window high end"]
+        if {$hi <= $lo} {
+            error "empty window $lo..$hi"
+        }
+        lappend low $lo
+        lappend high $hi
+        lappend width [expr {$hi - $lo}]
+    }
+    set low_seen [lrepeat $count 0]
+    set high_seen [lrepeat $count 0]
+    set used 0
+    while {1} {
+        set inputs {}
+        set moves {}
+        for {set k 0} {$k < $count} {incr k} {
+            set lo [lindex $low $k]
+            set hi [lindex $high $k]
+            if {$hi - $lo >= $resolution} {
+                lappend moves bisect
+                lappend inputs [expr {($lo + $hi) / 2.0}]
+            } elseif {[lindex $low_seen $k] && [lindex $high_seen $k]} {
+                lappend moves done
+                lappend inputs [expr {($lo + $hi) / 2.0}]
+            } elseif {![lindex $low_seen $k]} {
+                lappend moves low_end
+                lappend inputs $lo
+            } else {
+                lappend moves high_end
+                lappend inputs $hi
+            }
+        }
+        set open [lsearch -all -not -exact $moves done]
+        if {[llength $open] == 0} {
+            break
+        }
+        if {$used >= $steps} {
+            set channels {}
+            foreach k $open {
+                lappend channels "$k ([lindex $low $k]..[lindex $high $k])"
+            }
+            error "channels [join $channels {, }] not bracketed within\
+                $resolution after $used steps"
+        }
+        incr used
+
+        set answers [decisions $decide $inputs]
+        foreach k $open {
+            set input [lindex $inputs $k]
+            set answer [lindex $answers $k]
+            switch [lindex $moves $k] {
+                bisect {
+                    if {$answer} {
+                        lset high $k $input
+                        lset high_seen $k 1
+                    } else {
+                        lset low $k $input
+                        lset low_seen $k 1
+                    }
+                }
+                low_end {
+                    if {$answer} {
+                        # the threshold lies below the window
+                        lset high $k $input
+                        lset low $k [expr {$input - [lindex $width $k]}]
+                        lset high_seen $k 1
+                    } else {
+                        lset low_seen $k 1
+                    }
+                }
+                high_end {
+                    if {!$answer} {
+                        # the threshold lies above the window
+                        lset low $k $input
+                        lset high $k [expr {$input + [lindex $width $k]}]
+                        lset low_seen $k 1
+                    } else {
+                        lset high_seen $k 1
+                    }
+                }
+            }
+        }
+    }
+
+    set found {}
+    foreach lo $low hi $high {
+        lappend found [list $lo $hi]
+    }
+    return $found
 }
 
 # Threshold near a good guess: probes step by the resolution from the guess
