@@ -288,7 +288,8 @@ and section 8.31 cut the operating search from about 28 cycles a tap to
 about 9, in a deck without the logic's bridges, where a cycle costs about
 half as much. Listing the benches longest first and running the slice's
 configuration beside the macro's cut the whole .ci/run from 68 to 35
-minutes of wall time.
+minutes of wall time, and the threshold bench's new form to 26 minutes
+(CI run of commit 5f1386e, README).
 
 The macro run is split into an upper run (calibration at tap 7 + 3 mV,
 taps 7 to 4 and the 100 mV step) and a lower run (calibration restarted
@@ -770,7 +771,8 @@ macro without the logic: the calibrated words come from sources at the
 logic's levels, CAL and the CODE register's enable are sources that the
 bench sets for each configuration, and the bench checks that the second
 deck draws the same input devices as the first. Scratch runs at ff_hot
-(schematic slice, ``signoff sim``, outside CI) showed the cost: 100 ns of
+(extracted slice, decks written by ``signoff sim``, outside CI) showed
+the cost: 100 ns of
 the deck with the logic took 2237 time points, 409 of them rejected, and
 54.5 s of analysis, about 2.7 s a cycle, against 15.0 s for 50 ns, about
 1.5 s a cycle, without it. Loading the kit's models and the netlist costs
@@ -782,7 +784,10 @@ nine runs side by side on the eight cores the runs took 374 s to 440 s
 search with the deck's loading and 55 s to 60 s of residuals). In those
 runs the threshold error was at most 0.84 mV at tt, 1.22 mV at ss_cold
 and 1.59 mV at ff_hot, and the operating threshold minus the calibrated
-residual at most 0.69 mV, 1.06 mV and 1.44 mV (schematic slice).
+residual at most 0.69 mV, 1.06 mV and 1.44 mV (extracted slice,
+``signoff sim ... threshold --corner CORNER``). The CI run of commit
+5f1386e gave the same figures; its nine threshold runs took 300 s to
+405 s of CPU, and its whole ``.ci/run`` 26 minutes (README).
 
 With these probes the operating thresholds are still points inside the
 alternation band. In scratch runs with a resolution of 0.1 mV several

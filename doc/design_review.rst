@@ -51,11 +51,11 @@ The findings of the first review are listed in the following table.
      - Identical input_filter on INP and INN of every slice, 9.5 kOhm and
        0.39 pF, sized from the kick charge.
      - threshold bench with all seven comparators on the shared VIN
-     - partly covered: threshold error of at most 2.02 mV over three
+     - partly covered: threshold error of at most 1.59 mV over three
        mismatch samples at three corners; the operating threshold minus
-       the calibrated residual is printed, at most 1.09 mV at tt and
-       2.16 mV at ff_hot against 0.4 mV, inside the alternation band
-       (CI run of commit 2f1e007), listed
+       the calibrated residual is printed, at most 0.69 mV at tt, 1.06 mV
+       at ss_cold and 1.44 mV at ff_hot against 0.4 mV, inside the
+       alternation band (CI run of commit 5f1386e, extracted slice), listed
    * - DR4
      - First CODE word after CAL_DONE came from the calibration
        configuration.
@@ -88,7 +88,7 @@ The findings of the first review are listed in the following table.
      - Narrow search windows, continuous transients, one ngspice process
        per search.
      - CPU per bench from the sign-off run, in the README
-     - partly: see DR18
+     - covered: see DR18
    * - DR8
      - Alternate cycles see opposite ripple phases.
      - medium
@@ -227,7 +227,11 @@ revision, and the README gives the figures of the CI run.
        simulated as one device; the macro run is split into an upper and
        a lower run.
      - CPU table of the CI run in the README
-     - partly: in the CI run of commit 2f1e007 the whole .ci/run took 35 minutes and every run but the threshold runs (11.8 to 15.1 CPU-minutes) stayed within 7.1 CPU-minutes (README), listed
+     - covered: in the CI run of commit 5f1386e the whole .ci/run took
+       26 minutes, the macro configuration's sign-off about 26 minutes
+       with its fault run, and every run stayed within 6.7 CPU-minutes
+       (README); the threshold bench finds its operating thresholds and
+       residuals in a deck without the logic
    * - DR19
      - Tail current read per device, so the target had no bias point.
      - medium
