@@ -133,7 +133,8 @@ bench::progress "operating thresholds done"
 
 # The same deck and session with CAL high, the CODE register held at zero
 # and VIN back on 0.80 V, each probe a fresh transient from the operating
-# point.
+# point. The stop condition that the last move left is deleted, so that
+# each of those transients runs to its end.
 ngspipe::command $session "delete all"
 ngspipe::alter $session vcal [bench::vdd]
 ngspipe::alter $session vcode_enable 0

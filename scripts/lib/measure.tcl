@@ -180,31 +180,9 @@ proc measure::bisect {decide lo hi resolution steps} {
 # counts one step. A channel that is done is probed at its midpoint, whose
 # answer is not used. Returns one {lo hi} a channel.
 proc measure::bisections {decide lows highs resolution steps} {
-    set count [llength $lows]
-    if {$count == 0} {
-        error "no windows given"
-    }
-    if {[llength $highs] != $count} {
-        error "$count low ends and [llength $highs] high ends"
-    }
-    set resolution [number $resolution resolution]
-    positive_count $steps "step limit"
-    if {$resolution <= 0} {
-        error "resolution must be positive: $resolution"
-    }
-    set low {}
-    set high {}
-    set width {}
-    foreach lo $lows hi $highs {
-        set lo [number $lo "window low end"]
-        set hi [number $hi "window high end"]
-        if {$hi <= $lo} {
-            error "empty window $lo..$hi"
-        }
-        lappend low $lo
-        lappend high $hi
-        lappend width [expr {$hi - $lo}]
-    }
+    lassign [windows $lows $highs $resolution $steps] low high resolution
+    set count [llength $low]
+    set width [lmap lo $low hi $high {expr {$hi - $lo}}]
     set low_seen [lrepeat $count 0]
     set high_seen [lrepeat $count 0]
     set used 0
@@ -585,11 +563,10 @@ proc measure::decisions {decide inputs} {
     return $answers
 }
 
-# Returns one {lo hi} a channel, as bracket does for one, when every call
-# of decide takes an input for each channel and decides them all. Each call
-# counts one step against the limit, and channels already within the
-# resolution are probed at their midpoint, whose answer is not used.
-proc measure::brackets {decide lows highs resolution steps} {
+# Checked windows of a search over several channels: returns the low
+# ends, the high ends and the resolution as numbers, and fails on an empty
+# or unpaired window, a resolution that is not positive or a bad step limit
+proc measure::windows {lows highs resolution steps} {
     set count [llength $lows]
     if {$count == 0} {
         error "no windows given"
@@ -613,6 +590,16 @@ proc measure::brackets {decide lows highs resolution steps} {
         lappend low $lo
         lappend high $hi
     }
+    return [list $low $high $resolution]
+}
+
+# Returns one {lo hi} a channel, as bracket does for one, when every call
+# of decide takes an input for each channel and decides them all. Each call
+# counts one step against the limit, and channels already within the
+# resolution are probed at their midpoint, whose answer is not used.
+proc measure::brackets {decide lows highs resolution steps} {
+    lassign [windows $lows $highs $resolution $steps] low high resolution
+    set count [llength $low]
 
     set low_answers [decisions $decide $low]
     set high_answers [decisions $decide $high]
