@@ -71,6 +71,25 @@ proc bench::write_deck {name parents body} {
     return $path
 }
 
+# The cells of a list that the netlist does not define. The slice's
+# configuration lists only the slice's own cells, so its benches include
+# the ladder and the bias from spice/.
+proc bench::unlisted {netlist cells} {
+    if {![file isfile $netlist]} {
+        error "no netlist $netlist"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set missing {}
+    foreach cell $cells {
+        if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s" $text]} {
+            lappend missing $cell
+        }
+    }
+    return $missing
+}
+
 # One slice on tap k of its own ladder, clock through a kit buffer with
 # real edges, vin through 1 kOhm, trim bits and cal from bench sources.
 proc bench::slice_fixture {tap {supply "Vdd vdd 0 {vdd}"} {logic 0}} {

@@ -33,4 +33,16 @@ test devices-5 {a netlist without the device fails} -body {
     bench::input_devices [case measure_wave_garbled.txt] xdut inp
 } -returnCodes error -match glob -result {no lvt device*}
 
+test unlisted-1 {cells that the netlist does not define, in the given order} -body {
+    bench::unlisted [case netlist_extracted.spice] {ladder slice tail_bias strongarm}
+} -result {ladder tail_bias}
+
+test unlisted-2 {a cell named only on a subcircuit's port list is not defined} -body {
+    bench::unlisted [case netlist_schematic.spice] {strongarm inp}
+} -result {inp}
+
+test unlisted-3 {missing netlist fails} -body {
+    bench::unlisted [case no_such_netlist.spice] {ladder}
+} -returnCodes error -match glob -result {no netlist*}
+
 cleanupTests
