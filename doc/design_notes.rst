@@ -11,9 +11,12 @@ line drivers and a tail replica. The input pair is nfet_01v8_lvt, ten
 fingers of 2/0.35 um a side (7 um2). Fingers of 0.35 um carry the most
 current per um at ss_cold on the 0.74 V tap, where the common source has
 only about 40 mV above VSS. The cross-coupled pairs (NMOS 2/0.35 um, PMOS
-4/0.35 um), the precharge devices and the SR latch are lvt, because the
-standard threshold voltages of the NMOS and PMOS together nearly fill
-1.62 V at ss_cold.
+4/0.35 um), the precharge devices of P and Q (1/0.35 um) and the SR latch
+are lvt, because the standard threshold voltages of the NMOS and PMOS
+together nearly fill 1.62 V at ss_cold. X and Y are precharged by
+standard pfets of 2.5/0.15 um, which bring the node that fell back to the
+rail within the low phase at every code, also at ss devices, 1.62 V and
+105 C (section 8.32).
 
 The tail is a stack of 20 fingers: a clock switch of 0.63/0.15 um on top
 of a current device of 1.26/0.15 um whose gate sits at the slice's level.
@@ -69,15 +72,16 @@ capacitances in fF, voltages in V and steps in mV.
 .. code-block:: text
 
    corner     tap Irep uA  Id uA  It uA  Id/gm    Vs  level    Cpq   Cx 0  Cx 31  Cy 31    Con   Coff   step
-   ss_cold   0.74   11.1   98.7  197.5  0.061 0.030  1.113  15.98  71.30 104.25  38.04  1.502  0.448  2.497
-   ss_cold   0.86   11.6  113.0  226.0  0.066 0.122  0.900  20.04  73.40 106.60  40.09  1.502  0.448  2.439
-   tt        0.74   13.5  129.0  258.0  0.075 0.069  0.898  14.80  73.45 107.37  39.57  1.511  0.426  3.172
-   tt        0.86   13.6  134.2  268.4  0.077 0.167  0.835  16.10  74.41 108.41  40.51  1.511  0.426  3.147
-   ff_hot    0.74   15.5  152.6  305.1  0.089 0.109  0.819  13.71  81.35 117.83  46.25  1.519  0.412  3.627
-   ff_hot    0.86   15.5  154.6  309.3  0.090 0.210  0.784  14.36  82.01 118.57  46.88  1.519  0.412  3.605
+   ss_cold   0.74   11.1   98.7  197.5  0.061 0.030  1.113  15.98  71.94 104.90  38.68  1.502  0.448  2.482
+   ss_cold   0.86   11.6  113.0  226.0  0.066 0.122  0.900  20.04  74.04 107.24  40.73  1.502  0.448  2.425
+   tt        0.74   13.5  129.0  258.0  0.075 0.069  0.898  14.80  74.08 107.99  40.19  1.511  0.426  3.153
+   tt        0.86   13.6  134.2  268.4  0.077 0.167  0.835  16.10  75.03 109.03  41.13  1.511  0.426  3.129
+   ff_hot    0.74   15.5  152.6  305.1  0.089 0.109  0.819  13.71  81.92 118.36  46.83  1.519  0.412  3.609
+   ff_hot    0.86   15.5  154.6  309.3  0.090 0.210  0.784  14.36  82.58 119.09  47.46  1.519  0.412  3.587
 
 The table is for tail fingers of 0.63/0.15 um (switch) and 1.26/0.15 um
-(current), section 8.21. The tail carries at least 197 uA on
+(current), section 8.21, and the X and Y precharge devices of section
+8.32. The tail carries at least 197 uA on
 every tap at ss_cold, against the 120 uA that the plan asks for, and the
 replica regulates on every tap at every corner. At tt the seven replicas
 draw 7 x 13.5 uA from 1.8 V, 0.17 mW against the plan's 0.2 mW. An
@@ -89,16 +93,16 @@ level rose to the mirror's limit (1.371 V) and the tail ran at 177 uA.
 The step spread is the product of three terms, as the plan's budget
 counts it:
 
-* Corner term, 3.627 / 2.497 = 1.45 at the 0.74 V tap. Id/gm alone moves
+* Corner term, 3.609 / 2.482 = 1.45 at the 0.74 V tap. Id/gm alone moves
   1.46 times from ss_cold to ff_hot. The node load moves the other way
-  (2 Cpq + Cx 0 is 103.3 fF at ss_cold and 108.8 fF at ff_hot, 0.95), and
+  (2 Cpq + Cx 0 is 103.9 fF at ss_cold and 109.3 fF at ff_hot, 0.95), and
   the unit's on-minus-off capacitance moves by 1.05.
-* Tap term, at most 2.497 / 2.439 = 1.02 (ss_cold), because the replica
+* Tap term, at most 2.482 / 2.425 = 1.02 (ss_cold), because the replica
   holds the current per device nearly equal on both end taps.
 * Code term. The constant sum holds the node load, so the table gives no
   code term. The step bench measures what remains (section 8.28).
 
-The product of the corner and tap terms is 3.627 / 2.439 = 1.49 against
+The product of the corner and tap terms is 3.609 / 2.425 = 1.49 against
 the plan's 1.52, so the code term has almost no room. Cpq is largest at
 ss_cold on the 0.86 V tap (20.0 fF against 16.0 fF on the 0.74 V tap).
 There the source of the pair sits highest above VSS and the input devices
@@ -204,7 +208,9 @@ and ff_hot on the schematic in scratch runs outside CI:
    keeping the kick off the shared node. Not kept.
 
 input_settling therefore stays on the list with the best figure, and so
-do the operating-minus-calibrated print and latch_memory where they miss.
+does the operating-minus-calibrated print. latch_memory is met since the
+X and Y precharge of section 8.32, which removed a reset memory of the
+opposite sign that had been read as part of the kick's.
 A cascode between the pair's drains and the cross-coupled NMOS, which
 holds the pair's drains still during regeneration, is the next step.
 
@@ -239,26 +245,32 @@ Both measured sigmas lie below the hand budget, which takes the
 smallest gain from each regeneration pair to the input.
 
 The corner crossings were run once with ``make crossings`` on the circuit
-of commit 2f1e007 (extracted slice; the start-up deck is schematic). The
-crossings are ss devices with 1.98 V and -40 C (ss_cold_hv), ff devices
-with 1.62 V and 105 C (ff_hot_lv), and the passives against the devices:
-ss with low resistors and capacitors at 1.62 V and -40 C (ss_cold_rlow),
-and ff with high ones at 1.98 V and 105 C (ff_hot_rhigh). Their figures
-are given in the following table.
+with the X and Y precharge of section 8.32 (extracted slice; the
+start-up deck is schematic). The crossings are ss devices with 1.98 V and
+-40 C (ss_cold_hv), ff devices with 1.62 V and 105 C (ff_hot_lv), and the
+passives against the devices: ss with low resistors and capacitors at
+1.62 V and -40 C (ss_cold_rlow), and ff with high ones at 1.98 V and
+105 C (ff_hot_rhigh). Their figures are given in the following table.
 
 ==============  ============  ===========  ===========  ============  ===========
 Crossing        Delay (ns)    Forced (mV)  Memory (mV)  Noise (mV)    Start (ns)
 ==============  ============  ===========  ===========  ============  ===========
-ss_cold_hv      1.97          0.95         0.72         0.171         35.7
-ff_hot_lv       1.75          1.17         0.13         0.260         35.5
-ss_cold_rlow    2.13          1.67         1.28         0.179         31.0
-ff_hot_rhigh    2.09          2.02         0.84         0.250         40.7
+ss_cold_hv      1.98          0.45         0.50         0.171         35.1
+ff_hot_lv       1.72          3.02         1.50         0.260         35.5
+ss_cold_rlow    2.01          0.70         0.31         0.179         31.0
+ff_hot_rhigh    2.11          2.14         2.22         0.249         40.7
 ==============  ============  ===========  ===========  ============  ===========
 
-Every block works at every crossing and every row is met there except
-latch_memory at ss_cold_rlow (1.28 mV against 1 mV), which already
-misses at ss_cold and stays listed. A first run of the crossings gave
-68.1 ns of start-up at ff_hot_rhigh, which section 8.29 mended.
+Every block works at every crossing. forced_offset misses at ff_hot_lv
+(3.02 mV against 3 mV), and latch_memory misses at ff_hot_lv and
+ff_hot_rhigh (1.50 mV and 2.22 mV against 1 mV). Both cases are listed
+in ``signoff/pending``. At ff_hot_lv both forced signs leave the
+threshold 1.4 mV to 3.0 mV below the tap, so the calibration itself ends
+low there, and the cause is not traced yet. With the old precharge the
+same crossings gave 1.17 mV and 2.02 mV of forced offset and 0.13 mV and
+0.84 mV of memory at those two crossings (commit 2f1e007). An earlier run
+of the crossings gave 68.1 ns of start-up at ff_hot_rhigh, which section
+8.29 mended.
 
 7. CPU budget
 =============
@@ -432,7 +444,8 @@ a current device set by the slice's own replica (section 1), carries at
 least 177 uA at ss_cold (hand table), and the regeneration devices and
 the SR latch are lvt. A standard pfet precharge left the last winner
 15 mV short of the rail after the 2.5 ns low phase at ss_cold, so the
-precharge is lvt too. This closes sections 8.7, 8.9 and 8.10 on the
+precharge was made lvt too (section 8.32 gives the present X and Y
+devices). This closes sections 8.7, 8.9 and 8.10 on the
 schematic. The macro bench decides every code right at ss_cold and tt
 (section 6 and the README).
 
@@ -806,4 +819,102 @@ ripple_shift at ff_hot from 2.32 mV to 2.74 mV, raw_offset_sigma from
 2.05 mV. Bypass keeps a device's last evaluation while its voltages move
 by less than the convergence tolerance, which is of the order of those
 figures' resolution, so it is not used.
+
+8.32 Reset memory at slow devices, low supply and high temperature
+------------------------------------------------------------------
+
+In a run of the whole macro outside CI at ss devices, 1.62 V and 105 C
+with typical passives, the comparators held their last decision over a
+window of 4 to 6 mV, and the calibrated thresholds of taps 1 and 7
+landed up to 4.2 mV from their taps, against the 3 mV of threshold_error
+and forced_offset. No sign-off corner had slow devices above -40 C at
+low supply, and the forced bench read tap 4 only. The slice's
+configuration now has that corner (ss_hot) and the row
+forced_offset_end_taps, which calibrates a +30 mV and a -30 mV forced
+offset on taps 1 and 7 and enters each threshold from a high and from a
+low decision. On the circuit of commit 48aaa89 the row gave 3.80 mV at
+ss_hot (tap 7, +30 mV forced, after a low decision), with 5.47 mV
+between the thresholds after a high and after a low decision, and the
+trim bench stopped there, because a low preset 2 mV below a probe left
+a high decision standing (single runs of ``signoff sim
+signoff/ravtrimflash_slice.toml BENCH --corner ss_hot``, extracted
+slice).
+
+The cause is the reset of X and Y. The node that fell recharges through
+its precharge device against its trim-bank load, and through a
+1.5/0.35 um lvt device it was still short of the rail when the next
+evaluation began, so each decision favoured the last one. Scratch runs of
+the extracted slice outside CI, with VIN held 60 mV above and then
+60 mV below the tap, read X and Y at the rising clock edge. At ss_hot on
+tap 7 at code 0, X - Y was -16.8 mV after a high decision and +16.2 mV
+after a low one, and at code +31 on tap 1 the heavy node stood 45.6 mV
+below VDD. The difference of X - Y between the two decisions at code +31
+was 52.3 mV at ss_hot, 22.4 mV at ss_cold, 7.9 mV at tt and 5.0 mV at
+ff_hot, so every corner carried some of this memory, and it grows with
+the load on the node.
+
+The same scratch runs with other precharge devices in the extracted
+netlist gave the differences in the following table (ss_hot, tap 1,
+code +31).
+
+=======================  ======================
+X and Y precharge        X - Y difference (mV)
+=======================  ======================
+lvt 1.5/0.35 um          52.3
+lvt 3/0.35 um            1.03
+standard 1.5/0.15 um     14.3
+standard 2/0.15 um       2.18
+standard 2.5/0.15 um     0.34
+standard 3/0.15 um       0.05
+=======================  ======================
+
+Per um2 of gate, a standard pfet at 0.15 um conducts about three times
+as much as a 0.35 um lvt device at this corner, so it shortens the reset
+without adding clock load. 2.5/0.15 um is the widest single finger that
+fits below the regeneration row's supply rail (2.75 um and 3 um break
+the kit's rules there), and it leaves 0.49 mV at ss_cold in the same
+runs. Two fingers on a shared drain were not drawn,
+because at 0.15 um the kit's generator staggers their gate contacts above
+and below the row, where the lower one meets the drain's wire to the
+spine. The slice is redrawn with 2.5/0.15 um devices on X and Y
+(112.4 x 24.6 um), and the clock gate area of the two devices falls from
+1.05 um2 to 0.75 um2.
+
+Single runs on the redrawn, extracted slice (``signoff sim CONFIG BENCH
+--corner CORNER``) gave the following figures.
+
+* forced_offset_end_taps: 2.23 mV (tt), 1.33 mV (ss_cold), 2.27 mV
+  (ff_hot) and 2.08 mV (ss_hot), all met. The trim bench runs through at
+  ss_hot (steps of 1.35 to 1.95 mV, range 44.35 mV).
+* latch_memory: 0.75 mV (tt), 0.94 mV (ss_cold) and 0.53 mV (ff_hot),
+  met at every corner, against 0.22 mV, 2.47 mV and 1.41 mV in the CI run
+  of commit 2f1e007. The figure at tt was small before, because there
+  the reset memory nearly cancelled the kick's memory of the other sign.
+* clock_to_output: 1.72 ns (tt), 2.06 ns (ss_cold) and 1.74 ns (ff_hot).
+  At ss_cold it was 2.22 ns, when X and Y started each evaluation short
+  of the rail.
+* power: 1.280 mW at tt, against 1.284 mW before.
+* ripple_shift, worst phase: 2.18 mV (tt), 1.57 mV (ss_cold) and
+  2.98 mV (ff_hot), against 1.71 mV, 1.38 mV and 2.32 mV in the CI run
+  of commit 2f1e007.
+* The slice's largest end step at ff_hot: 2.10 mV (tap 7, code 30 to
+  31), against 1.95 mV in that run.
+
+The ripple figure at ff_hot rose with every precharge strong enough to
+close the reset. Scratch runs of the ripple bench at ff_hot and phase 0
+(extracted netlist of the redrawn slice with the precharge devices
+replaced, outside CI, with the simulator settings of ``signoff sim``)
+gave 2.23 mV with the old lvt 1.5/0.35 um devices and 2.70 mV to
+2.98 mV with standard 2/0.15 um, standard 2.5/0.15 um, two standard
+1.25/0.15 um fingers on a shared drain and lvt 3/0.35 um. With the old
+devices the two rippled thresholds at code +31 lay 4.2 mV apart and
+the quiet one midway between them; with 2.5/0.15 um they lie 4.5 mV apart
+and the quiet one 0.65 mV above their middle. A comparator that favours its
+last decision pulls the thresholds read on alternate cycles together,
+which is the likely reason why the old figure was lower. The same
+replacement with the old devices gave the slice's largest end step at
+ff_hot as 2.05 mV, so most of the rise from 1.95 mV comes from the
+redrawn wiring, within the scatter of a step reading (about 0.2 mV,
+section 8.28), and the row
+trim_step_max of the slice's configuration is listed at ff_hot.
 

@@ -288,3 +288,25 @@ Their state on this revision is given in the following table.
      - X and Y drive the lower NMOS of each NAND stack, and the forced
        bench searches each threshold after both previous decisions.
      - fixed for the latch (0.22 mV at tt); latch_memory still misses at ss_cold (2.47 mV) and ff_hot (1.41 mV) from the input kick, listed
+
+5. Findings on the drawn slice
+==============================
+
+A later finding on the drawn slice is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 14 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - DR33
+     - ss, 1.62 V, 105 C: X and Y miss the rail after reset; end-tap thresholds land 4.2 mV off.
+     - high
+     - Standard-pfet X and Y precharge, 2.5/0.15 um.
+     - forced_offset_end_taps, ss_hot corner
+     - met

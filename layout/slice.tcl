@@ -278,6 +278,7 @@ proc contact {placed side finger} {
 set nmos sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
+set pmos sky130_fd_pr__pfet_01v8
 set plain {guard 0 viagate 0}
 set bare  {viasrc 0 viadrn 0}
 set half_tail [expr {$sizes::tail_fingers / 2}]
@@ -496,7 +497,7 @@ proc tail_and_pair {} {
 
 set cross_n  [device cross_n $nlvt w $sizes::cross_n_w l $sizes::cross_n_l nf 1 {*}$plain {*}$bare topc 0]
 set cross_p  [device cross_p $plvt w [expr {$sizes::cross_p_w / 2.0}] l $sizes::cross_p_l nf 2 {*}$plain {*}$bare topc 0]
-set charge_x [device charge_x $plvt w $sizes::precharge_xy_w l 0.35 nf 1 {*}$plain {*}$bare botc 0]
+set charge_x [device charge_x $pmos w $sizes::precharge_xy_w l 0.15 nf 1 {*}$plain {*}$bare botc 0]
 set charge_p [device charge_p $plvt w $sizes::precharge_pq_w l 0.35 nf 1 {*}$plain {*}$bare botc 0]
 set latch_n    [device latch_n $nlvt w 0.84 l 0.15 nf 2 {*}$plain {*}$bare]
 set latch_p    [device latch_p $plvt w 0.42 l 0.35 nf 4 {*}$plain {*}$bare topc 0]

@@ -34,10 +34,13 @@ XM5     x    y     vdd  vdd sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35 ad=1.16 a
 XM6     y    x     vdd  vdd sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * precharge
-* lvt, because a standard pfet has |Vth| near 1.1 V at ss_cold and left the
-* last winner 15 mV short of the rail after the 2.5 ns low phase
+* p and q: lvt, about a fifth of the x and y load
 XM7     p    clk   vdd  vdd sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM8     q    clk   vdd  vdd sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM9     x    clk   vdd  vdd sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM10    y    clk   vdd  vdd sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* x and y: standard pfet at 0.15 um. Per um2 of clock gate it conducts
+* about three times as much as a 0.35 um lvt device at ss, 1.62 V and
+* 105 C, so the node that fell is back within 0.5 mV of the other before
+* the next evaluation even at full code
+XM9     x    clk   vdd  vdd sky130_fd_pr__pfet_01v8      w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM10    y    clk   vdd  vdd sky130_fd_pr__pfet_01v8      w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends strongarm

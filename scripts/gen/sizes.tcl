@@ -19,7 +19,7 @@ namespace eval sizes {
     variable cross_p_w       4
     variable cross_p_l       0.35
     variable precharge_pq_w  1
-    variable precharge_xy_w  1.5
+    variable precharge_xy_w  2.5
 
     # trim unit
     variable unit_w          0.42

@@ -79,11 +79,14 @@ puts $out "
 [device XM6 y x vdd vdd pfet_01v8_lvt $sizes::cross_p_w $sizes::cross_p_l]
 
 * precharge
-* lvt, because a standard pfet has |Vth| near 1.1 V at ss_cold and left the
-* last winner 15 mV short of the rail after the 2.5 ns low phase
+* p and q: lvt, about a fifth of the x and y load
 [device XM7 p clk vdd vdd pfet_01v8_lvt $sizes::precharge_pq_w 0.35]
 [device XM8 q clk vdd vdd pfet_01v8_lvt $sizes::precharge_pq_w 0.35]
-[device XM9 x clk vdd vdd pfet_01v8_lvt $sizes::precharge_xy_w 0.35]
-[device XM10 y clk vdd vdd pfet_01v8_lvt $sizes::precharge_xy_w 0.35]
+* x and y: standard pfet at 0.15 um. Per um2 of clock gate it conducts
+* about three times as much as a 0.35 um lvt device at ss, 1.62 V and
+* 105 C, so the node that fell is back within 0.5 mV of the other before
+* the next evaluation even at full code
+[device XM9 x clk vdd vdd pfet_01v8 $sizes::precharge_xy_w 0.15]
+[device XM10 y clk vdd vdd pfet_01v8 $sizes::precharge_xy_w 0.15]
 .ends strongarm"
 close $out
