@@ -58,7 +58,7 @@ The macro's ports are listed in the following table.
 | VIN | analog in | sensed core voltage, through a 1 kOhm source, 0.70 V to 0.90 V |
 | VREFH, VREFL | analog in | ladder ends, 0.88 V and 0.72 V |
 | CLK | in | 200 MHz, 50 % duty, comparators evaluate while high |
-| RESETN | in | active low, calibration starts when it rises |
+| RESETN | in | active low, calibration starts when it rises and the trim words are then held until RESETN falls again |
 | CODE[6:0] | out | registered thermometer code, CODE[k-1] = 1 when VIN is above tap k, 0 until CAL_DONE |
 | CAL_DONE | out | high from the first CODE word of the operating configuration |
 | VDD, VSS | supply | 1.62 V to 1.98 V |
@@ -100,6 +100,11 @@ following table.
 | input_noise (mV rms, .noise estimate, stretch) | at most 0.8 | 0.22 | 0.17 | 0.26 | schematic | met |
 | bias_startup (ns) | at most 60 | 21.0 | 22.0 | 29.7 | schematic | met |
 | model_agreement, logic_bench, logic_reset, flow rows | | | | | | not built |
+
+The threshold_error and forced_offset figures hold at the supply and
+temperature at which the calibration ran. The trim words are not updated
+afterwards, so RESETN must be pulsed again after VDD or the die
+temperature has moved.
 
 The project's own rows are listed in the following table.
 
