@@ -141,7 +141,7 @@ Term                                                   Size (mV)     Source
 residual after the search, half a step with centring   up to 1.0     step bench, largest step / 2
 input noise, 3 sigma of the .noise estimate            about 0.7     noise bench, 0.22 mV rms at tt
 ladder mismatch                                        0.35          res_high_po body matching
-operating minus calibrated threshold                   up to 0.52    threshold bench print at tt
+operating minus calibrated threshold                   up to 1.06    threshold bench print at tt
 =====================================================  ============  =======================================
 
 The noise line is an estimate, because ngspice's devices are silent in a
@@ -301,7 +301,9 @@ about 9, in a deck without the logic's bridges, where a cycle costs about
 half as much. Listing the benches longest first and running the slice's
 configuration beside the macro's cut the whole .ci/run from 68 to 35
 minutes of wall time, and the threshold bench's new form to 26 minutes
-(CI run of commit 5f1386e, README).
+(CI run of commit 5f1386e). The CI run of commit 882642d took 46
+minutes, on a machine that ran the circuit of commit 48aaa89 at the same
+cost as the present one (README, section 3.1).
 
 The macro run is split into an upper run (calibration at tap 7 + 3 mV,
 taps 7 to 4 and the 100 mV step) and a lower run (calibration restarted
@@ -888,17 +890,22 @@ Single runs on the redrawn, extracted slice (``signoff sim CONFIG BENCH
   ss_hot (steps of 1.35 to 1.95 mV, range 44.35 mV).
 * latch_memory: 0.75 mV (tt), 0.94 mV (ss_cold) and 0.53 mV (ff_hot),
   met at every corner, against 0.22 mV, 2.47 mV and 1.41 mV in the CI run
-  of commit 2f1e007. The figure at tt was small before, because there
-  the reset memory nearly cancelled the kick's memory of the other sign.
+  of commit 2f1e007. The figure at tt was probably small before because
+  there the reset memory nearly cancelled the kick's memory of the other
+  sign.
 * clock_to_output: 1.72 ns (tt), 2.06 ns (ss_cold) and 1.74 ns (ff_hot).
-  At ss_cold it was 2.22 ns, when X and Y started each evaluation short
-  of the rail.
+  At ss_cold it was 2.22 ns with the old precharge, which left the heavy
+  node 21 mV short of the rail at full code.
 * power: 1.280 mW at tt, against 1.284 mW before.
 * ripple_shift, worst phase: 2.18 mV (tt), 1.57 mV (ss_cold) and
   2.98 mV (ff_hot), against 1.71 mV, 1.38 mV and 2.32 mV in the CI run
   of commit 2f1e007.
 * The slice's largest end step at ff_hot: 2.10 mV (tap 7, code 30 to
-  31), against 1.95 mV in that run.
+  31), against 1.95 mV in that run. The step bench's largest step on
+  tap 1 rose from 1.77 mV to 2.02 mV at tt and from 2.04 mV to 2.17 mV at
+  ff_hot, rows that were already listed (section 8.28).
+
+The CI run of commit 882642d gave the same figures (README).
 
 The ripple figure at ff_hot rose with every precharge strong enough to
 close the reset. Scratch runs of the ripple bench at ff_hot and phase 0

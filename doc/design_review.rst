@@ -34,16 +34,16 @@ The findings of the first review are listed in the following table.
        Id/gm and node capacitances before sizing (design notes, section 2).
      - step bench, both end taps, three corners
      - open: the threshold-referenced bias holds, but on the extracted
-       slice the steps on tap 1 run from 0.84 to 1.77 mV at tt, 0.86 to
-       1.44 mV at ss_cold and 0.94 to 2.04 mV at ff_hot in the CI run of
-       commit 2f1e007, listed (design notes, section 8.28)
+       slice the steps on tap 1 run from 0.95 to 2.02 mV at tt, 0.93 to
+       1.59 mV at ss_cold and 0.99 to 2.17 mV at ff_hot in the CI run of
+       commit 882642d, listed (design notes, section 8.28)
    * - DR2
      - Raw offset sigma about 8.5 mV with a 1 um2 input pair.
      - high
      - Input pair 8/0.5 (4 um2), M3/M4 2/0.5 (1 um2), hand offset budget
        in the design notes.
      - offset bench, 30 samples at tt
-     - met: 2.85 mV sigma on the extracted slice (CI run of commit 2f1e007)
+     - met: 2.87 mV sigma on the extracted slice (CI run of commit 882642d)
    * - DR3
      - Kickback differs between conversion (shared VIN through 1 kOhm) and
        calibration (both inputs on the tap).
@@ -51,11 +51,11 @@ The findings of the first review are listed in the following table.
      - Identical input_filter on INP and INN of every slice, 9.5 kOhm and
        0.39 pF, sized from the kick charge.
      - threshold bench with all seven comparators on the shared VIN
-     - partly covered: threshold error of at most 1.59 mV over three
+     - partly covered: threshold error of at most 2.34 mV over three
        mismatch samples at three corners; the operating threshold minus
-       the calibrated residual is printed, at most 0.69 mV at tt, 1.06 mV
-       at ss_cold and 1.44 mV at ff_hot against 0.4 mV, inside the
-       alternation band (CI run of commit 5f1386e, extracted slice), listed
+       the calibrated residual is printed, at most 1.06 mV at tt, 0.94 mV
+       at ss_cold and 2.31 mV at ff_hot against 0.4 mV, inside the
+       alternation band (CI run of commit 882642d, extracted slice), listed
    * - DR4
      - First CODE word after CAL_DONE came from the calibration
        configuration.
@@ -95,8 +95,8 @@ The findings of the first review are listed in the following table.
      - The ripple bench reads the threshold on both alternate cycles and
        reports the larger shift.
      - ripple bench, four phases, three corners
-     - covered: 1.38 mV at ss_cold, 1.71 mV at tt and 2.32 mV at ff_hot
-       (CI run of commit 2f1e007)
+     - covered: 1.57 mV at ss_cold, 2.18 mV at tt and 2.98 mV at ff_hot
+       (CI run of commit 882642d)
    * - DR9
      - A filtered trim rail could still be settling when the MSB is judged.
      - medium
@@ -227,11 +227,11 @@ revision, and the README gives the figures of the CI run.
        simulated as one device; the macro run is split into an upper and
        a lower run.
      - CPU table of the CI run in the README
-     - covered: in the CI run of commit 5f1386e the whole .ci/run took
-       26 minutes, the macro configuration's sign-off about 26 minutes
-       with its fault run, and every run stayed within 6.7 CPU-minutes
-       (README); the threshold bench finds its operating thresholds and
-       residuals in a deck without the logic
+     - open: in the CI run of commit 882642d the whole .ci/run took
+       46 minutes and the threshold and macro runs up to 11.5 and 11.3
+       CPU-minutes, on a machine that ran the earlier circuit's power bench
+       at the same cost as this one's (README); 26 minutes and 6.7
+       CPU-minutes in the CI run of commit 5f1386e; listed
    * - DR19
      - Tail current read per device, so the target had no bias point.
      - medium
@@ -252,7 +252,7 @@ revision, and the README gives the figures of the CI run.
      - Level capacitor cut from 7 x 7 um to 5 x 5 um, with one clocked
        comparator on the replica in the start-up bench.
      - startup bench with 20 ns and 10 us ramps at three corners
-     - met: 21.0 ns (tt), 22.0 ns (ss_cold) and 29.7 ns (ff_hot) against 60 ns with a 7 x 7 um plate on pbias, and 40.7 ns at the worst crossing (design notes, section 8.29)
+     - met: 21.0 ns (tt), 22.2 ns (ss_cold) and 29.7 ns (ff_hot) against 60 ns with a 7 x 7 um plate on pbias (CI run of commit 882642d), and 40.7 ns at the worst crossing (design notes, sections 6 and 8.29)
 
 4. Cases of the second review
 =============================
@@ -283,11 +283,11 @@ Their state on this revision is given in the following table.
      - The drawn slice's extracted netlist is simulated at codes 0, 1,
        30 and 31 of both signs at every corner, with the untrimmed
        offset, in the slice's own configuration.
-     - built: the slice configuration runs the trim bench at every corner; its largest step is met (at most 1.95 mV), and its smallest step and range miss at ss_cold and are listed (CI run of commit 2f1e007)
+     - built: the slice configuration runs the trim bench at every corner; its largest step misses at ff_hot (2.1 mV), and its smallest step and range miss at ss_cold, all listed (CI run of commit 882642d)
    * - DR13
      - X and Y drive the lower NMOS of each NAND stack, and the forced
        bench searches each threshold after both previous decisions.
-     - fixed for the latch (0.22 mV at tt); latch_memory still misses at ss_cold (2.47 mV) and ff_hot (1.41 mV) from the input kick, listed
+     - fixed: latch_memory is met at 0.75 mV (tt), 0.94 mV (ss_cold) and 0.53 mV (ff_hot) since the X and Y precharge of DR33 (CI run of commit 882642d); it misses at two ff crossings, listed
 
 5. Findings on the drawn slice
 ==============================
@@ -309,4 +309,4 @@ A later finding on the drawn slice is listed in the following table.
      - high
      - Standard-pfet X and Y precharge, 2.5/0.15 um.
      - forced_offset_end_taps, ss_hot corner
-     - met
+     - met: 2.08 mV

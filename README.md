@@ -65,13 +65,11 @@ The macro's ports are listed in the following table.
 
 ## 3 Results
 
-The figures below come from the CI run of 2026-12-26 on commit 5f1386e:
-`.ci/run` on a clean clone with an empty HOME on an otherwise quiet
-8-core machine, which runs `signoff run signoff/ravtrimflash_slice.toml`
-beside `signoff run signoff/ravtrimflash.toml`. It ended in SIGNOFF OPEN
-for both configurations and exit status 0. Only the threshold bench
-changed since the CI run of commit 2f1e007, and every other figure is the
-same as in that run. Each bench's log lies in
+The figures below come from the CI run of 2026-12-26 on commit 882642d:
+`.ci/run` on a clean clone with an empty HOME on an 8-core machine, which
+runs `signoff run signoff/ravtrimflash_slice.toml` beside `signoff run
+signoff/ravtrimflash.toml`. It ended in SIGNOFF OPEN for both
+configurations and exit status 0. Each bench's log lies in
 `build/signoff/CONFIG/spec/BENCH/CORNER/command.log`. Every bench that
 holds a comparator simulates the extracted slice (the project's own
 Magic extraction of `layout/slice.tcl`, with merged parallel devices), so
@@ -87,18 +85,18 @@ following table.
 | function_typical (wrong codes) | 0 | 0 | | | extracted | met |
 | function_corners (wrong codes) | 0 | 0 | 0 | 0 | extracted | met |
 | cal_done_cycles | at most 64 | 64 | 64 | 64 | extracted | met |
-| threshold_error (mV, 3 samples) | at most 3 | 0.84 | 1.22 | 1.59 | extracted | met |
-| forced_offset (mV) | at most 3 | 0.83 | 1.23 | 1.30 | extracted | met |
-| clock_to_output (ns) | at most 2.3 | 1.74 | 2.22 | 1.76 | extracted | met |
-| ripple_shift (mV, four phases) | at most 3 | 1.71 | 1.38 | 2.32 | extracted | met |
+| threshold_error (mV, 3 samples) | at most 3 | 1.59 | 1.03 | 2.34 | extracted | met |
+| forced_offset (mV) | at most 3 | 0.64 | 0.92 | 2.05 | extracted | met |
+| clock_to_output (ns) | at most 2.3 | 1.72 | 2.06 | 1.74 | extracted | met |
+| ripple_shift (mV, four phases) | at most 3 | 2.18 | 1.57 | 2.98 | extracted | met |
 | power (mW) | at most 1.2 | 1.28 | | | extracted | open |
-| trim_step_min (mV, tap 1) | at least 1.17 | 0.84 | 0.86 | 0.94 | extracted | open |
-| trim_step_max (mV, tap 1) | at most 2.0 | 1.77 | 1.44 | 2.04 | extracted | open |
-| trim_range (mV, tap 1) | at least 36 | 38.0 | 32.0 | 40.7 | extracted | open |
+| trim_step_min (mV, tap 1) | at least 1.17 | 0.95 | 0.93 | 0.99 | extracted | open |
+| trim_step_max (mV, tap 1) | at most 2.0 | 2.02 | 1.59 | 2.17 | extracted | open |
+| trim_range (mV, tap 1) | at least 36 | 38.5 | 32.2 | 41.5 | extracted | open |
 | trim_monotonic (errors, tap 1) | 0 | 0 | 0 | 0 | extracted | met |
-| raw_offset_sigma (mV, 30 samples) | at most 6 | 2.85 | | | extracted | met |
+| raw_offset_sigma (mV, 30 samples) | at most 6 | 2.87 | | | extracted | met |
 | input_noise (mV rms, .noise estimate, stretch) | at most 0.8 | 0.22 | 0.17 | 0.26 | schematic | met |
-| bias_startup (ns) | at most 60 | 21.0 | 22.0 | 29.7 | schematic | met |
+| bias_startup (ns) | at most 60 | 21.0 | 22.2 | 29.7 | schematic | met |
 | model_agreement, logic_bench, logic_reset, flow rows | | | | | | not built |
 
 The threshold_error and forced_offset figures hold at the supply and
@@ -106,33 +104,44 @@ temperature at which the calibration ran. The trim words are not updated
 afterwards, so RESETN must be pulsed again after VDD or the die
 temperature has moved.
 
-The project's own rows are listed in the following table.
+The project's own rows of the macro configuration are listed in the
+following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
-| latch_memory (mV) | at most 1 | 0.22 | 2.47 | 1.41 | extracted | open |
+| latch_memory (mV) | at most 1 | 0.75 | 0.94 | 0.53 | extracted | met |
 | function_lower_taps (wrong codes) | 0 | 0 | 0 | 0 | extracted | met |
 | cal_done_cycles_restart | at most 64 | 64 | 64 | 64 | extracted | met |
-| trim_step_min_tap7 (mV) | at least 1.17 | 1.26 | 1.15 | 1.42 | extracted | open |
-| trim_step_max_tap7 (mV) | at most 2.0 | 1.87 | 1.51 | 2.24 | extracted | open |
-| trim_range_tap7 (mV) | at least 36 | 46.9 | 38.7 | 50.6 | extracted | met |
+| trim_step_min_tap7 (mV) | at least 1.17 | 1.28 | 1.02 | 1.37 | extracted | open |
+| trim_step_max_tap7 (mV) | at most 2.0 | 1.98 | 1.72 | 2.37 | extracted | open |
+| trim_range_tap7 (mV) | at least 36 | 47.6 | 40.0 | 51.6 | extracted | met |
 | trim_monotonic_tap7 (errors) | 0 | 0 | 0 | 0 | extracted | met |
-| slice trim_step_min (mV, both end taps) | at least 1.17 | 1.275 | 0.95 | 1.275 | extracted | open |
-| slice trim_step_max (mV, both end taps) | at most 2.0 | 1.8 | 1.5 | 1.95 | extracted | met |
-| slice trim_range (mV, both end taps) | at least 36 | 38.1 | 31.95 | 40.75 | extracted | open |
-| slice_decision (wrong decisions) | 0 | 0 | 0 | 0 | extracted | met |
+
+The slice's configuration adds a fourth corner, ss devices at 1.62 V and
+105 C with typical passives (ss_hot), where the regeneration nodes
+recharge slowest. Its rows are listed in the following table.
+
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | Source | State |
+|---|---|---|---|---|---|---|---|
+| forced_offset_end_taps (mV, both end taps, both previous decisions) | at most 3 | 2.23 | 1.33 | 2.27 | 2.08 | extracted | met |
+| slice trim_step_min (mV, both end taps) | at least 1.17 | 1.2 | 0.925 | 1.3 | 1.35 | extracted | open |
+| slice trim_step_max (mV, both end taps) | at most 2.0 | 1.75 | 1.5 | 2.1 | 1.95 | extracted | open |
+| slice trim_range (mV, both end taps) | at least 36 | 38.3 | 32.2 | 41.55 | 44.35 | extracted | open |
+| slice_decision (wrong decisions) | 0 | 0 | 0 | 0 | 0 | extracted | met |
 
 Further figures of the same run: the operating threshold minus the
-calibrated residual is at most 0.69 mV at tt, 1.06 mV at ss_cold and
-1.44 mV at ff_hot (threshold bench, against 0.4 mV; listed), and every gate is within 1 mV of a
-100 mV step 41.8 ns (tt), 54.0 ns (ss_cold) and 36.4 ns (ff_hot) after it
-(macro bench). The drawn slice measures 112.6 x 24.6 um (2765 um2). The
-core is not drawn; from the slice, the ladder's and the supply's MIM
-capacitors and the other blocks it is estimated at about 0.04 mm2.
-Every open row, and every part not built yet, is listed with its reason
-in `signoff/pending`. The slice's layout is shown in `doc/slice_layout.png`.
-The step rows, power and latch_memory are analysed, with their attempts,
-in `doc/design_notes.rst`.
+calibrated residual is at most 1.06 mV at tt, 0.94 mV at ss_cold and
+2.31 mV at ff_hot (threshold bench, against 0.4 mV; listed), and every
+gate is within 1 mV of a 100 mV step 41.6 ns (tt), 53.8 ns (ss_cold) and
+36.4 ns (ff_hot) after it (macro bench). The drawn slice measures
+112.4 x 24.6 um (2760 um2). The core is not drawn; from the slice, the
+ladder's and the supply's MIM capacitors and the other blocks it is
+estimated at about 0.04 mm2. Every open row, and every part not built
+yet, is listed with its reason in `signoff/pending`. The slice's layout
+is shown in `doc/slice_layout.png`. The step rows and power are
+analysed, with their attempts, in `doc/design_notes.rst`, and the X and
+Y precharge, which keeps the reset from favouring the last decision, in
+its section 8.32.
 
 ### 3.1 CPU time
 
@@ -144,32 +153,35 @@ the benches side by side on the eight cores, longest first.
 
 | Bench | Runs | Largest run (min) | Total (min) | Runs without a figure |
 |---|---|---|---|---|
-| delay | 3 | 3.1 | 8.5 | 0 |
-| forced | 3 | 1.5 | 4.4 | 0 |
-| macro | 3 | 5.9 | 17.5 | 0 |
-| macro_low | 3 | 5.8 | 16.7 | 0 |
+| delay | 3 | 3.5 | 9.6 | 0 |
+| forced | 3 | 1.7 | 5.0 | 0 |
+| macro | 3 | 11.3 | 32.2 | 0 |
+| macro_low | 3 | 9.1 | 26.9 | 0 |
 | noise | 3 | 0.1 | 0.4 | 0 |
-| offset | 30 | 0.3 | 6.7 | 0 |
-| power | 1 | 3.0 | 3.0 | 0 |
-| ripple | 12 | 1.0 | 11.0 | 0 |
-| startup | 3 | 0.5 | 1.6 | 0 |
-| step | 3 | 2.4 | 6.5 | 0 |
-| step_tap7 | 3 | 5.0 | 8.7 | 0 |
-| threshold | 9 | 6.7 | 52.3 | 0 |
-| all | | | 137.3 | |
+| offset | 30 | 0.3 | 7.5 | 0 |
+| power | 1 | 4.8 | 4.8 | 0 |
+| ripple | 12 | 1.3 | 13.1 | 0 |
+| startup | 3 | 0.7 | 2.1 | 0 |
+| step | 3 | 3.2 | 8.6 | 0 |
+| step_tap7 | 3 | 2.7 | 8.0 | 0 |
+| threshold | 9 | 11.5 | 91.8 | 0 |
+| all | | | 209.8 | |
 
-The slice's configuration added the trim bench, 3 runs, and its plain
-decision deck, which prints no CPU time; its spec group took 248 s of
-wall time.
+The slice's configuration ran the forced_ends bench (4 runs, 22.5
+CPU-minutes, at most 6.0 a run), the trim bench (4 runs, 19.4, at most
+5.3) and its plain decision deck, which prints no CPU time; its spec
+group took 716 s of wall time.
 
-The whole `.ci/run` took 26 minutes of wall time (1586 s). The machine
-had at most 7.0 GB of memory in use, sampled every 20 s. The macro
-configuration's sign-off took about 26 minutes, of which 21 minutes were
-its benches (1259 s) and 5 minutes its planted-fault run (316 s). Every
-run stayed within 6.7 CPU-minutes, against the budget of 10 a run; the
-threshold runs, which took 11.8 to 15.1 CPU-minutes in the CI run of
-commit 2f1e007, now find the operating thresholds and the residuals in a
-deck without the logic (design notes, sections 7 and 8.31).
+The whole `.ci/run` took 46 minutes of wall time (2778 s). The machine
+had at most 7.7 GB of memory in use, sampled every 20 s. The macro
+configuration's sign-off took about 46 minutes, of which 37 minutes were
+its benches (2197 s) and 9 minutes its planted-fault run (564 s). The
+threshold and macro runs took up to 11.5 CPU-minutes, against the budget
+of 10 a run, and the whole run exceeds the 30 minutes that CI aims at
+(listed). The machine was slower than in the CI run of commit 5f1386e:
+the power bench on the circuit of commit 48aaa89, the same as that
+run's, took 319 s of CPU beside 321 s on this one, the two run side by
+side after this CI run, against 3.0 minutes in that CI run.
 
 ## 4 Use
 
@@ -192,9 +204,9 @@ runs the short benches at the corner crossings outside CI.
 The project needs `signoff`, the sign-off command of this workplace, which
 is installed on the machine and is not part of the repository. Two
 configurations are signed off. `signoff/ravtrimflash_slice.toml` (kind
-analog) holds the drawn comparator slice to DRC, LVS and extraction, its
-trim step and range on the extracted netlist at three corners, and a
-planted layout fault. `signoff/ravtrimflash.toml` runs every bench of the
+analog) holds the drawn comparator slice to DRC, LVS and extraction,
+its trim step and range and the forced offsets on both end taps on the
+extracted netlist at four corners, and a planted layout fault. `signoff/ravtrimflash.toml` runs every bench of the
 macro at the typical, slow-cold and fast-hot corners, with fixed-seed
 mismatch where a row asks for it, on the extracted slice, and holds each
 figure to the specification's limits, which are copied unchanged into
