@@ -71,16 +71,21 @@ proc bench::write_deck {name parents body} {
     return $path
 }
 
-# The cells of a list that the netlist does not define. The slice's
-# configuration lists only the slice's own cells, so its benches include
-# the ladder and the bias from spice/.
-proc bench::unlisted {netlist cells} {
+proc bench::netlist_text {netlist} {
     if {![file isfile $netlist]} {
         error "no netlist $netlist"
     }
     set channel [open $netlist]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# The cells of a list that the netlist does not define. The slice's
+# configuration lists only the slice's own cells, so its benches include
+# the ladder and the bias from spice/.
+proc bench::unlisted {netlist cells} {
+    set text [netlist_text $netlist]
     set missing {}
     foreach cell $cells {
         if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s" $text]} {
@@ -170,12 +175,7 @@ proc bench::run_batch {deck names} {
 # the extracted netlist is a flat slice with renumbered devices; on the
 # schematic the fingers sit in the strongarm instance xsa.
 proc bench::input_devices {netlist slice_path gate} {
-    if {![file isfile $netlist]} {
-        error "no netlist $netlist"
-    }
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
+    set text [netlist_text $netlist]
 
     set found {}
     foreach {cell prefix} [list slice $slice_path strongarm $slice_path.xsa] {
